@@ -1,0 +1,28 @@
+* SCUPL output driver
+
+.subckt scupl_driver vdd vss tp tn ibias outp outn
+
+* capacitive tap, 23 fF against 17 fF of gate and wire, tap ratio 0.57
+Xtap_p tp gate_p cap_cmim w=3.9u l=3.9u
+Xtap_n tn gate_n cap_cmim w=3.9u l=3.9u
+
+* gate bias to vdd, the tank's DC level, 19 kohm for a 240 MHz corner
+Xbias_p vdd gate_p vss rppd w=0.5u l=38u
+Xbias_n vdd gate_n vss rppd w=0.5u l=38u
+
+* driver pair, 0.4 mA a side at gm/ID 8.4, gm 3.4 mS, Vdsat 0.22 V
+Xdrive_p outn gate_p source vss sg13_lv_nmos w=12u l=0.13u ng=6
+Xdrive_n outp gate_n source vss sg13_lv_nmos w=12u l=0.13u ng=6
+
+* drain loads, 400 ohm, 0.16 V of drop
+Xload_p vdd outp vss rppd w=2u l=2.8u
+Xload_n vdd outn vss rppd w=2u l=2.8u
+
+* driver tail, 84 diode fingers of 12, 0.8 mA at tt
+Xtail source ibias vss vss sg13_lv_nmos w=168u l=0.5u ng=84
+
+* driver wiring, short runs inside the driver
+Xwire_gate_p gate_p vss cparasitic c=2f
+Xwire_gate_n gate_n vss cparasitic c=2f
+Xwire_source source vss cparasitic c=4f
+.ends scupl_driver

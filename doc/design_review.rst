@@ -1,0 +1,75 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reading the specification,
+the plan and the locked limits and working concrete cases through them with
+arithmetic on the kit's model cards. No circuit was simulated in the review.
+Each finding that held changed the plan. The table keeps the failing case,
+its severity, the fix and the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Any '1' at any corner with a 0.5 mA driver tail and drains 25 to
+       50 mV below vdd gives at most 33 to 40 mVpp at the port, and the
+       tank swing switches a bare pair hard.
+     - high
+     - Driver sized from the port amplitude, about 0.9 mA of tail with
+       drain resistors near 400 ohm, kept linear by a capacitive tap.
+     - tx bench, vpp_mv at every corner and the printed line PSD estimate
+   * - Start-up sized at ss_cold. At a fixed tail current gm falls when
+       hot, so the margin against 2.0 mS of loss falls to about 1.3 at
+       ff_hot, and lower with hot wcs resistors.
+     - high
+     - Pair sized for at least 6 mS per device at every corner, by width
+       for 7.5 mS at ff_hot.
+     - startup bench, margin at every corner, and the slow hot wcs
+       crossing run
+   * - ff with wcs resistors at 85 C and 0.45 ns of enable gives a decay
+       time constant of 0.12 ns and a 10% width near 0.72 ns.
+     - medium
+     - Enable time of 0.52 ns at least at the fastest corner and 0.7 ns
+       at most at the slowest, from the shaper delay chain.
+     - tx bench, width_ns at every corner, and the fast hot wcs crossing
+   * - Bits 2 and 3 of the pattern with slots cut at the rising clock
+       edge. The '0' slot holds the tail of the '1' and reads 18 to 28 dB
+       below it. A run ending at 50 ns truncates the last '1'.
+     - high
+     - Slots run from each launching falling edge to the next. The run
+       lasts 52 ns. The residual at the rising edge is printed.
+     - tx bench, extinction_db and ringing_db, and the measurement test
+       of a '1' followed by a '0'
+   * - A model fitted with frequency, decay, amplitude and leakage alone
+       starts at its peak and reads 3.5 to 4.5 dB low in energy and 6.6 to
+       8.5 dB low in PSD.
+     - medium
+     - The model also takes the growth time constant and the enable time,
+       and is compared on the envelope integral as well as on energy.
+     - model bench, energy_error_db at every corner (not built yet)
+   * - The fall of e at ss_cold with eb made by one inverter from e leaves
+       both steering switches off for 20 to 40 ps, and the tail drain falls
+       into triode.
+     - medium
+     - Make-before-break drive of e and eb from a cross-coupled NAND pair.
+     - shaper bench overlap_ps, and tail_min_v printed by the tx bench
+   * - A = 32 mV with W = 1.0 ns. The start kick sets the shape factor near
+       0.5, so the line PSD reads about -40.7 dBm/MHz.
+     - medium
+     - Shape factor budgeted at 0.5, A times W kept below 27 mV ns at the
+       highest-energy corner.
+     - tx bench line PSD estimate now, model psd_peak row later
+   * - Cold with bcs resistors. The damper falls to about 6.8 ohm and the
+       tank loss to about 1.6 mS, so a driver that just meets the amplitude
+       row hot with wcs resistors gives 1.44 times the swing and breaks the
+       PSD limit. The sign-off corners pair cold with wcs and hot with bcs
+       and never show it.
+     - medium
+     - Loss budgeted over 12 to 19 ohm. Amplitude and line PSD run at both
+       crossings with the sign-off corners.
+     - own rows in the signoff configuration at the crossings (see the
+       datasheet)

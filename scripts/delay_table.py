@@ -1,0 +1,166 @@
+#!/usr/bin/env python3
+"""Delay table of sg13_lv inverters, plain and starved, for sizing the shaper."""
+
+import argparse
+import os
+import pathlib
+import re
+import subprocess
+import sys
+import tempfile
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+MODELS = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice"
+
+# signoff corners, then the two crossings of supply against process and temperature
+CORNERS = [
+    ("tt", "tt", 1.20, 27, "typ"),
+    ("ss_cold", "ss", 1.08, -40, "wcs"),
+    ("ff_hot", "ff", 1.32, 85, "bcs"),
+    ("ss_cold_high", "ss", 1.32, -40, "wcs"),
+    ("ff_hot_low", "ff", 1.08, 85, "bcs"),
+]
+
+PLAIN_WIDTHS = [0.5, 1.0, 2.0, 4.0]
+FANOUTS = [1, 2, 4]
+
+# The starved cell mirrors 100 uA in a bias diode like the core's (w 10u l 1u)
+# into a starving nmos between the output and the switch, as in the shaper.
+BIAS_UA = 100
+STARVE_WIDTHS = [2, 4, 6]
+STARVED_FANOUTS = [1, 2, 4]
+
+LENGTH = "0.13u"
+PERIOD = 8e-9
+
+
+def inverter(name, a, y, wn, wp):
+    return [
+        f"X{name}n {y} {a} 0 0 sg13_lv_nmos w={wn}u l={LENGTH}",
+        f"X{name}p {y} {a} vdd vdd sg13_lv_pmos w={wp}u l={LENGTH}",
+    ]
+
+
+def plain_cell(tag, wn, fanout):
+    wp = 2 * wn
+    lines = [f"* {tag}"]
+    lines += inverter(f"{tag}_shape", "in", f"{tag}_a", wn, wp)
+    lines += inverter(f"{tag}_dut", f"{tag}_a", f"{tag}_y", wn, wp)
+    for k in range(fanout):
+        lines += inverter(f"{tag}_load{k}", f"{tag}_y", f"{tag}_z{k}", wn, wp)
+    return lines, f"{tag}_a", f"{tag}_y"
+
+
+def starved_cell(tag, starve_width, fanout):
+    lines = [f"* {tag}"]
+    lines += inverter(f"{tag}_shape", "in", f"{tag}_a", 1, 2)
+    lines += [
+        f"I{tag}_bias vdd {tag}_bias {BIAS_UA}u",
+        f"X{tag}_diode {tag}_bias {tag}_bias 0 0 sg13_lv_nmos w=10u l=1u",
+        f"X{tag}_starve {tag}_y {tag}_bias {tag}_s 0 sg13_lv_nmos w={starve_width}u l=1u",
+        f"X{tag}_dutn {tag}_s {tag}_a 0 0 sg13_lv_nmos w=2u l={LENGTH}",
+        f"X{tag}_dutp {tag}_y {tag}_a vdd vdd sg13_lv_pmos w=1u l={LENGTH}",
+    ]
+    for k in range(fanout):
+        lines += inverter(f"{tag}_load{k}", f"{tag}_y", f"{tag}_z{k}", 1, 2)
+    return lines, f"{tag}_a", f"{tag}_y"
+
+
+def measures(tag, a, y, vdd):
+    mid, low, high = 0.5 * vdd, 0.1 * vdd, 0.9 * vdd
+    # the first input edge after 1 ns is a rise of a, so y falls first
+    window = "td=1n"
+    return [
+        f".meas tran {tag}_tphl trig v({a}) val={mid} rise=1 {window} targ v({y}) val={mid} fall=1 {window}",
+        f".meas tran {tag}_tplh trig v({a}) val={mid} fall=1 {window} targ v({y}) val={mid} rise=1 {window}",
+        f".meas tran {tag}_fall trig v({y}) val={high} fall=1 {window} targ v({y}) val={low} fall=1 {window}",
+        f".meas tran {tag}_rise trig v({y}) val={low} rise=1 {window} targ v({y}) val={high} rise=1 {window}",
+    ]
+
+
+def deck(corner):
+    name, process, vdd, temp, passive = corner
+    cells = []
+    for wn in PLAIN_WIDTHS:
+        for fanout in FANOUTS:
+            tag = f"plain_w{str(wn).replace('.', 'p')}_f{fanout}"
+            cells.append(("plain", wn, 2 * wn, fanout, "", tag, plain_cell(tag, wn, fanout)))
+    for width in STARVE_WIDTHS:
+        for fanout in STARVED_FANOUTS:
+            tag = f"starved_w{width}_f{fanout}"
+            cells.append(("starved", 2.0, 1.0, fanout, width, tag, starved_cell(tag, width, fanout)))
+
+    lines = [
+        f"delay table, corner {name}",
+        f".lib {MODELS}/models/cornerMOSlv.lib mos_{process}",
+        f".lib {MODELS}/models/cornerRES.lib res_{passive}",
+        f".lib {MODELS}/models/cornerCAP.lib cap_{passive}",
+        f".temp {temp}",
+        ".option method=gear reltol=1e-4",
+        f"Vdd vdd 0 {vdd}",
+        # the input edge is 40 ps, as the benches drive clk and data
+        f"Vin in 0 pulse(0 {vdd} 0.5n 40p 40p {PERIOD / 2 - 40e-12} {PERIOD})",
+    ]
+    for cell in cells:
+        body, a, y = cell[6]
+        lines += body
+        lines += measures(cell[5], a, y, vdd)
+    lines += [f".tran 1p {1e-9 + PERIOD}", ".end"]
+    return "\n".join(lines) + "\n", cells
+
+
+def spiceinit(folder):
+    osdi = sorted((MODELS / "osdi").glob("*.osdi"))
+    text = ["set num_threads=1", "set ng_nomodcheck"] + [f"osdi {path}" for path in osdi]
+    (folder / ".spiceinit").write_text("\n".join(text) + "\n")
+
+
+def run(corner, folder):
+    text, cells = deck(corner)
+    path = folder / f"delay_{corner[0]}.sp"
+    path.write_text(text)
+    env = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
+    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=env,
+                            capture_output=True, text=True, timeout=900)
+    log = result.stdout + result.stderr
+    if result.returncode != 0 or re.search(r"^\s*Error", log, re.M):
+        sys.exit(f"ngspice failed at {corner[0]}:\n{log[-2000:]}")
+    values = {}
+    for match in re.finditer(r"^(\S+)\s*=\s*([-+0-9.eE]+)", log, re.M):
+        values[match.group(1).lower()] = float(match.group(2))
+    rows = []
+    for kind, wn, wp, fanout, current, tag, _ in cells:
+        figures = []
+        for edge in ("tphl", "tplh", "fall", "rise"):
+            key = f"{tag}_{edge}".lower()
+            if key not in values:
+                sys.exit(f"measure {key} missing at {corner[0]}")
+            figures.append(f"{values[key] * 1e12:.1f}")
+        rows.append([corner[0], kind, f"{wn:g}", f"{wp:g}", str(fanout), str(current)] + figures)
+    return rows
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--out", default=str(ROOT / "tables/delay_lv.csv"))
+    args = parser.parse_args()
+
+    rows = []
+    with tempfile.TemporaryDirectory(prefix="delay_table_") as scratch:
+        folder = pathlib.Path(scratch)
+        spiceinit(folder)
+        for corner in CORNERS:
+            rows += run(corner, folder)
+
+    header = ["corner", "cell", "wn_um", "wp_um", "fanout", "starve_w_um",
+              "tphl_ps", "tplh_ps", "fall_ps", "rise_ps"]
+    text = ["# generated by scripts/delay_table.py, do not edit",
+            "# l = 0.13 um, 40 ps input edge through a like inverter, delays 50% to 50%, edges 10% to 90%",
+            "# starved rows: 100 uA bias diode w 10u l 1u, starving nmos l 1u of width starve_w_um, loads are 1u/2u inverters",
+            ",".join(header)]
+    text += [",".join(row) for row in rows]
+    pathlib.Path(args.out).write_text("\n".join(text) + "\n")
+
+
+if __name__ == "__main__":
+    main()
