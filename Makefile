@@ -23,6 +23,8 @@ pytest: $(STAMP)
 	$(PYTHON) -m pytest -q tests
 
 signoff: $(STAMP)
+	@echo "open items (signoff/pending):"
+	@cat signoff/pending
 	$(SIGNOFF) run $(CONFIG)
 
 # sizing tables, written into tables/

@@ -2,11 +2,12 @@
 
 .subckt scupl_driver vdd vss tp tn ibias outp outn
 
-* capacitive tap, 23 fF against 17 fF of gate and wire, tap ratio 0.57
-Xtap_p tp gate_p cap_cmim w=3.9u l=3.9u
-Xtap_n tn gate_n cap_cmim w=3.9u l=3.9u
+* capacitive tap, 97 fF against 17 fF of gate and wire, tap ratio 0.85
+* A 0.57 tap left the weakest pulse at 28 mVpp, so the tap was raised to 0.85.
+Xtap_p tp gate_p cap_cmim w=8u l=8u
+Xtap_n tn gate_n cap_cmim w=8u l=8u
 
-* gate bias to vdd, the tank's DC level, 19 kohm for a 240 MHz corner
+* gate bias to vdd, the tank's DC level, 19 kohm for a 73 MHz corner
 Xbias_p vdd gate_p vss rppd w=0.5u l=38u
 Xbias_n vdd gate_n vss rppd w=0.5u l=38u
 

@@ -16,4 +16,8 @@ Xdiode ibias ibias vss vss sg13_lv_nmos w=24u l=0.5u ng=12
 * It gives 1.16 mA at tt, since the bias source's 100 kohm adds 8 uA and the tail
 * drain sits 0.13 V above the diode. At ff 85 C the same effect gives 1.33 mA.
 Xtail tail ibias vss vss sg13_lv_nmos w=240u l=0.5u ng=120
+* The pair source floats while e is low unless something holds it, and its idle
+* voltage then depends on how long the tank has rested, which moved the pulse
+* amplitude by 20% along the pattern. A small bleed of the bias current sets it.
+Xbleed source ibias vss vss sg13_lv_nmos w=2u l=0.5u ng=1
 .ends scupl_pair
