@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/scupl.toml
 STAMP := build/.requirements
 
-.PHONY: all tx test pytest signoff tables bench-% crossings clean
+.PHONY: all tx test pytest signoff tables plots bench-% crossings clean
 
 all: tx
 
@@ -27,6 +27,10 @@ signoff: $(STAMP)
 	@cat signoff/pending
 	$(SIGNOFF) run $(CONFIG)
 
+# datasheet plot of the port at tt, from the last tx run of make test
+plots: $(STAMP)
+	PYTHONPATH=. $(PYTHON) scripts/plot_port.py build/signoff/scupl/spec/tx/tt/port.txt doc/plots/tx_port_tt.png
+
 # sizing tables, written into tables/
 tables: $(STAMP)
 	$(PYTHON) scripts/gmid_table.py
@@ -35,6 +39,23 @@ tables: $(STAMP)
 # one bench at the typical corner, e.g. make bench-startup
 bench-%: $(STAMP)
 	$(SIGNOFF) sim $(CONFIG) $* --corner tt --samples 0
+
+# crossings that the specification's ranges allow, outside CI
+CROSSINGS := ss_cold:temp=85 ss_cold:vdd=1.32 ff_hot:temp=-40 ff_hot:vdd=1.08
+
+crossings: $(STAMP)
+	mkdir -p build/crossings
+	status=0; \
+	for bench in tx startup shaper; do \
+	  for crossing in $(CROSSINGS); do \
+	    corner=$${crossing%%:*}; at=$${crossing#*:}; \
+	    log=build/crossings/$$bench.$$corner.$$at.log; \
+	    $(SIGNOFF) sim $(CONFIG) $$bench --corner $$corner --samples 0 --at $$at > $$log 2>&1 \
+	      || { status=1; echo "MISSED $$bench $$corner $$at, see $$log"; }; \
+	    head -n 1 $$log; grep 'missed' $$log || true; \
+	  done; \
+	done; \
+	exit $$status
 
 clean:
 	rm -rf build

@@ -9,12 +9,13 @@ The core is a cross-coupled NMOS pair on a series-damped tank, with its tail cur
 | pair, each | 70 um / 0.13 um, 35 fingers | 0.58 mA, gm 7.5 mS, gm/ID 12.8 |
 | bias diode | 24 um / 0.5 um, 12 fingers | 108 uA, Vdsat 0.15 V (0.12 V at ss -40 C) |
 | tail | 240 um / 0.5 um, 120 fingers | 1.16 mA |
+| pair source bleed | 2 um / 0.5 um | about 8 uA |
 | run switch | 80 um / 0.13 um | 90 mV drop |
 | idle switch, dummy | 60 um / 0.13 um each | |
 | tail hold cap | cap_cmim 20 um x 20 um, 600 fF | |
 | tank cap | cap_cmim 2.9 um x 2.9 um, 13 fF differential | |
 | dampers | rsil 4 um x 4.4 um, 9.9 ohm | |
-| driver tap | cap_cmim 3.9 um x 3.9 um, 23 fF | tap ratio 0.57 |
+| driver tap | cap_cmim 8 um x 8 um, 97 fF | tap ratio 0.85 |
 | driver gate bias | rppd 0.5 um x 38 um, 19 kohm to vdd | |
 | driver pair, each | 12 um / 0.13 um, 6 fingers | 0.4 mA, gm 3.4 mS |
 | driver loads | rppd 2 um x 2.8 um, 400 ohm | |
@@ -24,7 +25,7 @@ The pair is narrower than the architecture's Budgets section plans (gm/ID 15 at 
 
 ## Results
 
-The startup bench and a development transient deck were run. The deck drives e and eb from pulse sources through kit inverter buffers (6 um / 12 um last stage), with 40 ps source edges, 20 ps of overlap at mid-rail, t_en of 0.6 ns and a 2 ns period. Its envelope and spectrum were read by a throwaway script. S is the time integral of the port envelope, which sets the line PSD (architecture, Amplitude against PSD).
+The table below is from the first core, with a 0.57 driver tap and no source bleed, run in the startup bench and in a development transient deck that is not kept in the project. The deck drives e and eb from pulse sources through kit inverter buffers (6 um / 12 um last stage), with 40 ps source edges, 20 ps of overlap at mid-rail, t_en of 0.6 ns and a 2 ns period. Its envelope and spectrum were read by a throwaway script. S is the time integral of the port envelope, which sets the line PSD (architecture, Amplitude against PSD).
 
 | Corner | margin | fc (GHz) | vpp (mV) | A (mV) | 10% width (ns) | S (mV ns) | least tail drain (V) |
 |---|---|---|---|---|---|---|---|
@@ -52,5 +53,8 @@ The amplitude follows t_en closely, because the envelope still grows when e fall
 These exclude the 6 fF routing of the top. Each switch conducts only once its gate is within about 0.2 V of vdd, so the overlap at mid-rail does not keep the tail current flowing through a handover. The hold cap covers gaps up to about 40 ps.
 
 ## Open items
+
+The figures of the whole transmitter are in the datasheet.
+
 
 The low-supply hot crossings miss the specification's amplitude limit (34.2 and 22.7 mVpp), because the growth rate falls there and a fixed t_en leaves the envelope lower. The cold crossing with bcs resistors reaches S of 15.1 mV ns, close to the 15.4 mV ns that the specification's PSD limit allows. One fixed driver gain cannot serve both ends, so a t_en that tracks the pair's growth is needed. Mismatch has not been run on the core.

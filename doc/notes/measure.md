@@ -37,23 +37,4 @@ The reader rejects a file whose time steps depart from their mean by more than 1
 
 ## Tests
 
-The pytest cases in tests/ build their inputs in the test itself, and `tests/synthetic.py` writes whole tx records with the bench's clock and data timing. They cover a damped sine (centre frequency, energy and width against closed forms), a tone of known power, a pulse train against the line formula, Gaussian band edges, a swapped port sign, a '1' followed by a '0' (the falling-edge slot against one cut at the rising edge), unequal pulses and leakage in both orders, truncated, garbled and missing inputs, and an end-to-end record through the post step with a dropped pulse and an extra one. All 76 cases pass. A mutation pass over 28 single-line faults in the code (a factor of 2 in the line formula or the load, swapped edges, signs and worst picks, a missing mean removal, a disabled truncation check) was caught by the tests every time.
-
-## First tt run
-
-One tx run at tt on the schematic (`signoff sim` with no mismatch samples) went through the post step. The circuits were still being sized, so these figures describe that revision only.
-
-| Figure | Value |
-|---|---|
-| bit_errors | 8 |
-| fc_ghz | 8.39 to 8.43 |
-| width_ns | 1.33 to 1.52 |
-| vpp_mv | 69.4 to 72.0 |
-| energy_dbfj | 6.19 to 8.23 |
-| ringing_db | 7.4 to 32.0 |
-| rising_residual_db | 1.6 to 2.3 |
-| extinction_db | 15.95 |
-| line_psd_dbm_mhz | -34.09 |
-| band_low_ghz_estimate, band_high_ghz_estimate | 7.80, 9.09 |
-
-The envelope of that revision crosses 10% of its peak about 0.5 ns after the launching edge, peaks about 1.65 ns after it and falls below 10% only 2.2 ns after it, so each pulse runs across the next falling edge. Every '0' after a '1' then opens with the previous pulse's tail at 14 to 17 mV, above the pulse threshold, which gives the 8 bit errors, the low extinction and the low ringing. The port swings symmetrically (about +36 and -36 mV), and its baseline averaged over 125 ps moves between -3.0 and +2.4 mV during a pulse.
+The pytest cases in tests/ build their inputs in the test itself, and `tests/synthetic.py` writes whole tx records with the bench's clock and data timing. They cover a damped sine (centre frequency, energy and width against closed forms), a tone of known power, a pulse train against the line formula, Gaussian band edges, a swapped port sign, a '1' followed by a '0' (the falling-edge slot against one cut at the rising edge), unequal pulses and leakage in both orders, truncated, garbled and missing inputs, and an end-to-end record through the post step with a dropped pulse and an extra one. All 76 cases pass. A one-off mutation pass over 28 single-line faults, whose script is not kept, in the code (a factor of 2 in the line formula or the load, swapped edges, signs and worst picks, a missing mean removal, a disabled truncation check) was caught by the tests every time.

@@ -1,0 +1,53 @@
+# SCUPL
+
+SCUPL is a 6 to 10 GHz impulse-radio UWB pulse generator for IHP SG13G2. For every '1' bit of a 500 Mb/s NRZ stream it lets a series-damped LC tank ring for about a nanosecond at 8 GHz and copies that burst to a 100 ohm differential antenna port. A '0' leaves the tank quiet. The tank is an OOK-gated, switched cross-coupled NMOS oscillator whose tail current is steered in and out of the pair, and the current already flowing in one coil half gives each pulse a start of known sign and size.
+
+```
+  clk, data -> scupl_shaper -> e, eb -> scupl_core -> outp, outn (100 ohm antenna)
+                   |                      |  quench switches, pair and tail,
+  ibias ---------->+--------------------->|  tank (cap_cmim, rsil), driver
+                                          +--> lp, ln -> scupl_coil (lumped, 2 x 1.2854 nH)
+```
+
+| Block | File | Contents |
+|---|---|---|
+| scupl_shaper | design/scupl_shaper.sp | static CMOS AND, starved odd inverter chain, make-before-break drivers of e and eb |
+| scupl_core | design/scupl_core.sp | quench, pair, tank and driver, one file each |
+| scupl_coil | design/scupl_coil.sp | lumped coil model, Q of 12 at 8 GHz, outside the core |
+| scupl | design/scupl.sp | top level with routing loads and supply decoupling |
+
+The datasheet (doc/datasheet.md) gives the ports, the operation and the figures over corners. Each design failure met so far has a note in doc/notes/, and the review of the plan is in doc/design_review.rst.
+
+## Results
+
+From `signoff run signoff/scupl.toml` (the run of `make test`), on the schematic with wire estimates. The core is not drawn yet, so no figure is from an extracted layout, and the model rows are not measured.
+
+| Row | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| function_tt, function | 0 bits | 0 | every corner | met |
+| centre_frequency | 7.5 to 8.5 GHz | 7.84 to 8.32 | tt, ff_hot | met |
+| pulse_width | 0.75 to 1.2 ns | 0.878 to 0.996 | ff_hot, ss_cold | met |
+| amplitude | at least 40 mVpp | 42.4 | tt | met |
+| extinction | at least 30 dB | 33.2 | ff_hot | met |
+| extinction_mismatch | at least 30 dB, 10 samples | 33.5 | tt sample 1 | met |
+| ringing | at least 20 dB | 35.7 | ff_hot | met |
+| power | at most 3 mW | 2.87 | tt | met |
+| startup_margin | at least 1.5 | 1.89 | ff_hot | met |
+| psd_peak, band_low, band_high, model_agreement | model rows | | | not measured, the model is not built |
+| amplitude_hot_wcs (own row) | at least 40 mVpp | 20.0 | ss, 1.08 V, 85 C | unmet, open |
+| line_psd_cold_bcs (own row) | at most -41.3 dBm/MHz | -41.14 | ff, 1.32 V, -40 C | unmet, open |
+| energy spread (stretch) | within 1 dB | 2.17 dB | over corners | printed only |
+
+Every open item, with its reason and best figure, is in signoff/pending, which CI prints. The verdict is SIGNOFF OPEN.
+
+## Use
+
+The main job simulates the whole transmitter at the typical corner, prints its figures and writes the port waveform to build/tx_port.png:
+
+    make
+
+The tests run the measurement code's pytest cases and then the whole sign-off:
+
+    make test
+
+Both install the Python packages in requirements.txt. The project needs ngspice 45, the IHP SG13G2 kit in $PDK_ROOT and `signoff`, the project's sign-off tool, on PATH. Only a run that ends in SIGNOFF PASS is signed off. `make crossings` runs the tx, startup and shaper benches at four crossings outside CI, and `make tables` rebuilds the gm/ID and delay tables.
