@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/scupl.toml
 STAMP := build/.requirements
 
-.PHONY: all tx test pytest signoff tables plots bench-% crossings clean
+.PHONY: all tx test pytest signoff tables built-tables plots bench-% crossings clean
 
 all: tx
 
@@ -17,7 +17,7 @@ tx: $(STAMP)
 	$(SIGNOFF) sim $(CONFIG) tx --corner tt --samples 0
 	PYTHONPATH=. $(PYTHON) scripts/plot_port.py build/signoff/scupl.sim.tx/spec/tx/tt/port.txt build/tx_port.png
 
-test: pytest signoff
+test: pytest built-tables signoff
 
 pytest: $(STAMP)
 	$(PYTHON) -m pytest -q tests
@@ -30,6 +30,16 @@ signoff: $(STAMP)
 # datasheet plot of the port at tt, from the last tx run of make test
 plots: $(STAMP)
 	PYTHONPATH=. $(PYTHON) scripts/plot_port.py build/signoff/scupl/spec/tx/tt/port.txt doc/plots/tx_port_tt.png
+
+# sizing tables rebuilt from source into build/tables, which signoff compares with tables/
+built-tables: $(STAMP)
+	$(MAKE) -j2 build/tables/gmid_tt.csv build/tables/delay_lv.csv
+
+build/tables/gmid_tt.csv: scripts/gmid_table.py
+	$(PYTHON) scripts/gmid_table.py --out build/tables --plot build/tables/gmid.png
+
+build/tables/delay_lv.csv: scripts/delay_table.py
+	$(PYTHON) scripts/delay_table.py --out build/tables/delay_lv.csv
 
 # sizing tables, written into tables/
 tables: $(STAMP)

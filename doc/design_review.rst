@@ -55,8 +55,10 @@ its severity, the fix and the test or run that covers it.
        both steering switches off for 20 to 40 ps, and the tail drain falls
        into triode.
      - medium
-     - Make-before-break drive of e and eb from a cross-coupled NAND pair.
-     - shaper bench overlap_ps, and tail_min_v printed by the tx bench
+     - Make-before-break drive of e and eb from cross-sensing gates, and
+       a 600 fF hold cap on the tail drain.
+     - shaper bench overlap_ps (signoff sim and the crossing runs), and
+       tail_min_v printed by the tx bench
    * - A = 32 mV with W = 1.0 ns. The start kick sets the shape factor near
        0.5, so the line PSD reads about -40.7 dBm/MHz.
      - medium
@@ -71,5 +73,6 @@ its severity, the fix and the test or run that covers it.
      - medium
      - Loss budgeted over 12 to 19 ohm. Amplitude and line PSD run at both
        crossings with the sign-off corners.
-     - own rows in the signoff configuration at the crossings (see the
-       datasheet)
+     - own rows amplitude_hot_wcs and line_psd_cold_bcs of the signoff
+       configuration, both still open, and the crossing runs of the
+       datasheet

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """gm/ID tables of sg13_lv_nmos from ngspice sweeps, for sizing the core."""
 
+import argparse
 import csv
 import os
 import pathlib
@@ -141,8 +142,14 @@ def plot(results):
 
 
 def main():
+    global TABLES, PLOT
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--out", default=str(TABLES), help="folder for the tables")
+    parser.add_argument("--plot", default=str(PLOT))
+    args = parser.parse_args()
+    TABLES, PLOT = pathlib.Path(args.out), pathlib.Path(args.plot)
     spiceinit()
-    TABLES.mkdir(exist_ok=True)
+    TABLES.mkdir(parents=True, exist_ok=True)
     results = {}
     for process, temp in CORNERS:
         tables = [sweep(process, temp, length) for length in LENGTHS_UM]

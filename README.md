@@ -16,7 +16,7 @@ SCUPL is a 6 to 10 GHz impulse-radio UWB pulse generator for IHP SG13G2. For eve
 | scupl_coil | design/scupl_coil.sp | lumped coil model, Q of 12 at 8 GHz, outside the core |
 | scupl | design/scupl.sp | top level with routing loads and supply decoupling |
 
-The datasheet (doc/datasheet.md) gives the ports, the operation and the figures over corners. Each design failure met so far has a note in doc/notes/, and the review of the plan is in doc/design_review.rst.
+The SCUPL datasheet gives the ports, the operation and the figures over corners. Each design failure met so far has a short note of its own beside it in doc, and the design review of the plan keeps its findings with the test that covers each.
 
 ## Results
 

@@ -75,7 +75,7 @@ The hot slow crossing misses the specification's amplitude limit by half and the
 | Driver tap raised from 23 fF to 97 fF | the weakest pulse was below the amplitude limit | 28.0 mVpp least at tt, line PSD -45.3 dBm/MHz at ss_cold | 42.4 mVpp least at tt, -42.2 dBm/MHz at ss_cold | tx at three corners |
 | Wider steering switches, wider tail mirror, 600 fF on the tail drain | the tail drain fell into triode at each handover | 0.13 V least at ss_cold | 0.34 V least at ss_cold | development deck, then tx at ss_cold |
 
-The notes in doc/notes/ give the cause and the fix of each of these, with the runs that showed them. Tank capacitance is budgeted on the schematic only, because nothing is extracted yet.
+The design notes give the cause and the fix of each of these, with the runs that showed them. Tank capacitance is budgeted on the schematic only, because nothing is extracted yet.
 
 ## Sizes
 

@@ -21,11 +21,11 @@ The core is a cross-coupled NMOS pair on a series-damped tank, with its tail cur
 | driver loads | rppd 2 um x 2.8 um, 400 ohm | |
 | driver tail | 168 um / 0.5 um, 84 fingers | 0.8 mA |
 
-The pair is narrower than the architecture's Budgets section plans (gm/ID 15 at 0.5 mA would need 115 um). The pair's own capacitance sets the tank frequency, and 115 um lands the tank near 7.3 GHz even with no tank cap. At 70 um the pair still gives more than 7.4 mS at every corner, because the tail mirror delivers more than 1.0 mA.
+The pair is narrower than the SCUPL architecture plans in Budgets (gm/ID 15 at 0.5 mA would need 115 um). The pair's own capacitance sets the tank frequency, and 115 um lands the tank near 7.3 GHz even with no tank cap. At 70 um the pair still gives more than 7.4 mS at every corner, because the tail mirror delivers more than 1.0 mA.
 
 ## Results
 
-The table below is from the first core, with a 0.57 driver tap and no source bleed, run in the startup bench and in a development transient deck that is not kept in the project. The deck drives e and eb from pulse sources through kit inverter buffers (6 um / 12 um last stage), with 40 ps source edges, 20 ps of overlap at mid-rail, t_en of 0.6 ns and a 2 ns period. Its envelope and spectrum were read by a throwaway script. S is the time integral of the port envelope, which sets the line PSD (architecture, Amplitude against PSD).
+The table below is from the first core, with a 0.57 driver tap and no source bleed, run in the startup bench and in a development transient deck that is not kept in the project. The deck drives e and eb from pulse sources through kit inverter buffers (6 um / 12 um last stage), with 40 ps source edges, 20 ps of overlap at mid-rail, t_en of 0.6 ns and a 2 ns period. Its envelope and spectrum were read by a throwaway script. S is the time integral of the port envelope, which sets the line PSD (SCUPL architecture, Amplitude against PSD).
 
 | Corner | margin | fc (GHz) | vpp (mV) | A (mV) | 10% width (ns) | S (mV ns) | least tail drain (V) |
 |---|---|---|---|---|---|---|---|

@@ -1,6 +1,6 @@
 # Measurement code
 
-The tx bench writes the antenna port, the clock and the data to port.txt, and its post step reads them with the `scupl` package. The port voltage is v(outp) minus v(outn) into the 100 ohm antenna. Each bit's slot runs from its launching falling clock edge to the next falling edge, as the architecture gives it in Bit timing, and the last slot ends one bit period after its edge. The same package serves the model bench, whose long stream goes through `stream_psd`.
+The tx bench writes the antenna port, the clock and the data to port.txt, and its post step reads them with the `scupl` package. The port voltage is v(outp) minus v(outn) into the 100 ohm antenna. Each bit's slot runs from its launching falling clock edge to the next falling edge, as the SCUPL architecture gives it in Bit timing, and the last slot ends one bit period after its edge. The same package serves the model bench, whose long stream goes through `stream_psd`.
 
 ## Figures
 
