@@ -33,13 +33,10 @@ plots: $(STAMP)
 
 # sizing tables rebuilt from source into build/tables, which signoff compares with tables/
 built-tables: $(STAMP)
-	$(MAKE) -j2 build/tables/gmid_tt.csv build/tables/delay_lv.csv
-
-build/tables/gmid_tt.csv: scripts/gmid_table.py
-	$(PYTHON) scripts/gmid_table.py --out build/tables --plot build/tables/gmid.png
-
-build/tables/delay_lv.csv: scripts/delay_table.py
-	$(PYTHON) scripts/delay_table.py --out build/tables/delay_lv.csv
+	mkdir -p build/tables
+	$(PYTHON) scripts/gmid_table.py --out build/tables --plot build/tables/gmid.png & gmid=$$!; \
+	$(PYTHON) scripts/delay_table.py --out build/tables/delay_lv.csv & delay=$$!; \
+	wait $$gmid && wait $$delay
 
 # sizing tables, written into tables/
 tables: $(STAMP)
