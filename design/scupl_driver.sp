@@ -11,16 +11,18 @@ Xtap_n tn gate_n cap_cmim w=8u l=8u
 Xbias_p vdd gate_p vss rppd w=0.5u l=38u
 Xbias_n vdd gate_n vss rppd w=0.5u l=38u
 
-* driver pair, 0.4 mA a side at gm/ID 8.4, gm 3.4 mS, Vdsat 0.22 V
+* driver pair, 0.23 mA a side, gm about 2.6 mS
 Xdrive_p outn gate_p source vss sg13_lv_nmos w=12u l=0.13u ng=6
 Xdrive_n outp gate_n source vss sg13_lv_nmos w=12u l=0.13u ng=6
 
-* drain loads, 400 ohm, 0.16 V of drop
+* drain loads, 400 ohm, 0.09 V of drop
 Xload_p vdd outp vss rppd w=2u l=2.8u
 Xload_n vdd outn vss rppd w=2u l=2.8u
 
-* driver tail, 84 diode fingers of 12, 0.8 mA at tt
-Xtail source ibias vss vss sg13_lv_nmos w=168u l=0.5u ng=84
+* driver tail, 48 diode fingers of 12, 0.46 mA at tt
+* The lower tail sets the port amplitude for the spread that the hot tail leaves,
+* and it returns the power that the hot tail takes.
+Xtail source ibias vss vss sg13_lv_nmos w=96u l=0.5u ng=48
 
 * driver wiring, short runs inside the driver
 Xwire_gate_p gate_p vss cparasitic c=2f

@@ -46,19 +46,16 @@ Xephase_db_p xb db ephase_top vdd sg13_lv_pmos w=12u l=0.13u
 Xedrive_n e xb vss vss sg13_lv_nmos w=6u l=0.13u ; 40 fF of gate and wire, 45 ps edges
 Xedrive_p e xb vdd vdd sg13_lv_pmos w=12u l=0.13u
 
-* eb phase, h = not (c + d + ebar)
-* eb falls only once ebar has seen e past mid-rail, and e falls only once ebbar
-* has seen eb past mid-rail, so the two steering gates always overlap high.
+* eb phase, h = not (c + d)
+* eb falls one gate after e rises, since both start from a, so the launch overlap
+* is 75 to 180 ps and eb stays low for most of e. e falls only once ebbar has seen
+* eb past mid-rail, so the end keeps its make-before-break overlap.
 Xbphase_c_n h c vss vss sg13_lv_nmos w=1u l=0.13u
 Xbphase_d_n h d vss vss sg13_lv_nmos w=4u l=0.13u
-Xbphase_e_n h ebar vss vss sg13_lv_nmos w=1u l=0.13u
 Xbphase_d_p bphase_upper d vdd vdd sg13_lv_pmos w=6u l=0.13u
-Xbphase_c_p bphase_lower c bphase_upper vdd sg13_lv_pmos w=8u l=0.13u
-Xbphase_e_p h ebar bphase_lower vdd sg13_lv_pmos w=8u l=0.13u ; last to switch, next to h
+Xbphase_c_p h c bphase_upper vdd sg13_lv_pmos w=8u l=0.13u
 Xbdrive_n eb h vss vss sg13_lv_nmos w=8u l=0.13u ; 70 fF of gate and wire
 Xbdrive_p eb h vdd vdd sg13_lv_pmos w=16u l=0.13u
-Xesense_n ebar e vss vss sg13_lv_nmos w=2u l=0.13u
-Xesense_p ebar e vdd vdd sg13_lv_pmos w=4u l=0.13u
 Xbsense_n ebbar eb vss vss sg13_lv_nmos w=2u l=0.13u
 Xbsense_p ebbar eb vdd vdd sg13_lv_pmos w=4u l=0.13u
 
@@ -69,7 +66,6 @@ Xwire_n2 n2 vss cparasitic c=1f
 Xwire_d d vss cparasitic c=2f
 Xwire_db db vss cparasitic c=1f
 Xwire_xb xb vss cparasitic c=1f
-Xwire_ebar ebar vss cparasitic c=2f
 Xwire_h h vss cparasitic c=1f
 Xwire_ebbar ebbar vss cparasitic c=2f
 .ends scupl_shaper

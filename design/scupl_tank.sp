@@ -5,12 +5,15 @@
 * driver currents. It also needs a quarter of the area of grounded caps.
 .subckt scupl_tank lp ln tp tn vss
 
-* series dampers, 9.9 ohm each with contacts, 4 um wide for the 1.2 mA idle current
-Xdamper_p lp tp vss rsil w=4u l=4.4u
-Xdamper_n ln tn vss rsil w=4u l=4.4u
+* series dampers, about 7.5 ohm each with contacts, 4 um wide for 1.7 mA idle at ff 85 C
+* rsil moves by 3100 ppm/K and 14% with its corner while the coil's 5.4 ohm holds,
+* so a shorter damper leaves less of the loss to drift and the growth rate falls
+* less hot.
+Xdamper_p lp tp vss rsil w=4u l=3u
+Xdamper_n ln tn vss rsil w=4u l=3u
 
 * tank capacitor, 13 fF differential
 * The pair, switches, tap and wires already give about 260 fF a node, so this cap
-* only trims fc to 8.0 GHz at tt.
+* only trims fc to 8.3 GHz at tt.
 Xcap tp tn cap_cmim w=2.9u l=2.9u
 .ends scupl_tank

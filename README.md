@@ -25,18 +25,18 @@ From `signoff run signoff/scupl.toml` (the run of `make test`), on the schematic
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
 | function_tt, function | 0 bits | 0 | every corner | met |
-| centre_frequency | 7.5 to 8.5 GHz | 7.84 to 8.32 | tt, ff_hot | met |
-| pulse_width | 0.75 to 1.2 ns | 0.878 to 0.996 | ff_hot, ss_cold | met |
-| amplitude | at least 40 mVpp | 42.4 | tt | met |
-| extinction | at least 30 dB | 33.2 | ff_hot | met |
-| extinction_mismatch | at least 30 dB, 10 samples | 33.5 | tt sample 1 | met |
-| ringing | at least 20 dB | 35.7 | ff_hot | met |
-| power | at most 3 mW | 2.87 | tt | met |
-| startup_margin | at least 1.5 | 1.89 | ff_hot | met |
+| centre_frequency | 7.5 to 8.5 GHz | 8.11 to 8.32 | ff_hot, tt | met |
+| pulse_width | 0.75 to 1.2 ns | 0.901 to 1.154 | ff_hot, ss_cold | met |
+| amplitude | at least 40 mVpp | 41.3 | ff_hot | met |
+| extinction | at least 30 dB | 32.8 | ff_hot | met |
+| extinction_mismatch | at least 30 dB, 10 samples | 37.3 | tt sample 6 | met |
+| ringing | at least 20 dB | 31.3 | ff_hot | met |
+| power | at most 3 mW | 2.67 | tt | met |
+| startup_margin | at least 1.5 | 2.38 | ss_cold | met |
 | psd_peak, band_low, band_high, model_agreement | model rows | | | not measured, the model is not built |
-| amplitude_hot_wcs (own row) | at least 40 mVpp | 20.0 | ss, 1.08 V, 85 C | unmet, open |
-| line_psd_cold_bcs (own row) | at most -41.3 dBm/MHz | -41.14 | ff, 1.32 V, -40 C | unmet, open |
-| energy spread (stretch) | within 1 dB | 2.17 dB | over corners | printed only |
+| amplitude_hot_wcs (own row) | at least 40 mVpp | 41.3 | ss, 1.08 V, 85 C | met |
+| line_psd_cold_bcs (own row) | at most -41.3 dBm/MHz | -41.46 | ff, 1.32 V, -40 C | met |
+| energy spread (stretch) | within 1 dB | 3.84 dB | over corners | printed only, unmet |
 
 Every open item, with its reason and best figure, is in signoff/pending, which CI prints. The verdict is SIGNOFF OPEN.
 

@@ -1,14 +1,16 @@
 # SCUPL datasheet
 
-SCUPL emits one gated LC-tank pulse at about 8 GHz for every '1' bit of a 500 Mb/s NRZ stream into a 100 ohm differential antenna port. The clock's falling edge launches each pulse. A '0' leaves the tank quiet, and the pulse of a '1' has decayed more than 35 dB below its peak before the next falling edge.
+SCUPL emits one gated LC-tank pulse at about 8 GHz for every '1' bit of a 500 Mb/s NRZ stream into a 100 ohm differential antenna port. The clock's falling edge launches each pulse. A '0' leaves the tank quiet, and the pulse of a '1' has decayed more than 31 dB below its peak before the next falling edge.
 
 ## Operation
 
-The shaper forms c = clk AND data with a NAND2 and an inverter. Data may change only while clk is low, so c falls only at a falling clock edge. A three-inverter chain whose middle stage is starved from the bias current gives d, the delayed complement of c, and the e gate is high from the fall of c until d rises. e and eb come from a pair of cross-sensing gates, so eb falls only after e has passed mid-rail and e falls only after eb has passed mid-rail, and the tail current always has a path.
+The shaper forms c = clk AND data with a NAND2 and an inverter. Data may change only while clk is low, so c falls only at a falling clock edge. A three-inverter chain whose middle stage is starved from the bias current gives d, the delayed complement of c, and the e gate is high from the fall of c until d rises. eb is a NOR of c and d, so it falls one gate after e rises. e senses eb and falls only after eb has risen past mid-rail, so the tail current always has a path at the end of a pulse, where a gap would pull the tail drain into triode.
 
-In idle, eb holds the idle switch on, and the whole tail current (about 1.16 mA at tt) flows from the tank node tp through the p coil half. When e rises, the run switch steers the current into the common source of the cross-coupled pair, and the current already flowing in the p coil half becomes a differential start of known sign. The pair's negative conductance exceeds the tank loss by about two times, so the envelope grows until e falls. The current then returns to tp and the tank decays through the coil loss and the two rsil dampers. The pulse width is therefore set by the shaper delay and the damping. We never rely on a random start, so no bench uses an initial condition.
+In idle, eb holds the idle switch on, and the whole tail current (1.39 mA at tt, 0.96 mA at ss_cold and 1.87 mA at ff_hot in an operating point of the core with e low) flows from the tank node tp through the p coil half. When e rises, the run switch steers the current into the common source of the cross-coupled pair, and the current already flowing in the p coil half becomes a differential start of known sign. The pair's negative conductance exceeds the tank loss by 2.0 to 3.1 times, so the envelope grows until e falls. The current then returns to tp and the tank decays through the coil loss and the two 7.5 ohm rsil dampers. The pulse width is therefore set by the shaper delay and the damping. We never rely on a random start, so no bench uses an initial condition.
 
-A capacitive tap (97 fF on 17 fF of gate, ratio 0.85) feeds a differential common-source driver with 400 ohm rppd loads and a 0.8 mA mirror tail. It isolates the tank from the antenna and gives the port a defined source impedance of about 44 ohm a side. A small bleed of the bias current holds the pair's common source at a fixed voltage in every idle slot, so every pulse starts alike.
+The tail is two mirrors of the bias input. The main tail is a plain mirror of 0.9 mA. The hot tail is a wide device whose gate sits at 0.8 of the bias-diode voltage, in moderate inversion, so its current rises with temperature from 0.19 mA at ss -40 C to 0.74 mA at ff 85 C. It makes up for the pair's lower gm/ID and the hot rsil's higher loss, which otherwise slow the envelope's growth when hot.
+
+A capacitive tap (97 fF on 17 fF of gate, ratio 0.85) feeds a differential common-source driver with 400 ohm rppd loads and a 0.46 mA mirror tail. It isolates the tank from the antenna and gives the port a defined source impedance of about 44 ohm a side. A small bleed of the bias current holds the pair's common source at a fixed voltage in every idle slot, so every pulse starts alike.
 
 ## Ports
 
@@ -29,25 +31,25 @@ All figures in this section come from the tx, power and startup benches in the `
 | Figure | tt (1.2 V, 27 C) | ss_cold (1.08 V, -40 C, wcs) | ff_hot (1.32 V, 85 C, bcs) | Limit |
 |---|---|---|---|---|
 | bit errors | 0 | 0 | 0 | 0 |
-| fc (GHz) | 7.84 to 7.94 | 8.03 to 8.09 | 8.25 to 8.32 | 7.5 to 8.5 |
-| 10% width (ns) | 0.923 to 0.948 | 0.991 to 0.996 | 0.878 to 0.891 | 0.75 to 1.2 |
-| amplitude (mVpp) | 42.4 to 52.8 | 45.1 to 48.4 | 49.1 to 51.8 | at least 40 |
-| extinction (dB) | 36.5 | 39.5 | 33.2 | at least 30 |
-| ringing at the next onset (dB) | 39.8 to 51.1 | 48.5 to 61.3 | 35.7 to 39.2 | at least 20 |
-| residual at the rising edge (dB) | 14.8 to 15.4 | 0.7 to 1.0 | 19.0 to 20.0 | printed only |
-| pulse energy (dBfJ) | -0.62 to 0.86 | 0.82 to 1.18 | -0.99 to -0.41 | stretch, within 1 dB over corners |
-| line PSD estimate (dBm/MHz) | -43.9 | -42.2 | -45.2 | model row at most -41.3 |
-| -10 dB band estimate (GHz) | 6.51 to 9.05 | 7.02 to 9.19 | 6.93 to 9.76 | model rows, 6 to 10 |
-| least tail-drain voltage (V) | 0.511 | 0.344 | 0.690 | printed only |
-| start-up margin | 1.95 | 2.13 | 1.89 | at least 1.5 |
-| start-up resonance (GHz) | 8.11 | 8.03 | 8.15 | printed only |
-| power, all ones (mW) | 2.87 | | | at most 3, tt only |
+| fc (GHz) | 8.28 to 8.32 | 8.26 to 8.28 | 8.11 to 8.19 | 7.5 to 8.5 |
+| 10% width (ns) | 0.972 to 0.977 | 1.15 | 0.901 to 0.910 | 0.75 to 1.2 |
+| amplitude (mVpp) | 49.4 to 53.3 | 45.3 to 47.5 | 41.3 to 42.8 | at least 40 |
+| extinction (dB) | 38.9 | 43.0 | 32.8 | at least 30 |
+| ringing at the next onset (dB) | 36.6 to 48.6 | 46.1 to 54.5 | 31.3 to 39.6 | at least 20 |
+| residual at the rising edge (dB) | 12.1 to 12.7 | 2.2 | 17.2 to 18.2 | printed only |
+| pulse energy (dBfJ) | -0.01 to 0.69 | 1.16 to 1.53 | -2.31 to -1.87 | stretch, within 1 dB over corners |
+| line PSD estimate (dBm/MHz) | -43.5 | -41.6 | -47.5 | model row at most -41.3 |
+| -10 dB band estimate (GHz) | 7.13 to 9.67 | 7.40 to 9.27 | 6.46 to 10.03 | model rows, 6 to 10 |
+| least tail-drain voltage (V) | 0.498 | 0.354 | 0.643 | printed only |
+| start-up margin | 2.45 | 2.38 | 2.60 | at least 1.5 |
+| start-up resonance (GHz) | 8.16 | 8.10 | 8.18 | printed only |
+| power, all ones (mW) | 2.67 | | | at most 3, tt only |
 
-Under ten fixed-seed mismatch samples at tt, extinction runs from 33.5 to 38.2 dB and the amplitude from 32.5 to 59.5 mVpp. Only extinction is held to a limit under mismatch, but the amplitude spread shows how little margin the growing envelope leaves.
+Under ten fixed-seed mismatch samples at tt, extinction runs from 37.3 to 39.6 dB, the amplitude from 39.7 to 55.8 mVpp and the line PSD estimate from -44.3 to -42.8 dBm/MHz. Only extinction is held to a limit under mismatch, but one sample's weakest pulse falls below 40 mVpp, which shows how little margin the growing envelope leaves.
 
-The residual at the rising clock edge is large at ss_cold (under 1 dB) because the pulse is still decaying 1 ns after launch there. This is harmless, because only falling edges launch pulses, and at the next launching edge it is 48 dB down.
+The residual at the rising clock edge is large at ss_cold (2.2 dB) because the pulse is still decaying 1 ns after launch there. This is harmless, because only falling edges launch pulses, and at the next launching edge it is 46 dB down.
 
-The line PSD estimate takes the mean '1' pulse of the run and places OOK lines at multiples of 500 MHz. It is an early estimate only, and the binding PSD row belongs to the model, which is not built yet. The energy spread over corners is 2.17 dB against the stretch row's 1 dB.
+The line PSD estimate takes the mean '1' pulse of the run and places OOK lines at multiples of 500 MHz. It is an early estimate only, and the binding PSD row belongs to the model, which is not built yet. The energy spread over corners is 3.84 dB against the stretch row's 1 dB. The upper band edge estimate at ff_hot is 10.03 GHz, just above the specification's 10 GHz, and is the first thing to check once the model exists.
 
 ![Antenna port at tt](plots/tx_port_tt.png)
 
@@ -59,12 +61,12 @@ These figures come from `make crossings`, which runs the tx, startup and shaper 
 
 | Crossing | amplitude (mVpp) | line PSD estimate (dBm/MHz) | width (ns) | fc (GHz) | extinction (dB) | margin | t_en (ns) |
 |---|---|---|---|---|---|---|---|
-| ss, 1.08 V, 85 C, wcs | 20.0 to 22.8 | -52.2 | 0.887 to 0.891 | 7.76 to 7.79 | 30.7 | 1.53 | 0.80 to 0.82 |
-| ff, 1.32 V, -40 C, bcs | 68.2 to 77.3 | -41.1 | 0.936 to 0.943 | 8.23 to 8.25 | 34.6 | 2.61 | 0.48 to 0.49 |
-| ff, 1.08 V, 85 C, bcs | 46.0 to 49.5 | -44.7 | 0.880 to 0.896 | 7.99 to 8.07 | 38.0 | 1.78 | 0.58 to 0.59 |
-| ss, 1.32 V, -40 C, wcs | 51.8 to 54.1 | -42.1 | 0.946 to 0.967 | 7.93 to 8.12 | 36.7 | 2.33 | 0.62 to 0.63 |
+| ss, 1.08 V, 85 C, wcs | 41.3 to 41.6 | -43.0 | 1.03 to 1.04 | 8.19 to 8.22 | 41.3 | 2.02 | 0.81 to 0.82 |
+| ff, 1.32 V, -40 C, bcs | 57.8 to 60.0 | -41.46 | 0.870 to 0.881 | 8.28 to 8.31 | 35.8 | 3.07 | 0.47 to 0.49 |
+| ff, 1.08 V, 85 C, bcs | 40.1 to 46.7 | -44.3 | 0.890 to 0.904 | 8.29 to 8.32 | 39.0 | 2.44 | |
+| ss, 1.32 V, -40 C, wcs | 44.3 to 46.7 | -45.5 | 1.02 to 1.03 | 8.21 to 8.27 | 36.0 | 2.62 | 0.61 to 0.62 |
 
-The hot slow crossing misses the specification's amplitude limit by half and the cold fast crossing misses the PSD limit by 0.16 dB. Both rows are open. The envelope still grows when e falls, so the amplitude goes roughly as the exponential of the enable time over the growth time constant. The growth slows when hot, where the pair's gm/ID falls and hot wcs rsil adds loss, and it speeds up when cold. The shaper's enable time follows process and supply but not this temperature effect, so a fixed driver gain cannot serve both ends. The next attempt makes the enable track the growth.
+Every tx row holds at the four crossings, but with little margin. The hot slow crossing clears the amplitude limit by 1.3 mV, the fast hot crossing at low supply by 0.1 mV on its first pulse, and the cold fast crossing clears the PSD estimate's limit by 0.16 dB. The first design missed the first two by far (20.0 mVpp hot slow, -41.14 dBm/MHz cold fast), because the envelope still grows when e falls and its growth slowed hot and sped up cold while the enable time did not follow. The hot tail, the shorter dampers and the earlier fall of eb narrowed that spread. The design notes keep the record of both attempts.
 
 ## What changed and why
 
@@ -74,6 +76,7 @@ The hot slow crossing misses the specification's amplitude limit by half and the
 | Bleed of about 8 uA on the pair's common source | the floating source made each pulse depend on the idle time before it | 25.7 to 31.2 mVpp at tt, 28.4 to 33.1 at ff_hot | 28.0 to 35.6 at tt, 34.6 to 35.9 at ff_hot | tx at tt and ff_hot |
 | Driver tap raised from 23 fF to 97 fF | the weakest pulse was below the amplitude limit | 28.0 mVpp least at tt, line PSD -45.3 dBm/MHz at ss_cold | 42.4 mVpp least at tt, -42.2 dBm/MHz at ss_cold | tx at three corners |
 | Wider steering switches, wider tail mirror, 600 fF on the tail drain | the tail drain fell into triode at each handover | 0.13 V least at ss_cold | 0.34 V least at ss_cold | development deck, then tx at ss_cold |
+| eb from a NOR2 of c and d, a hot tail beside the main tail, dampers from 9.9 to 7.5 ohm, driver tail from 0.8 to 0.46 mA | amplitude hot and PSD cold at the crossings | 20.0 mVpp at ss 85 C wcs, -41.14 dBm/MHz at ff -40 C bcs, 2.87 mW | 41.3 mVpp, -41.46 dBm/MHz, 2.67 mW | tx and power in `signoff run`, `make crossings` |
 
 The design notes give the cause and the fix of each of these, with the runs that showed them. Tank capacitance is budgeted on the schematic only, because nothing is extracted yet.
 

@@ -8,24 +8,25 @@ The core is a cross-coupled NMOS pair on a series-damped tank, with its tail cur
 |---|---|---|
 | pair, each | 70 um / 0.13 um, 35 fingers | 0.58 mA, gm 7.5 mS, gm/ID 12.8 |
 | bias diode | 24 um / 0.5 um, 12 fingers | 108 uA, Vdsat 0.15 V (0.12 V at ss -40 C) |
-| tail | 240 um / 0.5 um, 120 fingers | 1.16 mA |
+| main tail | 190 um / 0.5 um, 95 fingers | 0.9 mA |
+| hot tail | 330 um / 0.5 um, gate at 0.8 of the diode voltage from an rhigh divider | 0.19 mA at ss -40 C, 0.45 mA at tt, 0.74 mA at ff 85 C |
 | pair source bleed | 2 um / 0.5 um | about 8 uA |
 | run switch | 80 um / 0.13 um | 90 mV drop |
 | idle switch, dummy | 60 um / 0.13 um each | |
 | tail hold cap | cap_cmim 20 um x 20 um, 600 fF | |
 | tank cap | cap_cmim 2.9 um x 2.9 um, 13 fF differential | |
-| dampers | rsil 4 um x 4.4 um, 9.9 ohm | |
+| dampers | rsil 4 um x 3 um, about 7.5 ohm | |
 | driver tap | cap_cmim 8 um x 8 um, 97 fF | tap ratio 0.85 |
 | driver gate bias | rppd 0.5 um x 38 um, 19 kohm to vdd | |
-| driver pair, each | 12 um / 0.13 um, 6 fingers | 0.4 mA, gm 3.4 mS |
+| driver pair, each | 12 um / 0.13 um, 6 fingers | 0.23 mA |
 | driver loads | rppd 2 um x 2.8 um, 400 ohm | |
-| driver tail | 168 um / 0.5 um, 84 fingers | 0.8 mA |
+| driver tail | 96 um / 0.5 um, 48 fingers | 0.46 mA |
 
 The pair is narrower than the SCUPL architecture plans in Budgets (gm/ID 15 at 0.5 mA would need 115 um). The pair's own capacitance sets the tank frequency, and 115 um lands the tank near 7.3 GHz even with no tank cap. At 70 um the pair still gives more than 7.4 mS at every corner, because the tail mirror delivers more than 1.0 mA.
 
 ## Results
 
-The table below is from the first core, with a 0.57 driver tap and no source bleed, run in the startup bench and in a development transient deck that is not kept in the project. The deck drives e and eb from pulse sources through kit inverter buffers (6 um / 12 um last stage), with 40 ps source edges, 20 ps of overlap at mid-rail, t_en of 0.6 ns and a 2 ns period. Its envelope and spectrum were read by a throwaway script. S is the time integral of the port envelope, which sets the line PSD (SCUPL architecture, Amplitude against PSD).
+The table below is from the first core, with a 0.57 driver tap, no source bleed, one 240 um tail, 9.9 ohm dampers and a 0.8 mA driver tail, run in the startup bench and in a development transient deck that is not kept in the project. The deck drives e and eb from pulse sources through kit inverter buffers (6 um / 12 um last stage), with 40 ps source edges, 20 ps of overlap at mid-rail, t_en of 0.6 ns and a 2 ns period. Its envelope and spectrum were read by a throwaway script. S is the time integral of the port envelope, which sets the line PSD (SCUPL architecture, Amplitude against PSD).
 
 | Corner | margin | fc (GHz) | vpp (mV) | A (mV) | 10% width (ns) | S (mV ns) | least tail drain (V) |
 |---|---|---|---|---|---|---|---|

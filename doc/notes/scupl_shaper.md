@@ -1,12 +1,12 @@
 # Shaper notes
 
-The shaper gates the clock with the data in a NAND2 and an inverter, delays c through a three-inverter chain whose middle stage is starved from the bias current, and drives the two steering gates from a pair of cross-sensing gates. The e gate is the NAND of (c + d) and eb, written as an AOI21 on a and db followed by an inverter, so that the launch path from clk to e is three gates. The eb gate is a NOR3 of c, d and the complement of e followed by an inverter. Each side senses the other's output net through one inverter, so eb falls only after e is past mid-rail and e falls only after eb is past mid-rail.
+The shaper gates the clock with the data in a NAND2 and an inverter, delays c through a three-inverter chain whose middle stage is starved from the bias current, and drives the two steering gates from a pair of cross-sensing gates. The e gate is the NAND of (c + d) and eb, written as an AOI21 on a and db followed by an inverter, so that the launch path from clk to e is three gates. The eb gate is a NOR2 of c and d followed by an inverter, so eb falls one gate after e rises. The e side senses eb through one inverter, so e falls only after eb is past mid-rail and the end of each pulse is make-before-break. The first shaper also sensed e in a NOR3 on the eb side, which held eb high for 150 to 300 ps after e rose and left eb low for only about 250 ps of a 600 ps enable. The NOR2 cut the launch overlap to 75 to 180 ps.
 
 The starved stage has a 14u/0.5u starving device, mirrored from the core's 24u/0.5u bias diode, between its output and a 2u switch. A 10 kohm rppd and a 0.94 pF cap_cmim filter the bias, which keeps the ripple on the local bias near 10 mV.
 
 ## Results
 
-These figures come from the shaper bench on the schematic, with the placeholder switch load (one 20u/0.13u gate on e, two on eb, 6 fF of wire each). The crossings were run outside signoff with the same deck.
+These figures come from the first shaper, with the NOR3 eb gate, in the shaper bench on the schematic, with the placeholder switch load (one 20u/0.13u gate on e, two on eb, 6 fF of wire each). The crossings were run outside signoff with the same deck.
 
 | Corner | t_en (ns) | e delay (ps) | overlap (ps) | e rise/fall (ps) | eb rise/fall (ps) | supply, all ones (uA) |
 |---|---|---|---|---|---|---|
