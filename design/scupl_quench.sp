@@ -2,7 +2,7 @@
 
 .subckt scupl_quench tp tn source tail e eb vss
 
-* run switch, 1.2 mA in triode, 90 mV drop at tt
+* run switch, 1.4 mA in triode at tt
 Xrun source e tail vss sg13_lv_nmos w=80u l=0.13u ng=40
 
 * idle switch, takes the tail current from tp, tail drain 0.38 V at ss -40 C

@@ -5,7 +5,7 @@
 * driver currents. It also needs a quarter of the area of grounded caps.
 .subckt scupl_tank lp ln tp tn vss
 
-* series dampers, about 7.5 ohm each with contacts, 4 um wide for 1.7 mA idle at ff 85 C
+* series dampers, about 7.5 ohm each with contacts, 4 um wide for 1.9 mA idle at ff 85 C
 * rsil moves by 3100 ppm/K and 14% with its corner while the coil's 5.4 ohm holds,
 * so a shorter damper leaves less of the loss to drift and the growth rate falls
 * less hot.
