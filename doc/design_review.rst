@@ -72,7 +72,9 @@ its severity, the fix and the test or run that covers it.
        and never show it.
      - medium
      - Loss budgeted over 12 to 19 ohm. Amplitude and line PSD run at both
-       crossings with the sign-off corners.
+       crossings with the sign-off corners. A hot tail whose current rises
+       with temperature, shorter dampers and an earlier fall of eb hold
+       both.
      - own rows amplitude_hot_wcs and line_psd_cold_bcs of the signoff
-       configuration, both still open, and the crossing runs of the
-       datasheet
+       configuration, met after a second attempt, and the crossing
+       runs of the datasheet
