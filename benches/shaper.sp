@@ -1,11 +1,11 @@
 SCUPL shaper, pulse width, launch delay and steering overlap
 
-* steering switch gates of the core, one on e and two on eb, with 40 um of wire each
+* steering switch gates of the core, run switch on e and idle switch on eb,
+* with 40 um of wire each
 .subckt switch_load e eb vss
-Vchannel channel vss 0.4
-Xswitch_e channel e channel vss sg13_lv_nmos w=20u l=0.13u
-Xswitch_eb1 channel eb channel vss sg13_lv_nmos w=20u l=0.13u
-Xswitch_eb2 channel eb channel vss sg13_lv_nmos w=20u l=0.13u
+Vchannel channel vss 0.45
+Xswitch_e channel e channel vss sg13_lv_nmos w=80u l=0.13u ng=40
+Xswitch_eb channel eb channel vss sg13_lv_nmos w=60u l=0.13u ng=30
 Xwire_e e vss cparasitic c=6f
 Xwire_eb eb vss cparasitic c=6f
 .ends switch_load

@@ -30,6 +30,7 @@ Xhot_cap hot_gate vss cap_cmim w=10u l=10u ; keeps tail kicks off the divider
 
 * The pair source floats while e is low unless something holds it, and its idle
 * voltage then depends on how long the tank has rested, which moved the pulse
-* amplitude by 20% along the pattern. A small bleed of the bias current sets it.
+* amplitude by 20% along the pattern. A small bleed of the bias current sets it,
+* about 8 uA from a twelfth of the diode.
 Xbleed source ibias vss vss sg13_lv_nmos w=2u l=0.5u ng=1
 .ends scupl_pair

@@ -5,7 +5,7 @@
 * run switch, 1.4 mA in triode at tt
 Xrun source e tail vss sg13_lv_nmos w=80u l=0.13u ng=40
 
-* idle switch, takes the tail current from tp, tail drain 0.38 V at ss -40 C
+* idle switch, takes the tail current from tp, tail drain 0.35 V least at ss -40 C
 Xidle tp eb tail vss sg13_lv_nmos w=60u l=0.13u ng=30
 
 * dummy, matches the idle switch drain on tn

@@ -47,7 +47,7 @@ Xedrive_n e xb vss vss sg13_lv_nmos w=6u l=0.13u ; 40 fF of gate and wire, 45 ps
 Xedrive_p e xb vdd vdd sg13_lv_pmos w=12u l=0.13u
 
 * eb phase, h = not (c + d)
-* eb falls one gate after e rises, since both start from a, so the launch overlap
+* eb falls one gate after e rises, since both follow the fall of c, so the launch overlap
 * is 75 to 180 ps and eb stays low for most of e. e falls only once ebbar has seen
 * eb past mid-rail, so the end keeps its make-before-break overlap.
 Xbphase_c_n h c vss vss sg13_lv_nmos w=1u l=0.13u

@@ -55,16 +55,32 @@ The line PSD estimate takes the mean '1' pulse of the run and places OOK lines a
 
 The plot was made by scripts/plot_port.py (`make plots`) from the tt run of the tx bench in `make test`.
 
+## Shaper timing
+
+These figures come from the shaper bench (`signoff sim signoff/scupl.toml shaper --corner X --samples 0`), whose load is the core's run and idle switch gates with their wire. The bench has no row in the signoff configuration.
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| t_en, e above mid-rail (ns) | 0.607 to 0.616 | 0.835 to 0.846 | 0.490 to 0.499 |
+| clk fall to e rise (ps) | 119 | 178 | 88 |
+| least e and eb overlap (ps) | 111 | 178 | 77 |
+| e rise and fall, 10 to 90% (ps) | 69 and 58 | 88 and 78 | 58 and 51 |
+| eb rise and fall, 10 to 90% (ps) | 58 and 59 | 72 and 82 | 50 and 50 |
+| supply current, all ones (uA) | 340 | 292 | 402 |
+| e pulses in '0' slots | 0 | 0 | 0 |
+
+The enable runs from 0.49 to 0.85 ns over corners, wider than the 0.52 to 0.70 ns that the plan asked for, and the launch delay is about twice the planned 60 ps. The width rows hold all the same, with 10% widths of 0.90 to 1.15 ns over the sign-off corners.
+
 ## Crossings
 
 These figures come from `make crossings`, which runs the tx, startup and shaper benches with signoff's `--at` at corners that the specification's ranges allow but the sign-off corners do not reach. The first two are also own rows of the signoff configuration.
 
 | Crossing | amplitude (mVpp) | line PSD estimate (dBm/MHz) | width (ns) | fc (GHz) | extinction (dB) | margin | t_en (ns) |
 |---|---|---|---|---|---|---|---|
-| ss, 1.08 V, 85 C, wcs | 41.3 to 41.6 | -43.0 | 1.03 to 1.04 | 8.19 to 8.22 | 41.3 | 2.02 | 0.81 to 0.82 |
+| ss, 1.08 V, 85 C, wcs | 41.3 to 41.6 | -43.0 | 1.03 to 1.04 | 8.19 to 8.22 | 41.3 | 2.02 | 0.82 |
 | ff, 1.32 V, -40 C, bcs | 57.8 to 60.0 | -41.46 | 0.870 to 0.881 | 8.28 to 8.31 | 35.8 | 3.07 | 0.47 to 0.49 |
-| ff, 1.08 V, 85 C, bcs | 40.1 to 46.7 | -44.3 | 0.890 to 0.904 | 8.29 to 8.32 | 39.0 | 2.44 | |
-| ss, 1.32 V, -40 C, wcs | 44.3 to 46.7 | -45.5 | 1.02 to 1.03 | 8.21 to 8.27 | 36.0 | 2.62 | 0.61 to 0.62 |
+| ff, 1.08 V, 85 C, bcs | 40.1 to 46.7 | -44.3 | 0.890 to 0.904 | 8.29 to 8.32 | 39.0 | 2.44 | 0.58 to 0.59 |
+| ss, 1.32 V, -40 C, wcs | 44.3 to 46.7 | -45.5 | 1.02 to 1.03 | 8.21 to 8.27 | 36.0 | 2.62 | 0.62 to 0.63 |
 
 Every tx row holds at the four crossings, but with little margin. The hot slow crossing clears the amplitude limit by 1.3 mV, the fast hot crossing at low supply by 0.1 mV on its first pulse, and the cold fast crossing clears the PSD estimate's limit by 0.16 dB. The first design missed the first two by far (20.0 mVpp hot slow, -41.14 dBm/MHz cold fast), because the envelope still grows when e falls and its growth slowed hot and sped up cold while the enable time did not follow. The hot tail, the shorter dampers and the earlier fall of eb narrowed that spread. The design notes keep the record of both attempts.
 

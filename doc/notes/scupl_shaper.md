@@ -6,7 +6,7 @@ The starved stage has a 14u/0.5u starving device, mirrored from the core's 24u/0
 
 ## Results
 
-These figures come from the first shaper, with the NOR3 eb gate, in the shaper bench on the schematic, with the placeholder switch load (one 20u/0.13u gate on e, two on eb, 6 fF of wire each). The crossings were run outside signoff with the same deck.
+These figures come from the first shaper, with the NOR3 eb gate, in the shaper bench on the schematic, with a placeholder switch load (one 20u/0.13u gate on e, two on eb, 6 fF of wire each). The bench now loads e and eb with the core's 80u run and 60u idle switch gates, and the datasheet gives the present shaper's figures. The crossings were run outside signoff with the same deck.
 
 | Corner | t_en (ns) | e delay (ps) | overlap (ps) | e rise/fall (ps) | eb rise/fall (ps) | supply, all ones (uA) |
 |---|---|---|---|---|---|---|
@@ -24,4 +24,4 @@ t_en misses the 0.52 to 0.70 ns window at ss_cold (0.84 ns) and ff_hot (0.49 ns)
 
 The e delay is about 107 ps at tt against the planned 60 ps, because three gates and the 40 ps input edge are the floor in this process. The eb fall edge is 74 ps at tt and 101 ps at ss_cold, above 60 ps, because the NOR3 pull-up is slow. The supply current is about three times the planned 0.1 mA, mostly from the switch gate loads and the crowbar current of the eb driver.
 
-The core's steering switches are 80u on e and 60u on eb, heavier than the bench load, so the drivers must be resized and the bench load updated to them.
+The core's steering switches are 80u on e and 60u on eb. With that load the e rise is 69 ps at tt, so the e driver may still be widened.
