@@ -3,7 +3,8 @@ SIGNOFF ?= signoff
 CONFIG := signoff/scupl.toml
 STAMP := build/.requirements
 
-.PHONY: all tx test pytest signoff tables built-tables plots bench-% crossings clean
+.PHONY: all tx test pytest signoff tables built-tables plots bench-% crossings passives \
+	sensitivity-prelayout sensitivity-wires long clean
 
 all: tx
 
@@ -63,6 +64,27 @@ crossings: $(STAMP)
 	  done; \
 	done; \
 	exit $$status
+
+# passives against transistors, with corners of their own, outside CI
+passives: $(STAMP)
+	$(PYTHON) scripts/sim_table.py --log build/passives.log --table build/passives.md \
+	  --title "Passives against transistors" --benches tx,startup,shaper \
+	  --column ff_hot_wcs --column ss_cold_bcs -- \
+	  $(SIGNOFF) sim benches/crossings/passives.toml tx startup shaper \
+	  --corner ff_hot_wcs,ss_cold_bcs --samples 0 -j 2 --out build/passives
+
+# tx and startup on generated variants of the design, outside CI
+sensitivity-prelayout: $(STAMP)
+	$(PYTHON) scripts/variant.py prelayout --signoff $(SIGNOFF) -j 2
+
+sensitivity-wires: $(STAMP)
+	$(PYTHON) scripts/variant.py wires --signoff $(SIGNOFF) -j 2
+
+# long stream at the highest-energy crossing (ff_hot at -40 C), outside CI
+long: $(STAMP)
+	$(PYTHON) scripts/sim_table.py --log build/long.log --table build/long.md \
+	  --title "Long stream" --benches long --column "ff_hot temp=-40" -- \
+	  $(SIGNOFF) sim benches/long.toml long --corner ff_hot --at temp=-40 --samples 0 -j 1 --out build/long
 
 clean:
 	rm -rf build

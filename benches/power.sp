@@ -26,6 +26,9 @@ Xdut vdd 0 clk data ibias outp outn scupl
 
 * antenna port
 Rantenna outp outn 100
+* pad and routing, 105 fF a side, as the SCUPL datasheet estimates it under Ports
+Xpad_p outp 0 cparasitic c=105f
+Xpad_n outn 0 cparasitic c=105f
 
 .save v(vdd) v(ibias) i(vmeter) i(vbias_meter)
 .tran 2p 21n 0 2p

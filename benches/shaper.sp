@@ -1,20 +1,22 @@
-SCUPL shaper, pulse width, launch delay and steering overlap
+SCUPL shaper, enable time, launch delay and steering window
 
 * steering switch gates of the core, run switch on e and idle switch on eb,
 * with 40 um of wire each
 .subckt switch_load e eb vss
 Vchannel channel vss 0.45
-Xswitch_e channel e channel vss sg13_lv_nmos w=80u l=0.13u ng=40
+Xswitch_e channel e channel vss sg13_lv_nmos w=120u l=0.13u ng=60
 Xswitch_eb channel eb channel vss sg13_lv_nmos w=60u l=0.13u ng=30
 Xwire_e e vss cparasitic c=6f
 Xwire_eb eb vss cparasitic c=6f
 .ends switch_load
 
-* bias diode like the core's, 100 uA with 100 kohm output resistance
+* bias input like the core's, rsil sense over the diode, 100 uA with 100 kohm
+* output resistance
 .subckt bias_standin supply ibias vss
 Ibias supply ibias 100u
 Rbias supply ibias 100k
-Xdiode ibias ibias vss vss sg13_lv_nmos w=24u l=0.5u ng=12
+Xsense ibias bias vss rsil w=0.5u l=71u
+Xdiode bias bias vss vss sg13_lv_nmos w=24u l=0.5u ng=12
 .ends bias_standin
 
 .param supply_level={vdd}
@@ -63,30 +65,31 @@ while slot < 10
   let bit = bits[slot]
   if bit > 0.5
     * unlet first, because a failed meas keeps the value from the slot before
-    unlet launch width rise_overlap fall_overlap e_rise e_fall eb_rise eb_fall
-    meas tran launch trig v(clk) val=$&mid fall=1 td=$&window targ v(e) val=$&mid rise=1 td=$&window
-    meas tran width trig v(e) val=$&mid rise=1 td=$&window targ v(e) val=$&mid fall=1 td=$&window
-    meas tran rise_overlap trig v(e) val=$&mid rise=1 td=$&window targ v(eb) val=$&mid fall=1 td=$&window
-    meas tran fall_overlap trig v(eb) val=$&mid rise=1 td=$&window targ v(e) val=$&mid fall=1 td=$&window
-    meas tran e_rise trig v(e) val=$&low rise=1 td=$&window targ v(e) val=$&high rise=1 td=$&window
-    meas tran e_fall trig v(e) val=$&high fall=1 td=$&window targ v(e) val=$&low fall=1 td=$&window
-    meas tran eb_rise trig v(eb) val=$&low rise=1 td=$&window targ v(eb) val=$&high rise=1 td=$&window
+    unlet launch width lead trail eb_fall eb_rise e_rise
+    meas tran launch trig v(clk) val=$&mid fall=1 td=$&window targ v(eb) val=$&mid fall=1 td=$&window
+    meas tran width trig v(eb) val=$&mid fall=1 td=$&window targ v(eb) val=$&mid rise=1 td=$&window
+    meas tran lead trig v(e) val=$&mid rise=1 td=$&window targ v(eb) val=$&mid fall=1 td=$&window
+    meas tran trail trig v(eb) val=$&high rise=1 td=$&window targ v(e) val=$&mid fall=1 td=$&window
     meas tran eb_fall trig v(eb) val=$&high fall=1 td=$&window targ v(eb) val=$&low fall=1 td=$&window
+    meas tran eb_rise trig v(eb) val=$&low rise=1 td=$&window targ v(eb) val=$&high rise=1 td=$&window
+    meas tran e_rise trig v(e) val=$&low rise=1 td=$&window targ v(e) val=$&high rise=1 td=$&window
     let t_en_ns = width * 1e9
-    let e_delay_ps = launch * 1e12
-    let overlap_ps = rise_overlap * 1e12
-    print t_en_ns e_delay_ps overlap_ps
-    let overlap_ps = fall_overlap * 1e12
-    print overlap_ps
-    let e_rise_ps = e_rise * 1e12
-    let e_fall_ps = e_fall * 1e12
-    let eb_rise_ps = eb_rise * 1e12
+    let launch_ps = launch * 1e12
+    let lead_ps = lead * 1e12
+    let trail_ps = trail * 1e12
+    print t_en_ns launch_ps lead_ps trail_ps
     let eb_fall_ps = eb_fall * 1e12
-    print e_rise_ps e_fall_ps eb_rise_ps eb_fall_ps
+    let eb_rise_ps = eb_rise * 1e12
+    let e_rise_ps = e_rise * 1e12
+    print eb_fall_ps eb_rise_ps e_rise_ps
   else
-    unlet e_peak
+    unlet e_peak eb_least
     meas tran e_peak max v(e) from=$&start to=$&stop
+    meas tran eb_least min v(eb) from=$&start to=$&stop
     if e_peak > $&mid
+      let zero_pulses = zero_pulses + 1
+    end
+    if eb_least < $&mid
       let zero_pulses = zero_pulses + 1
     end
   end

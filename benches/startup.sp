@@ -4,7 +4,7 @@ SCUPL core start-up margin, AC with the pair on and off
 
 Vsupply vdd 0 {vdd}
 
-* Each copy has the coil feed wires of the top.
+* Each copy has the coil feed wires of the top and the port pads.
 
 * pair on, e high and eb low through 100 ohm
 Ve_on e_on_source 0 {vdd}
@@ -18,6 +18,8 @@ Xcoil_on vdd lp_on ln_on scupl_coil
 Xfeed_lp_on lp_on 0 cparasitic c=10f
 Xfeed_ln_on ln_on 0 cparasitic c=10f
 Rantenna_on outp_on outn_on 100
+Xpad_p_on outp_on 0 cparasitic c=105f
+Xpad_n_on outn_on 0 cparasitic c=105f
 
 * pair off, e low and eb high, the idle state
 Ve_off e_off_source 0 0
@@ -31,6 +33,8 @@ Xcoil_off vdd lp_off ln_off scupl_coil
 Xfeed_lp_off lp_off 0 cparasitic c=10f
 Xfeed_ln_off ln_off 0 cparasitic c=10f
 Rantenna_off outp_off outn_off 100
+Xpad_p_off outp_off 0 cparasitic c=105f
+Xpad_n_off outn_off 0 cparasitic c=105f
 
 * differential test current into the tank nodes
 Iprobe_on xon.tn xon.tp dc 0 ac 1

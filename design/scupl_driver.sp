@@ -1,13 +1,12 @@
 * SCUPL output driver
 
-.subckt scupl_driver vdd vss tp tn ibias outp outn
+.subckt scupl_driver vdd vss tp tn bias ptat outp outn
 
-* capacitive tap, 97 fF against 17 fF of gate and wire, tap ratio 0.85
-* A 0.57 tap left the weakest pulse at 28 mVpp, so the tap was raised to 0.85.
-Xtap_p tp gate_p cap_cmim w=8u l=8u
-Xtap_n tn gate_n cap_cmim w=8u l=8u
+* capacitive tap, 73 fF against 17 fF of gate and wire, tap ratio 0.81
+Xtap_p tp gate_p cap_cmim w=7u l=7u
+Xtap_n tn gate_n cap_cmim w=7u l=7u
 
-* gate bias to vdd, the tank's DC level, 19 kohm for a 73 MHz corner
+* gate bias to vdd, the tank's DC level, 19 kohm for a corner near 90 MHz
 Xbias_p vdd gate_p vss rppd w=0.5u l=38u
 Xbias_n vdd gate_n vss rppd w=0.5u l=38u
 
@@ -19,10 +18,9 @@ Xdrive_n outp gate_n source vss sg13_lv_nmos w=12u l=0.13u ng=6
 Xload_p vdd outp vss rppd w=2u l=2.8u
 Xload_n vdd outn vss rppd w=2u l=2.8u
 
-* driver tail, 48 diode fingers of 12, 0.46 mA at tt
-* The lower tail sets the port amplitude for the spread that the hot tail leaves,
-* and it returns the power that the hot tail takes.
-Xtail source ibias vss vss sg13_lv_nmos w=96u l=0.5u ng=48
+* driver tail, plain and temperature parts like the pair tail, 0.46 mA at tt
+Xtail source bias vss vss sg13_lv_nmos w=50u l=0.5u ng=25
+Xtail_ptat source ptat vss vss sg13_lv_nmos w=46u l=0.5u ng=23
 
 * driver wiring, short runs inside the driver
 Xwire_gate_p gate_p vss cparasitic c=2f

@@ -1,36 +1,43 @@
-* SCUPL cross-coupled pair, bias diode and tail mirror
+* SCUPL cross-coupled pair, bias and tail mirror
 
-.subckt scupl_pair tp tn source tail ibias vss
+.subckt scupl_pair vdd vss tp tn source tail ibias bias ptat
 
-* pair, 70 um in 2 um fingers, gm about 8 mS at 0.67 mA at tt, Cgg about 85 fF each
-* A pair wide enough for gm/ID 15 at 0.5 mA (115 um) would hold 8 GHz only with no
-* tank capacitor at all, because the pair already takes most of the 290 fF a node.
-Xpair_p tp tn source vss sg13_lv_nmos w=70u l=0.13u ng=35
-Xpair_n tn tp source vss sg13_lv_nmos w=70u l=0.13u ng=35
+* pair, 50 um in 2 um fingers, gm about 8 mS at 0.7 mA
+* Narrower than the first pair (70 um), which took nine tenths of the tank
+* capacitance. This one leaves 40 fF of cap_cmim to re-centre fc after extraction.
+Xpair_p tp tn source vss sg13_lv_nmos w=50u l=0.13u ng=25
+Xpair_n tn tp source vss sg13_lv_nmos w=50u l=0.13u ng=25
 
-* bias diode, 100 uA at 4.2 uA/um, gm/ID 13, Vdsat 0.12 V at ss -40 C
-Xdiode ibias ibias vss vss sg13_lv_nmos w=24u l=0.5u ng=12
+* bias input, rsil sense above the diode
+* 1 kohm of the damper's material, 0.1 V at 100 uA, references the ptat branch.
+Xsense ibias bias vss rsil w=0.5u l=71u
+Xdiode bias bias vss vss sg13_lv_nmos w=24u l=0.5u ng=12
 
-* main tail, 7.9 diode units, 0.9 mA at tt
-* The bias source's 100 kohm adds 8 uA and the tail drain sits above the diode, so
-* it gives a little more than the ratio.
-Xtail tail ibias vss vss sg13_lv_nmos w=190u l=0.5u ng=95
+* temperature reference, 25 uA set by the rsil sense over 4 kohm of rppd
+* The sense drop rises with rsil (3100 ppm/K) and the rppd hardly moves, so this
+* current rises by about 2000 ppm/K. Both resistors move together with their
+* corner, so the ratio stays within 3% at wcs and bcs, and the branch runs at the
+* diode's current density, so its vgs and the diode's cancel over process.
+Xratio ratio_drain ibias ratio_source vss sg13_lv_nmos w=6u l=0.5u ng=3
+Xratio_r ratio_source vss vss rppd w=1u l=15u
+Xratio_load ratio_drain ratio_drain vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2
+Xratio_copy ptat ratio_drain vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2
+Xptat_diode ptat ptat vss vss sg13_lv_nmos w=6u l=0.5u ng=3
 
-* hot tail, 0.45 mA at tt
-* Its gate sits at 0.8 of the diode voltage, in moderate inversion, so its current
-* rises with temperature, 0.19 mA at ss -40 C and 0.74 mA at ff 85 C. The pair's
-* gm and the start kick then fall less hot, where the envelope grew too slowly.
-Xtail_hot tail hot_gate vss vss sg13_lv_nmos w=330u l=0.5u ng=165
+* tail, half plain and half from the temperature reference, 1.39 mA at tt
+* The half and half blend rises by about 1000 ppm/K, which holds the pair's growth
+* and the driver's gain over temperature (tail current 1.29 mA at -40 C and
+* 1.48 mA at 85 C in an idle operating point at tt).
+Xtail tail bias vss vss sg13_lv_nmos w=150u l=0.5u ng=75
+Xtail_ptat tail ptat vss vss sg13_lv_nmos w=140u l=0.5u ng=70
 
-* hot tail gate divider, 40 kohm over 160 kohm, 2 uA
-* Both halves are rhigh, so the ratio holds over temperature and corner.
-Xdivider_top ibias hot_gate vss rhigh w=0.5u l=14.7u
-Xdivider_bottom hot_gate vss vss rhigh w=0.5u l=58.8u
-Xhot_cap hot_gate vss cap_cmim w=10u l=10u ; keeps tail kicks off the divider
+* bias decoupling, keeps the tail switching off the mirror gates
+Xbias_cap bias vss cap_cmim w=14u l=14u
+Xptat_cap ptat vss cap_cmim w=14u l=14u
 
 * The pair source floats while e is low unless something holds it, and its idle
 * voltage then depends on how long the tank has rested, which moved the pulse
 * amplitude by 20% along the pattern. A small bleed of the bias current sets it,
 * about 8 uA from a twelfth of the diode.
-Xbleed source ibias vss vss sg13_lv_nmos w=2u l=0.5u ng=1
+Xbleed source bias vss vss sg13_lv_nmos w=2u l=0.5u ng=1
 .ends scupl_pair

@@ -2,17 +2,18 @@
 
 .subckt scupl_quench tp tn source tail e eb vss
 
-* run switch, 1.4 mA in triode at tt
-Xrun source e tail vss sg13_lv_nmos w=80u l=0.13u ng=40
+* run switch, 60 mV drop at 1.4 mA, keeps the tail drain above 0.3 V at ss_cold
+Xrun source e tail vss sg13_lv_nmos w=120u l=0.13u ng=60
 
-* idle switch, takes the tail current from tp, tail drain 0.35 V least at ss -40 C
+* idle switch, takes the tail current from tp
 Xidle tp eb tail vss sg13_lv_nmos w=60u l=0.13u ng=30
 
 * dummy, matches the idle switch drain on tn
 Xdummy tn vss tail vss sg13_lv_nmos w=60u l=0.13u ng=30
 
-* The gates cross near mid-rail, but each switch conducts only above about
-* vdd - 0.2 V, so for 20 to 40 ps of every handover neither switch carries the
-* tail current. A 600 fF hold cap keeps the tail drain within 50 mV meanwhile.
-Xhold tail vss cap_cmim w=20u l=20u
+* e rises well before eb falls, so one switch
+* carries the tail current at the start. At the end e falls while eb is still on
+* its slow rise, and a 220 fF cap holds the tail drain through that gap. A larger
+* cap would ground the pair source at twice the carrier and soften the growth.
+Xhold tail vss cap_cmim w=12u l=12u
 .ends scupl_quench

@@ -17,55 +17,74 @@ Xand_p c a vdd vdd sg13_lv_pmos w=2u l=0.13u
 Xbias_filter ibias starve vss rppd w=0.5u l=19u
 Xbias_cap starve vss cap_cmim w=25u l=25u
 
-* delay chain
-* The one starved stage sets most of t_en. Its ramp time goes as C V / I with I
-* mirrored from ibias, so it slows as the supply rises, against the plain gates
-* that slow as it falls (delay table, starved w 6 f1: 265 ps tt, 256 ps ss_cold,
-* 291 ps ff_hot). The starving device sits at the output side so that it stays
-* saturated down the ramp, and its l matches the core's bias diode (l 0.5u) so
-* that the mirror ratio holds over corners. 14u from a 24u diode is about 58 uA.
-Xchain1_n n1 c vss vss sg13_lv_nmos w=1u l=0.13u ; plain 1u/2u fo1, 26 ps tt
+* delay chain, d = not c after the enable time
+* The ibias pin sits one rsil sense drop (0.1 V) above the core's bias diode, so the
+* starved stage carries the same drop in its source and mirrors the diode plainly,
+* about 58 uA from 14u against the 24u diode.
+Xchain1_n n1 c vss vss sg13_lv_nmos w=1u l=0.13u
 Xchain1_p n1 c vdd vdd sg13_lv_pmos w=2u l=0.13u
 Xchain2_s n2 starve s2 vss sg13_lv_nmos w=14u l=0.5u ng=7
-Xchain2_n s2 n1 vss vss sg13_lv_nmos w=2u l=0.13u
+Xchain2_n s2 n1 s2_sense vss sg13_lv_nmos w=2u l=0.13u
+Xchain2_sense s2_sense vss vss rsil w=0.5u l=122u ; 1.7 kohm, 0.1 V at 58 uA
 Xchain2_p n2 n1 vdd vdd sg13_lv_pmos w=1u l=0.13u ; small, limits kick onto n2
 Xchain3_n d n2 vss vss sg13_lv_nmos w=1u l=0.13u
 Xchain3_p d n2 vdd vdd sg13_lv_pmos w=3u l=0.13u
-Xchain4_n db d vss vss sg13_lv_nmos w=2u l=0.13u ; drives the e phase pull-up
-Xchain4_p db d vdd vdd sg13_lv_pmos w=4u l=0.13u
 
-* e phase, xb = not (a db + ebbar)
-* This is the NAND of (c + d) and eb with the NOR of c and d folded in as a db.
-* It taps a, not c, to keep the launch path at three gates.
-Xephase_a_n xb a ephase_mid vss sg13_lv_nmos w=6u l=0.13u
-Xephase_db_n ephase_mid db vss vss sg13_lv_nmos w=6u l=0.13u
-Xephase_hold_n xb ebbar vss vss sg13_lv_nmos w=2u l=0.13u
-Xephase_hold_p ephase_top ebbar vdd vdd sg13_lv_pmos w=12u l=0.13u
-Xephase_a_p xb a ephase_top vdd sg13_lv_pmos w=4u l=0.13u
-Xephase_db_p xb db ephase_top vdd sg13_lv_pmos w=12u l=0.13u
-Xedrive_n e xb vss vss sg13_lv_nmos w=6u l=0.13u ; 40 fF of gate and wire, 45 ps edges
-Xedrive_p e xb vdd vdd sg13_lv_pmos w=12u l=0.13u
+* launch delay, cd = c after four gates
+* eb crosses mid-rail 160 to 350 ps after e rises, so the pair source has settled
+* from the e edge before the tail current leaves tp.
+Xlaunch1_n l1 c vss vss sg13_lv_nmos w=1u l=0.13u
+Xlaunch1_p l1 c vdd vdd sg13_lv_pmos w=2u l=0.13u
+Xlaunch2_n l2 l1 vss vss sg13_lv_nmos w=1u l=0.13u
+Xlaunch2_p l2 l1 vdd vdd sg13_lv_pmos w=2u l=0.13u
+Xlaunch3_n l3 l2 vss vss sg13_lv_nmos w=1u l=0.13u
+Xlaunch3_p l3 l2 vdd vdd sg13_lv_pmos w=2u l=0.13u
+Xlaunch4_n cd l3 vss vss sg13_lv_nmos w=2u l=0.13u
+Xlaunch4_p cd l3 vdd vdd sg13_lv_pmos w=4u l=0.13u
 
-* eb phase, h = not (c + d)
-* eb falls one gate after e rises, since both follow the fall of c, so the launch overlap
-* is 75 to 180 ps and eb stays low for most of e. e falls only once ebbar has seen
-* eb past mid-rail, so the end keeps its make-before-break overlap.
-Xbphase_c_n h c vss vss sg13_lv_nmos w=1u l=0.13u
-Xbphase_d_n h d vss vss sg13_lv_nmos w=4u l=0.13u
-Xbphase_d_p bphase_upper d vdd vdd sg13_lv_pmos w=6u l=0.13u
-Xbphase_c_p h c bphase_upper vdd sg13_lv_pmos w=8u l=0.13u
-Xbdrive_n eb h vss vss sg13_lv_nmos w=8u l=0.13u ; 70 fF of gate and wire
-Xbdrive_p eb h vdd vdd sg13_lv_pmos w=16u l=0.13u
-Xbsense_n ebbar eb vss vss sg13_lv_nmos w=2u l=0.13u
-Xbsense_p ebbar eb vdd vdd sg13_lv_pmos w=4u l=0.13u
+* window end delay, dlb = not d after five gates
+* e falls only after the slow rise of eb has finished.
+Xwindow1_n w1 d vss vss sg13_lv_nmos w=1u l=0.13u
+Xwindow1_p w1 d vdd vdd sg13_lv_pmos w=2u l=0.13u
+Xwindow2_n w2 w1 vss vss sg13_lv_nmos w=1u l=0.13u
+Xwindow2_p w2 w1 vdd vdd sg13_lv_pmos w=2u l=0.13u
+Xwindow3_n w3 w2 vss vss sg13_lv_nmos w=1u l=0.13u
+Xwindow3_p w3 w2 vdd vdd sg13_lv_pmos w=2u l=0.13u
+Xwindow4_n w4 w3 vss vss sg13_lv_nmos w=1u l=0.13u
+Xwindow4_p w4 w3 vdd vdd sg13_lv_pmos w=2u l=0.13u
+Xwindow5_n dlb w4 vss vss sg13_lv_nmos w=2u l=0.13u
+Xwindow5_p dlb w4 vdd vdd sg13_lv_pmos w=4u l=0.13u
+
+* e window, e = a and dlb
+Xwindow_a_n x a window_mid vss sg13_lv_nmos w=6u l=0.13u
+Xwindow_d_n window_mid dlb vss vss sg13_lv_nmos w=6u l=0.13u
+Xwindow_a_p x a vdd vdd sg13_lv_pmos w=4u l=0.13u
+Xwindow_d_p x dlb vdd vdd sg13_lv_pmos w=4u l=0.13u
+Xedrive_n e x vss vss sg13_lv_nmos w=6u l=0.13u
+Xedrive_p e x vdd vdd sg13_lv_pmos w=12u l=0.13u ; 120u run switch gate
+
+* eb pulse, eb = cd or d through the NOR h
+* The tail current leaving tp at the fall of eb is the start kick of each pulse.
+* The 290 ohm source resistor makes that fall an R C edge of 120 to 135 ps (10 to
+* 90%) at every sign-off corner, so a fast corner gets no sharper kick than a slow
+* one. The pull-up is weak on purpose: the current comes back to tp over one to
+* two periods, so the end of the enable adds no kick whose phase would depend on
+* the enable time.
+Xpulse_c_n h cd vss vss sg13_lv_nmos w=2u l=0.13u
+Xpulse_d_n h d vss vss sg13_lv_nmos w=2u l=0.13u
+Xpulse_d_p pulse_upper d vdd vdd sg13_lv_pmos w=16u l=0.13u
+Xpulse_c_p h cd pulse_upper vdd sg13_lv_pmos w=16u l=0.13u
+Xbdrive_n eb h bdrive_source vss sg13_lv_nmos w=40u l=0.13u
+Xbdrive_r bdrive_source vss vss rppd w=2u l=2u
+Xbdrive_p eb h vdd vdd sg13_lv_pmos w=4u l=0.13u
 
 * wire estimates
 Xwire_a a vss cparasitic c=2f
 Xwire_c c vss cparasitic c=2f
 Xwire_n2 n2 vss cparasitic c=1f
 Xwire_d d vss cparasitic c=2f
-Xwire_db db vss cparasitic c=1f
-Xwire_xb xb vss cparasitic c=1f
+Xwire_cd cd vss cparasitic c=1f
+Xwire_dlb dlb vss cparasitic c=1f
+Xwire_x x vss cparasitic c=1f
 Xwire_h h vss cparasitic c=1f
-Xwire_ebbar ebbar vss cparasitic c=2f
 .ends scupl_shaper

@@ -95,3 +95,33 @@ class Record:
         header = " time" + "".join(f"           {name:<5}" for name in columns)
         np.savetxt(path, table, fmt="% .8e", header=header, comments="")
         return path
+
+
+@dataclass
+class LongRecord(Record):
+    """Record with the long bench's timing: 60 ps edges, data 0.2 ns after each falling edge."""
+
+    end: float = 162e-9
+    edge: float = 60e-12
+    fall: float = 1.03e-9
+    data_delay: float = 0.2e-9
+
+    def launch(self, index):
+        return self.fall + index * PERIOD
+
+    def clock(self, time):
+        # pulse(0 vdd 0 60p 60p 0.94n 2n), as in the long bench
+        phase = np.mod(time, PERIOD)
+        high = self.fall - self.edge / 2
+        points = [0, self.edge, high, high + self.edge, PERIOD]
+        return np.interp(phase, points, [0, self.vdd, self.vdd, 0, 0])
+
+    def data(self, time):
+        # bit k holds from data_delay after falling edge k - 1, low after the last bit
+        bits = [int(bit) for bit in self.pattern] + [0]
+        points, levels = [0.0], [bits[0] * self.vdd]
+        for index in range(1, len(bits)):
+            middle = self.launch(index - 1) + self.data_delay
+            points += [middle - self.edge / 2, middle + self.edge / 2]
+            levels += [bits[index - 1] * self.vdd, bits[index] * self.vdd]
+        return np.interp(time, points, levels)
