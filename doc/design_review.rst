@@ -78,3 +78,69 @@ its severity, the fix and the test or run that covers it.
      - own rows amplitude_hot_wcs and line_psd_cold_bcs of the signoff
        configuration, met after a second attempt, and the crossing
        runs of the datasheet
+
+Review of the launch change
+---------------------------
+
+The change of the pulse launch (e as a window that opens a period early, eb
+alone starting and ending the pulse, a temperature reference for half of each
+tail) was not reviewed by a separate reader before it was built. Its failing
+cases were found by simulating each candidate at the sign-off corners and the
+crossings, in scratch decks that drive e and eb from ideal sources and in the
+whole transmitter, and the design note Pulse energy over corners keeps the runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The end of the enable returns the tail current to tp in one step, a
+       kick of I_tail sqrt(L/C) whose phase follows t_en times fc. Moving
+       t_en from 0.26 to 0.30 ns at tt moved the amplitude from 39 to 61
+       mVpp with ideal e and eb.
+     - high
+     - A weak eb pull-up returns the current over one to two periods, so
+       the end adds no kick of its own.
+     - tx bench amplitude at every corner and crossing, shaper bench
+       eb_rise_ps
+   * - e rising coupled the pair source up by about 0.4 V through the run
+       switch, so a pulse launched by e started late and small. Leads of
+       30 to 60 ps cut the amplitude by 13 to 26% against 100 to 150 ps.
+     - medium
+     - eb falls four gates after e rises (lead of 160 to 350 ps over
+       corners).
+     - shaper bench lead_ps at every corner
+   * - A faster eb fall (a stronger pull-down) made the kick larger at the
+       fast corners than at the slow ones, 24 ps against 44 ps at ff_hot and
+       ss_cold, and the fast corners carried 1 to 2 dB more energy.
+     - medium
+     - A 290 ohm rppd in the pull-down's source makes the fall an R C edge
+       of 120 to 135 ps at every sign-off corner.
+     - shaper bench eb_fall_ps, tx bench energy spread over corners
+   * - With no hold cap, the fast fall of eb pulled the tail drain to 0.05
+       V at ss_cold, into the mirror's triode region.
+     - medium
+     - A 220 fF hold cap, small enough not to ground the pair source at
+       twice the carrier. The least tail-drain voltage is still 0.15 V at
+       ss_cold, in the gap at the end of the enable where e falls before
+       eb is fully up.
+     - tail_min_v printed by the tx bench, listed in the datasheet
+   * - A tail reference from delta vgs over rppd (Widlar) failed to find an
+       operating point at ss, -40 C, bcs in one sizing, and the whole
+       transmitter failed the same way at ss_cold in two other sizings.
+     - high
+     - The reference uses the rsil sense over rppd instead, and every
+       configuration runs with rshunt = 1e12, which gave a solution in
+       every case tried.
+     - every signoff run, where a failed run fails
+   * - The fast corners carry more pulse integral than the slow ones. The
+       line PSD estimate reads -40.46 dBm/MHz at ff, 1.32 V, -40 C, bcs,
+       against -41.3.
+     - high
+     - None found in three attempts and a search over six sizes. The row
+       stays open with its best figure.
+     - own row line_psd_cold_bcs and the two mismatch rows, in
+       signoff/pending
