@@ -1,9 +1,10 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/scupl.toml
+CORE_CONFIG := signoff/scupl_core.toml
 STAMP := build/.requirements
 
-.PHONY: all tx test pytest signoff tables built-tables plots bench-% crossings passives \
+.PHONY: all tx test pytest signoff layout layout-plot tables built-tables plots bench-% crossings passives \
 	sensitivity-prelayout sensitivity-wires long clean
 
 all: tx
@@ -23,10 +24,21 @@ test: pytest built-tables signoff
 pytest: $(STAMP)
 	$(PYTHON) -m pytest -q tests
 
-signoff: $(STAMP)
+signoff: $(STAMP) layout
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
-	$(SIGNOFF) run $(CONFIG)
+	status=0; \
+	$(SIGNOFF) run $(CONFIG) || status=1; \
+	$(SIGNOFF) run $(CORE_CONFIG) || status=1; \
+	exit $$status
+
+# core layout from the kit's PCells, into build/gds
+layout: $(STAMP)
+	$(PYTHON) layout/scupl_core.py
+
+# datasheet picture of the core layout
+layout-plot: layout
+	$(PYTHON) scripts/plot_layout.py build/gds/scupl_core.gds doc/plots/scupl_core_layout.png
 
 # datasheet plot of the port at tt, from the last tx run of make test
 plots: $(STAMP)

@@ -22,8 +22,4 @@ Xload_n vdd outn vss rppd w=2u l=2.8u
 Xtail source bias vss vss sg13_lv_nmos w=50u l=0.5u ng=25
 Xtail_ptat source ptat vss vss sg13_lv_nmos w=46u l=0.5u ng=23
 
-* driver wiring, short runs inside the driver
-Xwire_gate_p gate_p vss cparasitic c=2f
-Xwire_gate_n gate_n vss cparasitic c=2f
-Xwire_source source vss cparasitic c=4f
 .ends scupl_driver

@@ -20,7 +20,8 @@ BLOCKS = ["scupl_quench.sp", "scupl_pair.sp", "scupl_tank.sp", "scupl_driver.sp"
 DEVICES = {"sg13_lv_nmos", "sg13_lv_pmos"}
 
 # wire estimates doubled in the wires variant, by file and net
-WIRES = {"design/scupl_core.sp": ["tp", "tn"], "design/scupl.sp": ["e", "eb"]}
+# The drawn core has no estimates of its own, its wiring comes from extraction.
+WIRES = {"design/scupl.sp": ["e", "eb"]}
 
 # The sign-off corners run tx at the temperatures of the configuration's own
 # crossing rows as well, so only startup needs runs of its own there.

@@ -62,20 +62,19 @@ def test_prelayout_refuses_an_unknown_block(folder):
         variant.prelayout(folder)
 
 
-def test_wires_double_the_four_estimates(folder):
-    core = (ROOT / "design" / "scupl_core.sp").read_text()
+def test_wires_double_the_two_estimates(folder):
     top = (ROOT / "design" / "scupl.sp").read_text()
-    before = {net: float(re.search(rf"^Xwire_{net} {net} vss cparasitic c=(\S+)f", text, re.MULTILINE).group(1))
-              for net, text in (("tp", core), ("tn", core), ("e", top), ("eb", top))}
+    before = {net: float(re.search(rf"^Xwire_{net} {net} vss cparasitic c=(\S+)f", top, re.MULTILINE).group(1))
+              for net in ("e", "eb")}
     changed = variant.wires(folder)
-    assert len(changed) == 4
-    core = (folder / "design" / "scupl_core.sp").read_text()
+    assert len(changed) == 2
     top = (folder / "design" / "scupl.sp").read_text()
-    for net, text in (("tp", core), ("tn", core), ("e", top), ("eb", top)):
-        after = float(re.search(rf"^Xwire_{net} {net} vss cparasitic c=(\S+)f", text, re.MULTILINE).group(1))
+    for net in ("e", "eb"):
+        after = float(re.search(rf"^Xwire_{net} {net} vss cparasitic c=(\S+)f", top, re.MULTILINE).group(1))
         assert after == pytest.approx(2 * before[net])
-    assert "Xwire_source source vss cparasitic c=5f" in core
     assert "Xwire_lp lp vss cparasitic c=10f" in top
+    core = "design/scupl_core.sp"
+    assert (folder / core).read_text() == (ROOT / core).read_text()
 
 
 def test_wires_fail_when_an_estimate_is_gone(folder):
@@ -87,10 +86,12 @@ def test_wires_fail_when_an_estimate_is_gone(folder):
 
 
 def test_wires_fail_on_two_estimates_for_one_net(folder):
-    path = folder / "design" / "scupl_core.sp"
-    path.write_text(path.read_text().replace(".ends scupl_core",
-                                             "Xwire_tp_more tp vss cparasitic c=3f\n.ends scupl_core"))
-    with pytest.raises(variant.VariantError, match="2 cparasitic instances on tp"):
+    path = folder / "design" / "scupl.sp"
+    text, count = re.subn(r"^(Xwire_e e vss cparasitic c=\S+)$", r"\1\nXwire_e_more e vss cparasitic c=3f",
+                          path.read_text(), flags=re.MULTILINE)
+    assert count == 1
+    path.write_text(text)
+    with pytest.raises(variant.VariantError, match="2 cparasitic instances on e,"):
         variant.wires(folder)
 
 

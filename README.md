@@ -20,7 +20,7 @@ The SCUPL datasheet gives the ports, the operation and the figures over corners.
 
 ## Results
 
-From `signoff run signoff/scupl.toml` (the run of `make test`), on the schematic with wire estimates. The core is not drawn yet, so no figure is from an extracted layout, and the model rows are not measured.
+From `signoff run signoff/scupl.toml` (the run of `make test`), on the schematic with wire estimates. These figures predate the drawn core. The core's schematic has since lost its wire estimates, because its layout exists, and scupl.toml still simulates that schematic, so no figure below is from an extracted layout. The model rows are not measured.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
@@ -40,6 +40,8 @@ From `signoff run signoff/scupl.toml` (the run of `make test`), on the schematic
 
 Every open item, with its reason and best figure, is in signoff/pending, which CI prints. The verdict is SIGNOFF OPEN.
 
+The core is drawn by `make layout` from the kit's PCells, as the note Core layout describes. `signoff run signoff/scupl_core.toml` judges it alone and ends in SIGNOFF PASS: no DRC errors, an LVS match, 7615 um2, a start-up margin of 2.28 to 2.32 over the three corners on the extracted netlist, and its planted layout fault caught by LVS. The extracted tank resonates at 7.60 GHz at tt in the startup bench, against 8.31 GHz on the schematic without wire estimates, so the tank capacitor is still to be re-centred.
+
 ## Use
 
 The main job simulates the whole transmitter at the typical corner, prints its figures and writes the port waveform to build/tx_port.png:
@@ -50,4 +52,4 @@ The tests run the measurement code's pytest cases and then the whole sign-off:
 
     make test
 
-Both install the Python packages in requirements.txt. The project needs ngspice 45, the IHP SG13G2 kit in $PDK_ROOT and `signoff`, the project's sign-off tool, on PATH. Only a run that ends in SIGNOFF PASS is signed off. `make crossings` runs the tx, startup and shaper benches at four crossings outside CI, and `make tables` rebuilds the gm/ID and delay tables.
+Both install the Python packages in requirements.txt. The project needs ngspice 45, KLayout (run in batch to generate the kit's PCells), the IHP SG13G2 kit in $PDK_ROOT and `signoff`, the project's sign-off tool, on PATH. `make test` builds the core layout and runs `signoff` on both configurations in signoff/. Only a run that ends in SIGNOFF PASS is signed off. `make crossings` runs the tx, startup and shaper benches at four crossings outside CI, `make tables` rebuilds the gm/ID and delay tables, and `make layout-plot` redraws the picture of the core layout.
