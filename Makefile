@@ -4,8 +4,8 @@ CONFIG := signoff/scupl.toml
 CORE_CONFIG := signoff/scupl_core.toml
 STAMP := build/.requirements
 
-.PHONY: all tx test pytest signoff layout layout-plot tables built-tables plots bench-% crossings passives \
-	sensitivity-prelayout sensitivity-wires long clean
+.PHONY: all tx test pytest rules signoff layout layout-plot tables built-tables plots bench-% crossings passives \
+	sensitivity-prelayout sensitivity-wires long extracted-views clean
 
 all: tx
 
@@ -19,7 +19,7 @@ tx: $(STAMP)
 	$(SIGNOFF) sim $(CONFIG) tx --corner tt --samples 0
 	PYTHONPATH=. $(PYTHON) scripts/plot_port.py build/signoff/scupl.sim.tx/spec/tx/tt/port.txt build/tx_port.png
 
-test: pytest built-tables signoff
+test: pytest built-tables rules signoff
 
 pytest: $(STAMP)
 	$(PYTHON) -m pytest -q tests
@@ -31,6 +31,10 @@ signoff: $(STAMP) layout
 	$(SIGNOFF) run $(CONFIG) || status=1; \
 	$(SIGNOFF) run $(CORE_CONFIG) || status=1; \
 	exit $$status
+
+# own checks of LU.b and the wide-metal spacing rules on the built GDS
+rules: layout
+	$(PYTHON) scripts/rule_gate.py build/gds/scupl_core.gds scupl_core
 
 # core layout from the kit's PCells, into build/gds
 layout: $(STAMP)
@@ -97,6 +101,15 @@ long: $(STAMP)
 	$(PYTHON) scripts/sim_table.py --log build/long.log --table build/long.md \
 	  --title "Long stream" --benches long --column "ff_hot temp=-40" -- \
 	  $(SIGNOFF) sim benches/long.toml long --corner ff_hot --at temp=-40 --samples 0 -j 1 --out build/long
+
+# the extracted core with pre_layout=1 on its devices, against the sign-off view
+extracted-views: layout
+	$(SIGNOFF) extract $(CORE_CONFIG)
+	$(PYTHON) scripts/prelayout_view.py build/extracted/scupl_core.spice build/extracted/scupl_core_prelayout1.spice
+	$(PYTHON) scripts/sim_table.py --log build/prelayout1.log --table build/prelayout1.md \
+	  --title "Extracted core with pre_layout=1" --benches tx,startup \
+	  --column tt --column ss_cold --column ff_hot -- \
+	  $(SIGNOFF) sim benches/crossings/prelayout1.toml tx startup --corner tt,ss_cold,ff_hot --samples 0 -j 3 --out build/prelayout1
 
 clean:
 	rm -rf build

@@ -2,11 +2,11 @@
 
 .subckt scupl_driver vdd vss tp tn bias ptat outp outn
 
-* capacitive tap, 73 fF against 17 fF of gate and wire, tap ratio 0.81
-Xtap_p tp gate_p cap_cmim w=7u l=7u
-Xtap_n tn gate_n cap_cmim w=7u l=7u
+* capacitive tap, 60 fF against 17 fF of gate and wire, tap ratio 0.78
+Xtap_p tp gate_p cap_cmim w=6.3u l=6.3u
+Xtap_n tn gate_n cap_cmim w=6.3u l=6.3u
 
-* gate bias to vdd, the tank's DC level, 19 kohm for a corner near 90 MHz
+* gate bias to vdd, the tank's DC level, 19 kohm for a corner near 110 MHz
 Xbias_p vdd gate_p vss rppd w=0.5u l=38u
 Xbias_n vdd gate_n vss rppd w=0.5u l=38u
 

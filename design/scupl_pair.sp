@@ -2,9 +2,11 @@
 
 .subckt scupl_pair vdd vss tp tn source tail ibias bias ptat
 
-* pair, 50 um in 2 um fingers, gm about 8 mS at 0.7 mA
+* pair, 50 um in 2 um fingers, 0.7 mA a side, gm about 7.4 mS (twice the
+* negative conductance of the startup bench at tt)
 * Narrower than the first pair (70 um), which took nine tenths of the tank
-* capacitance. This one leaves 40 fF of cap_cmim to re-centre fc after extraction.
+* capacitance. This one leaves room for a real tank cap_cmim, which trims fc on
+* the extracted core.
 Xpair_p tp tn source vss sg13_lv_nmos w=50u l=0.13u ng=25
 Xpair_n tn tp source vss sg13_lv_nmos w=50u l=0.13u ng=25
 

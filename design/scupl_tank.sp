@@ -11,6 +11,6 @@
 Xdamper_p lp tp vss rsil w=4u l=2.16u
 Xdamper_n ln tn vss rsil w=4u l=2.16u
 
-* tank capacitor, 42 fF differential, the trim of fc
-Xcap tp tn cap_cmim w=5.3u l=5.3u
+* tank capacitor, 31 fF differential, the trim of fc on the extracted core
+Xcap tp tn cap_cmim w=4.5u l=4.5u
 .ends scupl_tank

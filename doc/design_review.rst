@@ -143,4 +143,85 @@ whole transmitter, and the design note Pulse energy over corners keeps the runs.
      - None found in three attempts and a search over six sizes. The row
        stays open with its best figure.
      - own row line_psd_cold_bcs and the two mismatch rows, in
-       signoff/pending
+       the open items
+
+Review of the landed design
+---------------------------
+
+These cases were found by simulating the first landed design, or by reading
+it with arithmetic where the table says so, and were then worked through the
+present design.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The core's MOS at pre_layout=0, as signoff simulates an extracted
+       netlist: the first tank resonated at 9.29 GHz against 8.16 GHz, with
+       13 fF of tank capacitor left to remove.
+     - high
+     - Pair from 70 to 50 um, a real tank capacitor, short and narrow tank
+       wiring (32 fF a node extracted), and a trim of the tank capacitor on
+       the extracted core (42 to 31 fF), which puts fc at 7.97 to 8.05 GHz.
+       The extracted netlist with pre_layout=1 reads 7.35 to 7.45 GHz and
+       stays open.
+     - centre_frequency on the extracted core, make extracted-views
+   * - 15 fF more on each tank node and 6 fF more on e and eb left the first
+       design at 34.7 to 39.2 mVpp.
+     - high
+     - The launch change and the temperature reference. With the wire
+       estimates doubled the present design holds 43.7 mVpp or more on the
+       schematic, and the extraction replaced the estimates.
+     - make sensitivity-wires, amplitude rows on the extracted core
+   * - A longer stream with long runs at the fast cold crossing read -41.28
+       dBm/MHz.
+     - high
+     - Not fixed. The present design reads -40.39 dBm/MHz there on the
+       extracted core, with pulses after the run of zeros 0.46 dB weaker.
+     - make long, line PSD rows in the open items
+   * - Upper band edge estimate of 10.01 to 10.03 GHz at ff_hot and an
+       energy spread of 3.84 dB.
+     - medium
+     - Fixed by the launch change: the band estimate lies within 6.77 to
+       9.43 GHz over the corners and crossings on the extracted core, and
+       the energy spread over the sign-off corners is 1.06 dB.
+     - band rows of the model when it lands, energy spread printed by
+       signoff
+   * - One of ten tt mismatch samples at 39.7 mVpp, and a line PSD estimate
+       that moved by 1.6 dB over the samples.
+     - medium
+     - Own rows for amplitude and line PSD under ten samples at ff_hot and
+       at the fast cold crossing. Amplitude holds 62.2 mVpp or more. The
+       line PSD estimate moves by 0.7 dB over the samples and misses -41.3.
+     - amplitude_mismatch and line_psd_mismatch rows
+   * - Read: each ohm in series with a damper costs 0.3 to 0.5 dB at
+       ff_hot, and the extraction holds no resistance.
+     - medium
+     - The layout's vias add 0.62 ohm to each damper by hand. A scratch run
+       with the dampers longer by that much moved the amplitude by -0.2 dB
+       at ff_hot. No resistance extraction has been run.
+     - core_wire_resistance in the open items
+   * - Read: 1 mV between the bias diode's source and a tail's source moves
+       the pulse by 0.2 to 0.3 dB.
+     - medium
+     - Each mirror's sources meet vss at one point on a column beside its
+       diode, and no other current flows on that column. Not simulated,
+       because the extraction holds no resistance.
+     - layout note, LVS of the drawn core
+   * - Read: the benches loaded the port with 100 ohm alone.
+     - medium
+     - 105 fF of pad and routing on each port in every bench, estimated
+       from the kit's bondpad and Metal5.
+     - every tx, power and startup run
+   * - Passives against transistors: ff with wcs passives at 1.32 V, 85 C
+       gave 35.1 to 38.9 mVpp, ss with bcs passives at 1.08 V, -40 C a line
+       PSD estimate of -40.45 dBm/MHz and fc of 8.48 GHz.
+     - high
+     - The temperature reference and the launch change. On the extracted
+       core these crossings read 60.9 mVpp and 7.79 GHz, and 50.8 mVpp,
+       -40.92 dBm/MHz and 8.21 GHz.
+     - make passives, recorded in the datasheet

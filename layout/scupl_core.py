@@ -28,9 +28,9 @@ SIZES = {
     "ratio_copy": ("pmos", 4, 0.5, 2),
     "drive_p": ("nmos", 12, 0.13, 6),
     "drive_n": ("nmos", 12, 0.13, 6),
-    "tank": ("cmim", 5.3, 5.3),          # the trim of fc
-    "tap_p": ("cmim", 7, 7),
-    "tap_n": ("cmim", 7, 7),
+    "tank": ("cmim", 4.5, 4.5),          # the trim of fc
+    "tap_p": ("cmim", 6.3, 6.3),
+    "tap_n": ("cmim", 6.3, 6.3),
     "hold": ("cmim", 12, 12),
     "bias_cap": ("cmim", 14, 14),
     "ptat_cap": ("cmim", 14, 14),

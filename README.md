@@ -11,8 +11,8 @@ SCUPL is a 6 to 10 GHz impulse-radio UWB pulse generator for IHP SG13G2. For eve
 
 | Block | File | Contents |
 |---|---|---|
-| scupl_shaper | design/scupl_shaper.sp | static CMOS AND, starved odd inverter chain, make-before-break drivers of e and eb |
-| scupl_core | design/scupl_core.sp | quench, pair, tank and driver, one file each |
+| scupl_shaper | design/scupl_shaper.sp | static CMOS AND, starved odd inverter chain, NOR pulse on eb inside a wider window on e |
+| scupl_core | design/scupl_core.sp | quench, pair with its bias, tank and driver, one file each, drawn by layout/scupl_core.py |
 | scupl_coil | design/scupl_coil.sp | lumped coil model, Q of 12 at 8 GHz, outside the core |
 | scupl | design/scupl.sp | top level with routing loads and supply decoupling |
 
@@ -20,27 +20,29 @@ The SCUPL datasheet gives the ports, the operation and the figures over corners.
 
 ## Results
 
-From `signoff run signoff/scupl.toml` (the run of `make test`), on the schematic with wire estimates. These figures predate the drawn core. The core's schematic has since lost its wire estimates, because its layout exists, and scupl.toml still simulates that schematic, so no figure below is from an extracted layout. The model rows are not measured.
+From `signoff run signoff/scupl.toml` in `make test`, on the extracted core (the shaper stays a schematic with wire estimates). The model rows are not measured yet.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
 | function_tt, function | 0 bits | 0 | every corner | met |
-| centre_frequency | 7.5 to 8.5 GHz | 8.11 to 8.32 | ff_hot, tt | met |
-| pulse_width | 0.75 to 1.2 ns | 0.901 to 1.154 | ff_hot, ss_cold | met |
-| amplitude | at least 40 mVpp | 41.3 | ff_hot | met |
-| extinction | at least 30 dB | 32.8 | ff_hot | met |
-| extinction_mismatch | at least 30 dB, 10 samples | 37.3 | tt sample 6 | met |
-| ringing | at least 20 dB | 31.3 | ff_hot | met |
-| power | at most 3 mW | 2.67 | tt | met |
-| startup_margin | at least 1.5 | 2.38 | ss_cold | met |
+| centre_frequency | 7.5 to 8.5 GHz | 7.97 to 8.05 | ss_cold, tt | met |
+| pulse_width | 0.75 to 1.2 ns | 0.889 to 1.156 | ff_hot, ss_cold | met |
+| amplitude | at least 40 mVpp | 48.1 | ss_cold | met |
+| extinction | at least 30 dB | 36.7 | ff_hot | met |
+| extinction_mismatch | at least 30 dB, 10 samples | 37.1 | tt | met |
+| ringing | at least 20 dB | 41.5 | ss_cold | met |
+| power | at most 3 mW | 2.90 | tt | met |
+| startup_margin | at least 1.5 | 2.43 | tt | met |
 | psd_peak, band_low, band_high, model_agreement | model rows | | | not measured, the model is not built |
-| amplitude_hot_wcs (own row) | at least 40 mVpp | 41.3 | ss, 1.08 V, 85 C | met |
-| line_psd_cold_bcs (own row) | at most -41.3 dBm/MHz | -41.46 | ff, 1.32 V, -40 C | met |
-| energy spread (stretch) | within 1 dB | 3.84 dB | over corners | printed only, unmet |
+| amplitude_hot_wcs (own row) | at least 40 mVpp | 48.8 | ss, 1.08 V, 85 C | met |
+| line_psd_cold_bcs (own row) | at most -41.3 dBm/MHz | -40.44 | ff, 1.32 V, -40 C | missed, open |
+| amplitude_mismatch_ff_hot, amplitude_mismatch_cold_bcs (own rows) | at least 40 mVpp, 10 samples | 62.2, 64.9 | ff_hot, ff at -40 C | met |
+| line_psd_mismatch_ff_hot, line_psd_mismatch_cold_bcs (own rows) | at most -41.3 dBm/MHz, 10 samples | -40.29, -39.81 | ff_hot, ff at -40 C | missed, open |
+| energy spread (stretch) | within 1 dB | 1.06 dB | over corners | printed only, unmet |
 
-Every open item, with its reason and best figure, is in signoff/pending, which CI prints. The verdict is SIGNOFF OPEN.
+`signoff run signoff/scupl_core.toml` judges the drawn core alone: no DRC errors, an LVS match, 7556 um2, a start-up margin of 2.43 to 2.49 on the extracted netlist, and its planted layout fault caught by LVS. `make rules` measures two of the kit's rules with a script of our own and reads no violation.
 
-The core is drawn by `make layout` from the kit's PCells, as the note Core layout describes. `signoff run signoff/scupl_core.toml` judges it alone and ends in SIGNOFF PASS: no DRC errors, an LVS match, 7615 um2, a start-up margin of 2.28 to 2.32 over the three corners on the extracted netlist, and its planted layout fault caught by LVS. The extracted tank resonates at 7.60 GHz at tt in the startup bench, against 8.31 GHz on the schematic without wire estimates, so the tank capacitor is still to be re-centred.
+Every open item, with its reason and best figure, is in signoff/pending, which CI prints. The line PSD estimate, which the model rows will replace, misses -41.3 dBm/MHz by up to 1.5 dB, and the design note Pulse energy over corners records the three attempts against it. The verdict is SIGNOFF OPEN.
 
 ## Use
 
@@ -52,4 +54,6 @@ The tests run the measurement code's pytest cases and then the whole sign-off:
 
     make test
 
-Both install the Python packages in requirements.txt. The project needs ngspice 45, KLayout (run in batch to generate the kit's PCells), the IHP SG13G2 kit in $PDK_ROOT and `signoff`, the project's sign-off tool, on PATH. `make test` builds the core layout and runs `signoff` on both configurations in signoff/. Only a run that ends in SIGNOFF PASS is signed off. `make crossings` runs the tx, startup and shaper benches at four crossings outside CI, `make tables` rebuilds the gm/ID and delay tables, and `make layout-plot` redraws the picture of the core layout.
+Both install the Python packages in requirements.txt. The project needs ngspice 45, KLayout (run in batch to generate the kit's PCells), the IHP SG13G2 kit in $PDK_ROOT and `signoff`, the project's sign-off tool, on PATH. `make test` builds the core layout and runs `signoff` on both configurations in signoff/. Only a run that ends in SIGNOFF PASS is signed off. `make test` also runs `make rules`. `make crossings` runs the tx, startup and shaper benches at four crossings outside CI, `make tables` rebuilds the gm/ID and delay tables, and `make layout-plot` redraws the picture of the core layout.
+
+Five more targets run outside CI, print a table of figures and write it under build. `make passives` runs the tx, startup and shaper benches with fast devices against wcs passives and slow devices against bcs passives, from benches/crossings/passives.toml. `make sensitivity-prelayout` and `make sensitivity-wires` rerun tx and startup at the sign-off corners and the two crossing rows on a copy of the design in build/variants, one with the post-layout gate model (pre_layout=0) on every core transistor of the schematic, the other with doubled wire estimates on e and eb. `make long` runs an 80-bit stream with a run of twelve ones and one of ten zeros at the highest-energy crossing. `make extracted-views` runs the extracted core with pre_layout=1 on its devices, against the sign-off view. Each target fails when a run fails, a figure is missing or a row is missed.

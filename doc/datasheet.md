@@ -1,16 +1,16 @@
 # SCUPL datasheet
 
-SCUPL emits one gated LC-tank pulse at about 8 GHz for every '1' bit of a 500 Mb/s NRZ stream into a 100 ohm differential antenna port. The clock's falling edge launches each pulse. A '0' leaves the tank quiet, and the pulse of a '1' has decayed more than 31 dB below its peak before the next falling edge.
+SCUPL emits one gated LC-tank pulse at about 8 GHz for every '1' bit of a 500 Mb/s NRZ stream into a 100 ohm differential antenna port. The clock's falling edge launches each pulse, and a '0' leaves the tank quiet. The core is drawn, and every transistor figure below comes from its extracted netlist unless a table says otherwise.
 
 ## Operation
 
-The shaper forms c = clk AND data with a NAND2 and an inverter. Data may change only while clk is low, so c falls only at a falling clock edge. A three-inverter chain whose middle stage is starved from the bias current gives d, the delayed complement of c, and the e gate is high from the fall of c until d rises. eb is a NOR of c and d, so it falls one gate after e rises. e senses eb and falls only after eb has risen past mid-rail, so the tail current always has a path at the end of a pulse, where a gap would pull the tail drain into triode.
+The shaper forms c = clk AND data with a NAND2 and an inverter. Data may change only while clk is low, so c falls only at a falling clock edge. When c falls, e rises at once and opens a window for the run switch. Four gates later eb falls and takes the idle switch off, and that edge launches the pulse. An odd chain of three inverters, whose middle stage is starved from the bias current, gives d, and eb rises again when d does. e falls five gates after d, so the window of e encloses the whole low time of eb.
 
-In idle, eb holds the idle switch on, and the whole tail current (1.39 mA at tt, 0.96 mA at ss_cold and 1.87 mA at ff_hot in an operating point of the core with e low) flows from the tank node tp through the p coil half. When e rises, the run switch steers the current into the common source of the cross-coupled pair, and the current already flowing in the p coil half becomes a differential start of known sign. The pair's negative conductance exceeds the tank loss by 2.0 to 3.1 times, so the envelope grows until e falls. The current then returns to tp and the tank decays through the coil loss and the two 7.5 ohm rsil dampers. The pulse width is therefore set by the shaper delay and the damping. We never rely on a random start, so no bench uses an initial condition.
+In idle the idle switch draws the whole tail current (1.39 mA at tt) from tank node tp through the p coil half. When eb falls, the current leaves tp and flows into the common source of the cross-coupled pair through the run switch, which e has already turned on. The current that was flowing in the p coil half becomes a differential start of known sign and size, and because e has settled a period earlier, the pair is ready to take the current at that moment. A 290 ohm resistor in the source of the eb pull-down makes the fall an R C edge of 120 to 135 ps at every corner, so the start is alike at fast and slow corners. The pair's negative conductance exceeds the tank loss 2.4 to 2.5 times, and the envelope grows until eb rises. eb rises slowly through a weak pull-up, so the current returns to tp over one to two carrier periods and the end of the enable adds no kick whose phase would depend on the enable time. The tank then decays through the coil and the two 6 ohm rsil dampers. We never rely on a random start, so no bench uses an initial condition.
 
-The tail is two mirrors of the bias input. The main tail is a plain mirror of 0.9 mA. The hot tail is a wide device whose gate sits at 0.8 of the bias-diode voltage, in moderate inversion, so its current rises with temperature from 0.19 mA at ss -40 C to 0.74 mA at ff 85 C. It makes up for the pair's lower gm/ID and the hot rsil's higher loss, which otherwise slow the envelope's growth when hot.
+Half of each tail comes from a plain mirror of the bias input and half from a reference that rises with temperature. The input current passes a 1 kohm rsil sense resistor before its diode, and a branch at the diode's current density sets its current by that drop over an rppd. The rsil rises by 3100 ppm/K and the rppd by 170 ppm/K, so this current rises by about 2000 ppm/K, while its resistor corners cancel to within 3%. The blend holds the pair's growth and the driver's gain over temperature, which the hot rsil loss and the lower gm/ID would otherwise lower.
 
-A capacitive tap (97 fF on 17 fF of gate, ratio 0.85) feeds a differential common-source driver with 400 ohm rppd loads and a 0.46 mA mirror tail. It isolates the tank from the antenna and gives the port a defined source impedance of about 44 ohm a side. A small bleed of the bias current holds the pair's common source at a fixed voltage in every idle slot, so every pulse starts alike.
+A capacitive tap (60 fF on 17 fF of gate, ratio 0.78) feeds a differential common-source driver with 400 ohm rppd loads and a 0.46 mA tail. It isolates the tank from the antenna and gives the port a defined source impedance of about 44 ohm a side. A small bleed of the bias current holds the pair's common source at a fixed voltage in every idle slot, so every pulse starts alike.
 
 ## Ports
 
@@ -19,70 +19,124 @@ A capacitive tap (97 fF on 17 fF of gate, ratio 0.85) feeds a differential commo
 | vdd, vss | supply | 1.08 to 1.32 V |
 | clk | input | 500 MHz clock, CMOS levels. The falling edge launches a pulse |
 | data | input | NRZ data, changing only while clk is low |
-| ibias | input | 100 uA bias current sunk into a diode-connected NMOS, about 0.39 V at tt |
+| ibias | input | 100 uA bias current into a 1 kohm rsil sense resistor and a diode-connected NMOS, about 0.49 V at tt |
 | outp, outn | output | antenna port, 100 ohm differential, no DC path in the load |
 
 The core's own ports are vdd, vss, e, eb, ibias, lp, ln, outp and outn. The coil model sits between vdd and lp, ln outside the core. Each coil half is 1.2854 nH with 5.385 ohm in series (Q of 12 at 8 GHz).
 
+Every bench loads outp and outn with 105 fF each to ground, for the pad and its routing. The value is the kit's default bondpad (an 80 um TopMetal2 octagon with rings of Metal3 to TopMetal1 under its edge) with 150 um of 2 um wide Metal5, extracted with the area and fringe coefficients of the kit's Magic technology file, and it runs from 95 to 115 fF over the kit's low and high capacitance styles. The kit's ngspice bondpad model carries no capacitance, and ESD and metal fill are not counted.
+
 ## Figures at the sign-off corners
 
-All figures in this section come from the tx, power and startup benches in the `signoff run` of `make test`, on the schematic with wire estimates. No figure is from an extracted layout yet. Each pulse of the pattern 0101011001011010011011101 is judged, and the table gives the range over the 14 pulses.
+These figures come from the tx, power and startup benches in the `signoff run` of `make test`, on the extracted core with the shaper as a schematic with wire estimates. Each pulse of the pattern 0101011001011010011011101 is judged, and the table gives the range over the 14 pulses.
 
 | Figure | tt (1.2 V, 27 C) | ss_cold (1.08 V, -40 C, wcs) | ff_hot (1.32 V, 85 C, bcs) | Limit |
 |---|---|---|---|---|
 | bit errors | 0 | 0 | 0 | 0 |
-| fc (GHz) | 8.28 to 8.32 | 8.26 to 8.28 | 8.11 to 8.19 | 7.5 to 8.5 |
-| 10% width (ns) | 0.972 to 0.977 | 1.15 | 0.901 to 0.910 | 0.75 to 1.2 |
-| amplitude (mVpp) | 49.4 to 53.3 | 45.3 to 47.5 | 41.3 to 42.8 | at least 40 |
-| extinction (dB) | 38.9 | 43.0 | 32.8 | at least 30 |
-| ringing at the next onset (dB) | 36.6 to 48.6 | 46.1 to 54.5 | 31.3 to 39.6 | at least 20 |
-| residual at the rising edge (dB) | 12.1 to 12.7 | 2.2 | 17.2 to 18.2 | printed only |
-| pulse energy (dBfJ) | -0.01 to 0.69 | 1.16 to 1.53 | -2.31 to -1.87 | stretch, within 1 dB over corners |
-| line PSD estimate (dBm/MHz) | -43.5 | -41.6 | -47.5 | model row at most -41.3 |
-| -10 dB band estimate (GHz) | 7.13 to 9.67 | 7.40 to 9.27 | 6.46 to 10.03 | model rows, 6 to 10 |
-| least tail-drain voltage (V) | 0.498 | 0.354 | 0.643 | printed only |
-| start-up margin | 2.45 | 2.38 | 2.60 | at least 1.5 |
-| start-up resonance (GHz) | 8.16 | 8.10 | 8.18 | printed only |
-| power, all ones (mW) | 2.67 | | | at most 3, tt only |
+| fc (GHz) | 8.01 to 8.05 | 7.97 to 7.98 | 8.02 to 8.05 | 7.5 to 8.5 |
+| 10% width (ns) | 0.930 to 0.956 | 1.144 to 1.156 | 0.889 to 0.903 | 0.75 to 1.2 |
+| amplitude (mVpp) | 54.7 to 55.2 | 48.1 to 48.4 | 63.6 to 64.7 | at least 40 |
+| extinction (dB) | 37.4 | 39.8 | 36.7 | at least 30 |
+| ringing at the next onset (dB) | 44.7 to 53.9 | 41.5 to 41.9 | 46.3 to 52.1 | at least 20 |
+| residual at the rising edge (dB) | 8.6 to 9.7 | 2.5 to 2.7 | 14.2 to 15.0 | printed only |
+| pulse energy (dBfJ) | 1.85 to 2.00 | 1.93 to 2.06 | 2.62 to 2.91 | stretch, within 1 dB over corners |
+| line PSD estimate (dBm/MHz) | -41.56 | -40.47 | -40.80 | model row at most -41.3 |
+| -10 dB band estimate (GHz) | 6.88 to 9.25 | 7.12 to 8.96 | 6.98 to 9.43 | model rows, 6 to 10 |
+| least tail-drain voltage (V) | 0.27 | 0.16 | 0.42 | printed only |
+| start-up margin | 2.43 | 2.49 | 2.44 | at least 1.5 |
+| start-up resonance (GHz) | 7.92 | 7.83 | 8.01 | printed only |
+| power, all ones (mW) | 2.90 | | | at most 3, tt only |
 
-Under ten fixed-seed mismatch samples at tt, extinction runs from 37.3 to 39.6 dB, the amplitude from 39.7 to 55.8 mVpp and the line PSD estimate from -44.3 to -42.8 dBm/MHz. Only extinction is held to a limit under mismatch, but one sample's weakest pulse falls below 40 mVpp, which shows how little margin the growing envelope leaves.
+The energy spread over the three corners is 1.06 dB, against 3.84 dB for the first design on its schematic. Under ten fixed-seed mismatch samples, extinction at tt is 37.1 dB or more, the amplitude at ff_hot is 62.2 mVpp or more and at the fast cold crossing 64.9 mVpp or more, and the line PSD estimate runs from -40.96 to -40.29 dBm/MHz at ff_hot and from -40.54 to -39.81 dBm/MHz at the fast cold crossing.
 
-The residual at the rising clock edge is large at ss_cold (2.2 dB) because the pulse is still decaying 1 ns after launch there. This is harmless, because only falling edges launch pulses, and at the next launching edge it is 46 dB down.
+The line PSD estimate takes the mean '1' pulse of the run and places OOK lines at multiples of 500 MHz. It misses -41.3 dBm/MHz by up to 0.9 dB at the slow and fast corners, and the binding PSD row belongs to the model, which is not built yet. The design note Pulse energy over corners records the attempts against this miss. The residual at the rising clock edge is large at ss_cold because the pulse is still decaying 1 ns after launch. This is harmless, because only falling edges launch pulses, and at the next launching edge it is 41 dB down.
 
-The line PSD estimate takes the mean '1' pulse of the run and places OOK lines at multiples of 500 MHz. It is an early estimate only, and the binding PSD row belongs to the model, which is not built yet. The energy spread over corners is 3.84 dB against the stretch row's 1 dB. The upper band edge estimate at ff_hot is 10.03 GHz, just above the specification's 10 GHz, and is the first thing to check once the model exists.
+The least tail-drain voltage falls at the end of each enable, where e falls while eb is still on its slow rise and neither switch carries the whole current for a moment. A 220 fF hold cap keeps the drain at 0.16 V or more at ss_cold, in the mirror's triode region for that moment. The pulse has decayed by then, and extinction and ringing hold at every corner.
 
 ![Antenna port at tt](plots/tx_port_tt.png)
 
 The plot was made by scripts/plot_port.py (`make plots`) from the tt run of the tx bench in `make test`.
 
-## Shaper timing
-
-These figures come from the shaper bench (`signoff sim signoff/scupl.toml shaper --corner X --samples 0`), whose load is the core's run and idle switch gates with their wire. The bench has no row in the signoff configuration.
-
-| Figure | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| t_en, e above mid-rail (ns) | 0.607 to 0.616 | 0.835 to 0.846 | 0.490 to 0.499 |
-| clk fall to e rise (ps) | 119 | 178 | 88 |
-| least e and eb overlap (ps) | 111 | 178 | 77 |
-| e rise and fall, 10 to 90% (ps) | 69 and 58 | 88 and 78 | 58 and 51 |
-| eb rise and fall, 10 to 90% (ps) | 58 and 59 | 72 and 82 | 50 and 50 |
-| supply current, all ones (uA) | 340 | 292 | 402 |
-| e pulses in '0' slots | 0 | 0 | 0 |
-
-The enable runs from 0.49 to 0.85 ns over corners, wider than the 0.52 to 0.70 ns that the plan asked for, and the launch delay is about twice the planned 60 ps. The width rows hold all the same, with 10% widths of 0.90 to 1.15 ns over the sign-off corners.
-
 ## Crossings
 
-These figures come from `make crossings`, which runs the tx, startup and shaper benches with signoff's `--at` at corners that the specification's ranges allow but the sign-off corners do not reach. The first two are also own rows of the signoff configuration.
+The first four rows come from the tx, startup and shaper benches run with `signoff sim signoff/scupl.toml ... --at`, as `make crossings` runs them, and the last two from `make passives`, which has corners of its own with the passives against the transistors. All run on the extracted core.
 
 | Crossing | amplitude (mVpp) | line PSD estimate (dBm/MHz) | width (ns) | fc (GHz) | extinction (dB) | margin | t_en (ns) |
 |---|---|---|---|---|---|---|---|
-| ss, 1.08 V, 85 C, wcs | 41.3 to 41.6 | -43.0 | 1.03 to 1.04 | 8.19 to 8.22 | 41.3 | 2.02 | 0.82 |
-| ff, 1.32 V, -40 C, bcs | 57.8 to 60.0 | -41.46 | 0.870 to 0.881 | 8.28 to 8.31 | 35.8 | 3.07 | 0.47 to 0.49 |
-| ff, 1.08 V, 85 C, bcs | 40.1 to 46.7 | -44.3 | 0.890 to 0.904 | 8.29 to 8.32 | 39.0 | 2.44 | 0.58 to 0.59 |
-| ss, 1.32 V, -40 C, wcs | 44.3 to 46.7 | -45.5 | 1.02 to 1.03 | 8.21 to 8.27 | 36.0 | 2.62 | 0.62 to 0.63 |
+| ss, 1.08 V, 85 C, wcs | 48.8 to 49.4 | -41.12 | 1.101 to 1.112 | 7.91 to 7.93 | 38.7 | 1.93 | 0.58 to 0.59 |
+| ss, 1.32 V, -40 C, wcs | 56.1 to 58.7 | -40.42 | 1.001 to 1.024 | 7.99 to 8.01 | 37.4 | 2.80 | 0.49 to 0.50 |
+| ff, 1.32 V, -40 C, bcs | 67.5 to 69.3 | -40.44 | 0.892 to 0.924 | 8.08 to 8.10 | 36.4 | 3.18 | 0.41 to 0.42 |
+| ff, 1.08 V, 85 C, bcs | 53.1 to 54.0 | -42.79 | 0.889 to 0.892 | 8.01 to 8.04 | 37.6 | 2.25 | 0.47 to 0.48 |
+| ff, 1.32 V, 85 C, wcs | 60.9 to 61.5 | -41.16 | 0.908 to 0.919 | 7.79 to 7.82 | 36.2 | 2.19 | 0.46 |
+| ss, 1.08 V, -40 C, bcs | 50.8 to 51.6 | -40.92 | 1.116 to 1.127 | 8.21 to 8.22 | 40.2 | 2.75 | 0.52 to 0.54 |
 
-Every tx row holds at the four crossings, but with little margin. The hot slow crossing clears the amplitude limit by 1.3 mV, the fast hot crossing at low supply by 0.1 mV on its first pulse, and the cold fast crossing clears the PSD estimate's limit by 0.16 dB. The first design missed the first two by far (20.0 mVpp hot slow, -41.14 dBm/MHz cold fast), because the envelope still grows when e falls and its growth slowed hot and sped up cold while the enable time did not follow. The hot tail, the shorter dampers and the earlier fall of eb narrowed that spread. The design notes keep the record of both attempts.
+Every row of the specification holds at these crossings except the line PSD estimate, which the model will judge. The energy over the nine corners and crossings lies within 2.2 dB.
+
+## Tank capacitance
+
+The tank is budgeted against the extracted parasitics. The wire estimates of the schematic were replaced by the extraction of the drawn core, and the tank capacitor then re-centred fc.
+
+| Net | Schematic estimate (fF) | Extracted wiring (fF) |
+|---|---|---|
+| tp, tn | 15, 15 | 31.7, 32.9 (11 to 12 to vss, 8 to 9 to the pair source, 7.5 to tail, 2.2 between them) |
+| pair source | 5 | 44.6 |
+| tail drain | 8 | 128.8 |
+| driver gates | 2, 2 | 5.4, 5.6 |
+| outp, outn | 10, 10 | 4.0, 4.4 |
+| ibias | 6 | 6.2 |
+
+The extracted devices themselves hold more capacitance than the schematic's. Magic writes each finger as a device with one gate, and the kit's model divides its outer fringe by the gate count, so each finger carries the fringe that a multi-finger device spreads over its fingers. In scratch runs at tt, not kept, the extracted devices without their wiring resonated at 8.10 GHz against 8.31 GHz for the schematic, and the tank wiring took them to 7.61 GHz. The layout note Core layout, Device capacitance against the schematic, gives the steps.
+
+| Tank | Startup resonance at tt (GHz) | tx fc over the sign-off corners (GHz) | Run |
+|---|---|---|---|
+| schematic with wire estimates, 42 fF tank capacitor, 73 fF taps | 8.07 | 8.09 to 8.31 | `make test` before the layout |
+| extracted, 42 fF tank capacitor, 73 fF taps | 7.61 | not run | startup bench of scupl_core.toml |
+| extracted, 31 fF tank capacitor, 60 fF taps | 7.92 | 7.97 to 8.05 | `make test` |
+
+signoff simulates the extracted devices with pre_layout=0, which assumes that the extraction gives back the gate-to-contact capacitance that this model drops. `make extracted-views` runs the same extracted netlist with pre_layout=1 as a check of our own. That view reads fc of 7.35 to 7.45 GHz at the sign-off corners, below 7.5 GHz, with 41 to 52 mVpp and a line PSD estimate of -42.4 dBm/MHz or less. It counts the one-finger fringe once more on top of the extracted wiring, so it bounds the tank capacitance from above. No run here shows which view silicon follows, and fc cannot sit inside 7.5 to 8.5 GHz in both views at every crossing, so the tank is centred on the sign-off view and the gap stays in the open items.
+
+Each damper is 6.0 ohm of rsil including the kit's contact ends. The layout adds 0.62 ohm of Via1 and Via2 pads in series with each damper, and 1.55 ohm of Via4 and TopVia1 in series with the tank and tap capacitor plates. The extraction holds no resistance. In a scratch run of the extracted core with each damper longer by those 0.62 ohm, the amplitude fell by 0.2 dB at ff_hot and 0.25 dB at ss_cold, and the line PSD estimate improved by 0.3 to 0.4 dB.
+
+## Sensitivity
+
+These runs were made on the schematic with wire estimates before the layout, by `make sensitivity-prelayout` and `make sensitivity-wires`. The first puts the post-layout gate model (pre_layout=0) on every core transistor with no wiring to replace it, and the second doubles the wire estimates on tp, tn, e and eb.
+
+| Run | least amplitude (mVpp) | worst line PSD estimate (dBm/MHz) | fc (GHz) | widest pulse (ns) |
+|---|---|---|---|---|
+| schematic | 42.9 (ss_cold) | -40.46 (ff, -40 C) | 8.06 to 8.31 | 1.165 |
+| pre_layout=0 on the core | 47.7 (ss_cold) | -37.51 (ff, -40 C) | 8.81 to 9.01 | 1.197 |
+| doubled wire estimates | 43.7 (ss_cold) | -40.47 (ff, -40 C) | 7.80 to 8.14 | 1.196 |
+
+The extracted core replaces both: its gate model is pre_layout=0 and its wiring is extracted, and the tank was trimmed on it.
+
+## Long stream
+
+`make long` runs 80 bits with a run of twelve ones and one of ten zeros, data changing 0.2 ns after each falling edge and 60 ps edges, at ff, 1.32 V, -40 C with bcs passives, the highest-energy crossing. On the extracted core it reads 0 bit errors, 66.4 to 69.1 mVpp, a mean-pulse line PSD estimate of -40.39 dBm/MHz and a band estimate of 7.11 to 9.40 GHz, and the first pulse after the run of zeros is 0.46 dB weaker than the last pulse of the run of ones (-40.28 dBm/MHz and 0.63 dB on the schematic). The run takes 535 s on one core.
+
+## Shaper timing
+
+These figures come from the shaper bench (`signoff sim signoff/scupl.toml shaper --corner tt,ss_cold,ff_hot --samples 0`), whose load is the core's run and idle switch gates with their wire. The bench has no row in the signoff configuration.
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| t_en, eb below mid-rail (ns) | 0.48 to 0.49 | 0.53 to 0.54 | 0.44 to 0.45 |
+| clk fall to eb fall (ps) | 348 | 531 | 255 |
+| e rise to eb fall (ps) | 226 | 349 | 164 |
+| eb at 90% to e fall (ps) | -133 | -109 to -99 | -130 |
+| eb fall and rise, 90 to 10% and 10 to 90% (ps) | 127 and 208 | 134 and 276 | 118 and 167 |
+| e rise, 10 to 90% (ps) | 91 | 114 | 75 |
+| supply current, all ones (uA) | 452 | 381 | 534 |
+| e or eb pulses in '0' slots | 0 | 0 | 0 |
+
+The negative figure in the fourth row is the gap at the end of each enable described above: e falls while eb is still below 90% on its slow rise.
+
+## Pulse width, driver load and start-up
+
+The pulse width is set by the shaper and the damping. The enable (eb low) lasts 0.44 to 0.54 ns over the sign-off corners, and its slow end adds one to two periods while the current returns to tp. After that the tank decays through the coil's 5.4 ohm, the damper's 6 ohm and the driver's load, with a time constant of about 0.21 ns (twice the differential tank capacitance over the 1.52 mS loss of the startup bench at tt), so the 10% width is the enable plus about 0.45 ns. The widest pulse, 1.156 ns at ss_cold, comes from the slow corner's longer enable and slower return.
+
+The driver gives the antenna a defined load. Each output sees 400 ohm of rppd to vdd beside half of the antenna, about 44 ohm, and the tap isolates the tank from the port. In the first design the 105 fF pads moved fc at tt by less than 0.01 GHz.
+
+The tail is sized for start-up margin at every corner. The pair's negative conductance is half its gm, 3.5 to 3.9 mS at the sign-off corners, against a tank loss of 1.4 to 1.6 mS, which gives a margin of 2.4 to 2.5, and 1.93 at the slow hot crossing with wcs resistors, the least of all. The temperature blend of the tail holds the hot margin, where the rsil loss is highest and the pair's gm/ID lowest.
 
 ## What changed and why
 
@@ -93,8 +147,14 @@ Every tx row holds at the four crossings, but with little margin. The hot slow c
 | Driver tap raised from 23 fF to 97 fF | the weakest pulse was below the amplitude limit | 28.0 mVpp least at tt, line PSD -45.3 dBm/MHz at ss_cold | 42.4 mVpp least at tt, -42.2 dBm/MHz at ss_cold | tx at three corners |
 | Wider steering switches, wider tail mirror, 600 fF on the tail drain | the tail drain fell into triode at each handover | 0.13 V least at ss_cold | 0.34 V least at ss_cold | development deck, then tx at ss_cold |
 | eb from a NOR2 of c and d, a hot tail beside the main tail, dampers from 9.9 to 7.5 ohm, driver tail from 0.8 to 0.46 mA | amplitude hot and PSD cold at the crossings | 20.0 mVpp at ss 85 C wcs, -41.14 dBm/MHz at ff -40 C bcs, 2.87 mW | 41.3 mVpp, -41.46 dBm/MHz, 2.67 mW | tx and power in `signoff run`, `make crossings` |
+| 105 fF pad and routing on each port in every bench | the port carried no pad | 41.3 mVpp least at ff_hot | 39.7 mVpp at ff_hot and 39.8 at ss 85 C wcs, with the design unchanged | tx at ten corners, scratch configuration |
+| e as an early window and the fall of eb as the launch, soft return of the current, no hold cap, pair 70 to 30 um with a 64 fF tank capacitor, plain tail | the energy went as exp(t_en / tau_growth), and the start and end kicks depended on timing | energy spread 3.84 dB over the sign-off corners, before the pads | 0.6 dB, but 33 mVpp at ss 85 C wcs, before the pads | tx at ten corners, scratch configuration |
+| Half of each tail from the rsil over rppd reference, pair 50 um, run switch 120 um | the new launch left the full temperature effect | 33 to 68 mVpp over the ten corners, before the pads | 43.5 to 76.7 mVpp with the pads | tx at ten corners, scratch configuration |
+| eb pull-down with a 290 ohm source resistor, 220 fF hold cap, dampers 3.8 to 6 ohm, tap 0.81 | fast corners took a sharper kick, the tail drain fell to 0.05 V | line PSD -38.05 dBm/MHz at ff -40 C bcs | -40.46 dBm/MHz, energy spread 1.67 dB, every amplitude row with 42.9 mVpp or more | `make test` on the schematic |
+| rshunt of 1e12 ohm in every configuration | the operating point failed at ss_cold in two sizings | transient op failed, timestep too small | a solution at every corner tried | tx at ss_cold |
+| Core drawn, wire estimates replaced by its extraction, tank capacitor 42 to 31 fF and taps 73 to 60 fF | the extracted tank resonated 8% low | fc 8.09 to 8.31 GHz on the schematic, 7.61 GHz startup resonance on the extracted core before the trim | fc 7.97 to 8.05 GHz, energy spread 1.06 dB | `make test` |
 
-The design notes give the cause and the fix of each of these, with the runs that showed them. Tank capacitance is budgeted on the schematic only, because nothing is extracted yet.
+The design notes give the cause and the fix of each change, with the runs that showed them.
 
 ## Sizes
 
@@ -102,6 +162,10 @@ The sizes and the reasons for them are beside each device in the design files. T
 
 ![gm/ID of sg13_lv_nmos](plots/gmid.png)
 
+![Core layout](plots/scupl_core_layout.png)
+
+The layout picture is made by scripts/plot_layout.py (`make layout-plot`) from the GDS that `make layout` builds.
+
 ## Not built yet
 
-The core is not drawn, so there is no DRC, LVS or extracted figure. The real-number model, its long-stream PSD and its agreement with the transistors are still to come, and so are the layout fault and the model fault. Every such item is in signoff/pending.
+The real-number model, its long-stream PSD and its agreement with the transistors are still to come, and so is the model fault. Every such item, and every figure above that misses a limit or a target, is in the open items, which CI prints.

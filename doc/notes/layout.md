@@ -58,7 +58,7 @@ The sources of each grid meet a Metal4 column on the centre line, and that colum
 
 ## Ties and ports
 
-A ptap1 stripe crosses the whole core below and above every mirror row, below the switch row and below the driver, and a Metal1 and Metal2 ladder joins the stripes at both edges. The pair's end dummies have stripes of their own. A check of the built GDS with KLayout's Python module, made while drawing and not kept in the project, found every N+ area outside the NWell within 14 um of a substrate tie, the worst place being the middle of the pair row, inside the 20 um of rule LU.b. The project's own check of that rule is still an open item. The pmos copy has an ntap below it in its NWell, tied to vdd.
+A ptap1 stripe crosses the whole core below and above every mirror row, below the switch row and below the driver, and a Metal1 and Metal2 ladder joins the stripes at both edges. The pair's end dummies have stripes of their own. A check of the built GDS with KLayout's Python module, made while drawing and not kept in the project, found every N+ area outside the NWell within 14 um of a substrate tie, the worst place being the middle of the pair row, inside the 20 um of rule LU.b. The project's own check of that rule (`make rules`, note Own rule checks) reads no violation. The pmos copy has an ntap below it in its NWell, tied to vdd.
 
 | Port | Layer | Place |
 |---|---|---|
@@ -87,42 +87,38 @@ The first two rows are the schematic's 6 ohm. The two pads add about 0.62 ohm in
 
 ## Results
 
-From `signoff run signoff/scupl_core.toml -j 3` on the sizes of the core as they stand, and from `signoff extract` for the net capacitances, which are the sums of the extracted capacitors on each net.
+From `signoff run signoff/scupl_core.toml` in `make test`, and from `signoff extract signoff/scupl_core.toml` for the net capacitances, which are the sums of the extracted capacitors on each net, with the tank capacitor at 4.5 um and the taps at 6.3 um square.
 
 | Figure | Value |
 |---|---|
 | DRC, kit KLayout deck | no errors |
 | LVS | match, with the shorted dummy fingers left out of the comparison |
 | layout fault (pair_edge_finger) | caught by LVS |
-| area | 84.6 um x 90.0 um, 7615 um2 |
-| wiring capacitance (CELL.wiring_fF) | 465 fF |
-| tp | 31.9 fF: 11.1 to vss, 7.9 to the pair source, 7.5 to tail, 2.4 to tn, 1.1 to eb |
-| tn | 33.2 fF: 12.3 to vss, 8.8 to the pair source, 7.5 to tail, 2.4 to tp, 1.4 to gate_n |
-| pair source | 44.7 fF, 18.6 of it to tail |
+| own checks of LU.b and wide-metal spacing (`make rules`) | 0 and 0 |
+| area | 84.6 um x 89.3 um, 7556 um2 |
+| tp | 31.7 fF: 11.1 to vss, 7.9 to the pair source, 7.5 to tail, 2.2 to tn, 1.1 to eb |
+| tn | 32.9 fF: 12.2 to vss, 8.8 to the pair source, 7.5 to tail, 2.2 to tp, 1.3 to gate_n |
+| pair source | 44.6 fF, 18.6 of it to tail |
 | tail | 128.8 fF |
 | bias, ptat | 96.6 fF, 81.9 fF, two thirds of it to vss |
-| driver gates | 5.6 fF, 5.7 fF |
+| driver gates | 5.4 fF, 5.6 fF |
 | driver source | 70.5 fF |
 | outp, outn | 4.0 fF, 4.4 fF |
+| startup_margin_core | 2.43 at tt, 2.49 at ss_cold, 2.44 at ff_hot |
 
-The startup bench gives these figures (`signoff sim signoff/scupl_core.toml startup --corner tt,ss_cold,ff_hot -j 3`, with `--schematic` for the last row).
+The tank budget against these figures, and the trim that followed, are in the SCUPL datasheet under Tank capacitance.
 
-| Netlist | Resonance tt, ss_cold, ff_hot | Margin tt, ss_cold, ff_hot |
-|---|---|---|
-| extracted, tank capacitor 3 um square | 8.416, 8.354, 8.463 GHz | 2.62, 2.72, 2.60 |
-| extracted, tank capacitor 5.3 um square | 7.605, 7.499, 7.707 GHz | 2.28, 2.32, 2.31 |
-| extracted, tank capacitor 7 um square | 6.939, 6.808, 7.074 GHz | 1.97, 1.98, 2.03 |
-| schematic without wire estimates, 5.3 um | 8.306, 8.168, 8.426 GHz | 2.69, 2.74, 2.71 |
+## Device capacitance against the schematic
 
-The drop from the schematic comes in two parts, found at tt by editing copies of the extracted deck of that run and running them in ngspice (scratch runs, not kept). With every extracted wiring capacitor removed, the extracted devices alone resonate at 8.104 GHz. Magic writes each finger as a device of its own with one gate, and the kit divides the outer fringe capacitance (cfrw) by the number of gates, so each one-finger device carries the fringe that the schematic's multi-finger device spreads over all its fingers. With pre_layout=1 those one-finger devices resonate at 7.488 GHz, while the same fingers merged back into devices of the schematic's finger counts resonate at 8.298 GHz, and at 9.158 GHz with pre_layout=0. The wiring then takes the extracted tank from 8.104 to 7.605 GHz. Removing only the capacitors on tp and tn gives 8.036 GHz, and keeping only those gives 7.665 GHz, so the tank wiring accounts for most of it.
+The drop from the schematic comes in two parts, found at tt with the tank capacitor at 5.3 um by editing copies of the extracted deck and running them in ngspice (scratch runs, not kept). With every extracted wiring capacitor removed, the extracted devices alone resonate at 8.104 GHz against 8.306 GHz on the schematic without wire estimates. Magic writes each finger as a device of its own with one gate, and the kit divides the outer fringe capacitance (cfrw) by the number of gates, so each one-finger device carries the fringe that the schematic's multi-finger device spreads over all its fingers. With pre_layout=1 those one-finger devices resonate at 7.488 GHz, while the same fingers merged back into devices of the schematic's finger counts resonate at 8.298 GHz, and at 9.158 GHz with pre_layout=0. The wiring then took the extracted tank from 8.104 to 7.605 GHz. Removing only the capacitors on tp and tn gave 8.036 GHz, and keeping only those gave 7.665 GHz, so the tank wiring accounts for most of it.
 
 ## Trim of the tank
 
-The tank capacitor's size is the entry tank of the table SIZES in the script, and the schematic's Xcap in scupl_tank.sp must carry the same size for LVS. Over the three runs above, 1/f^2 at tt follows the tank capacitor's area within 0.1%:
+The tank capacitor's size is the entry tank of the table SIZES in the script, and the schematic's Xcap in scupl_tank.sp carries the same size for LVS. Startup runs of the extracted core at tt with the tank capacitor at 3, 5.3 and 7 um square (8.416, 7.605 and 6.939 GHz) follow
 
     1 / f^2 = 0.012624 + 1.662e-4 * s^2      (f in GHz, s the side in um)
 
-so a side of about 4.1 um puts the extracted startup resonance at 8.07 GHz, the schematic's value with its former wire estimates, and about 4.7 um puts it at 7.85 GHz. On the schematic without wire estimates the tx bench's fc lies about 2% above the startup resonance (8.47 to 8.49 GHz against 8.31 GHz at tt, from `signoff sim signoff/scupl.toml tx --corner tt,ss_cold,ff_hot --samples 0`), so the side should be chosen on the tx bench once scupl.toml simulates the extracted core. The spread from ss_cold to ff_hot grows with the tank capacitor, from 1.3% of the tt resonance at 3 um to 2.7% at 5.3 um and 3.8% at 7 um.
+within 0.1%. The side was then chosen on the tx bench of the extracted core: 4.1 um gave fc 8.10 to 8.21 GHz over the sign-off corners, and 4.5 um, with the taps cut from 7 to 6.3 um, 7.97 to 8.05 GHz. The extracted core is trimmed at 4.5 um, which leaves the passives-against-transistors crossings at 7.79 and 8.22 GHz.
 
 ## Changing sizes
 
@@ -130,4 +126,4 @@ All sizes sit in the table SIZES at the top of the script, and placement follows
 
 ## Not run
 
-Only capacitance is extracted. No run with parasitics "rc" has been made on this layout, so the wiring resistance of the tank, the pad vias and the gate contacts is in no figure above. The tx and power benches have not been run on the extracted core, and no mismatch run has been made on it. Magic's extraction was the only one run.
+Only capacitance is extracted. No run with parasitics "rc" has been made on this layout, so the wiring resistance of the tank, the pad vias and the gate contacts is in no sign-off figure. A scratch run of the extracted core with each damper 0.36 um longer, which adds the pads' 0.62 ohm, gave 62.0 to 63.1 mVpp at ff_hot (63.6 to 64.7 without) and 46.8 to 47.0 mVpp at ss_cold (48.1 to 48.4), and improved the line PSD estimate by 0.3 to 0.4 dB. Magic's extraction was the only one run.

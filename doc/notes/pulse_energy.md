@@ -46,9 +46,9 @@ A Nelder-Mead search over tap, tail blend, eb pull-up, damper, starved stage and
 
 ## Result
 
-Attempt 3 is the design. It holds the energy within 1.7 dB over the sign-off corners (the first design, 3.8 dB), every amplitude row with the pads, and every width, frequency, extinction, ringing, power and start-up row. It misses the line PSD estimate by 0.8 to 1.1 dB at the fast corners, and that miss and the Part 1 targets below stay open in signoff/pending. The figures come from `signoff run signoff/scupl.toml`, `make crossings`, `make passives`, `make sensitivity-prelayout`, `make sensitivity-wires` and `make long` on commit c6c6910, on the schematic with wire estimates.
+Attempt 3 is the design. It holds the energy within 1.7 dB over the sign-off corners (the first design with the pads, 3.75 dB), every amplitude row with the pads, and every width, frequency, extinction, ringing, power and start-up row. It misses the line PSD estimate by 0.8 to 1.1 dB at the fast corners, and that miss and the targets below that are not met stay in the open items. The figures come from `signoff run signoff/scupl.toml`, `make crossings`, `make passives`, `make sensitivity-prelayout`, `make sensitivity-wires` and `make long` on commit c6c6910, on the schematic with wire estimates. The same design on its extracted core, after the trim of the tank, is in the SCUPL datasheet.
 
-| Target | Before (first design, pads) | After | Met |
+| Target | Before (first design, pads) | After, schematic | Met |
 |---|---|---|---|
 | amplitude at least 44 mVpp | 34.5 at ff, 85 C, wcs | 42.9 at ss_cold, 43.7 at ss_cold with doubled wires | no |
 | line PSD estimate at most -42.3 dBm/MHz | -40.71 at ss, -40 C, bcs | -40.46 at ff, -40 C, bcs, -40.01 in mismatch at ff_hot, -37.51 with pre_layout=0 before a trim | no |
