@@ -5,7 +5,7 @@ CORE_CONFIG := signoff/scupl_core.toml
 STAMP := build/.requirements
 
 .PHONY: all tx test pytest rules signoff layout layout-plot tables built-tables plots bench-% crossings passives \
-	sensitivity-prelayout sensitivity-wires long extracted-views clean
+	sensitivity-prelayout sensitivity-wires long extracted-views model clean
 
 all: tx
 
@@ -110,6 +110,10 @@ extracted-views: layout
 	  --title "Extracted core with pre_layout=1" --benches tx,startup \
 	  --column tt --column ss_cold --column ff_hot -- \
 	  $(SIGNOFF) sim benches/crossings/prelayout1.toml tx startup --corner tt,ss_cold,ff_hot --samples 0 -j 3 --out build/prelayout1
+
+# real-number model of the port under Verilator, into build/model
+model: $(STAMP)
+	$(PYTHON) -m scupl.model build/model
 
 clean:
 	rm -rf build

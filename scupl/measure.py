@@ -34,6 +34,7 @@ SPECTRUM_SIZE = 1 << 17
 LINE_BAND = (1e9, 20e9)
 RESOLUTION_BANDWIDTH = 1e6
 BAND_DROP_DB = 10.0
+RESOLVED_LINE_FRACTION = 0.25
 
 
 def port_voltage(waveform):
@@ -379,6 +380,46 @@ def stream_psd(values, step, resistance=RESISTANCE, bandwidth=RESOLUTION_BANDWID
 
     bins = np.floor(frequency / bandwidth + 0.5).astype(int)
     return bandwidth * np.arange(bins[-1] + 1), np.bincount(bins, weights=power)
+
+
+def stream_band_edges(frequency, power, period, drop_db=BAND_DROP_DB, band=LINE_BAND):
+    """Edges where the lines of an OOK stream's spectrum first fall by drop_db.
+
+    The continuous floor between the lines of stream_psd lies about 27 dB
+    below them, so the edges are read on the bins at multiples of 1 / period
+    and never on the bins between lines.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    power = np.asarray(power, dtype=float)
+    if len(frequency) < 2 or len(power) != len(frequency) or np.any(np.diff(frequency) <= 0):
+        raise MeasureError("spectrum needs increasing frequencies, one power each")
+    harmonics = np.arange(int(np.ceil(band[0] * period - 1e-6)), int(np.floor(band[1] * period + 1e-6)) + 1)
+    lines = harmonics / period
+    lines = lines[(lines >= frequency[0]) & (lines <= frequency[-1])]
+    if len(lines) == 0:
+        raise MeasureError("no spectral line inside the band")
+
+    # the bin nearest each line, with the floor in other bins between lines
+    above = np.clip(np.searchsorted(frequency, lines), 1, len(frequency) - 1)
+    nearest = np.where(lines - frequency[above - 1] <= frequency[above] - lines, above - 1, above)
+    if np.any(frequency[above] - frequency[above - 1] > RESOLVED_LINE_FRACTION / period):
+        raise MeasureError("spectrum bins do not resolve the lines")
+    line_power = power[nearest]
+
+    peak = int(np.argmax(line_power))
+    if line_power[peak] <= 0:
+        raise MeasureError("no line power inside the band")
+    level = line_power[peak] * 10 ** (-drop_db / 10)
+
+    lower = np.nonzero(line_power[:peak] < level)[0]
+    upper = np.nonzero(line_power[peak:] < level)[0]
+    if len(lower) == 0:
+        raise MeasureError(f"lines stay within {drop_db:g} dB of the peak down to the band's lower end")
+    if len(upper) == 0:
+        raise MeasureError(f"lines stay within {drop_db:g} dB of the peak up to the band's upper end")
+    low = _edge(lines, line_power, lower[-1], lower[-1] + 1, level)
+    high = _edge(lines, line_power, peak + upper[0], peak + upper[0] - 1, level)
+    return low, high
 
 
 def peak_in_band(frequency, power, band=LINE_BAND):
