@@ -61,8 +61,21 @@ def highpass_weight(frequency):
                              0.5 - 0.5 * np.cos(np.pi * np.clip(ramp, 0, 1))))
 
 
-def envelope(values, step):
-    """Magnitude of the analytic signal of a uniformly sampled record."""
+def lowpass_weight(frequency, corner):
+    """Raised-cosine edge from corner[0] to corner[1], zero above."""
+    magnitude = np.abs(frequency)
+    ramp = (magnitude - corner[0]) / (corner[1] - corner[0])
+    return np.where(magnitude <= corner[0], 1.0,
+                    np.where(magnitude >= corner[1], 0.0,
+                             0.5 + 0.5 * np.cos(np.pi * np.clip(ramp, 0, 1))))
+
+
+def envelope(values, step, lowpass=None):
+    """Magnitude of the analytic signal of a uniformly sampled record.
+
+    A lowpass corner, a pair of frequencies in hertz, drops the carrier's
+    harmonics, which otherwise ripple the envelope of a clipped ring.
+    """
     count = len(values)
     size = 1 << int(np.ceil(np.log2(3 * count)))
 
@@ -77,6 +90,8 @@ def envelope(values, step):
     frequency = np.fft.fftfreq(size, step)
     analytic = np.where(frequency > 0, 2.0, 0.0)
     spectrum *= analytic * highpass_weight(frequency)
+    if lowpass is not None:
+        spectrum *= lowpass_weight(frequency, lowpass)
     return np.abs(np.fft.ifft(spectrum)[:count])
 
 

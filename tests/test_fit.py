@@ -1,0 +1,301 @@
+import numpy as np
+import pytest
+
+from scupl import fit, spice
+from synthetic import Record
+
+STEP = 1e-12
+VDD = 1.2
+
+# core record: eb falls at LAUNCH and rises ENABLE later
+LAUNCH = 0.8e-9
+HOLD = 2.0e-9
+CORE = dict(frequency=8.1e9, kick=0.5e-3, limit=32e-3, growth=0.125e-9, enable=HOLD, decay=0.2e-9)
+
+# short record: the '1' of 0 1 0 0 launches LAUNCH_DELAY after its falling edge
+SHORT = dict(frequency=8.0e9, kick=1.7e-3, limit=32e-3, growth=0.125e-9, enable=0.49e-9, decay=0.2e-9)
+LAUNCH_DELAY = 0.35e-9
+LEAKAGE = 3e-3
+
+
+def ramp(time, points):
+    """eb as a piecewise-linear gate signal through (time, level) points."""
+    return np.interp(time, [point[0] for point in points], [point[1] for point in points])
+
+
+def core_record(end=5e-9, pulse=CORE, launch=LAUNCH):
+    time = np.arange(int(round(end / STEP)) + 1) * STEP
+    port = fit.model_pulse(time - launch, **pulse)
+    eb = ramp(time, [(0, VDD), (launch - 80e-12, VDD), (launch + 80e-12, 0),
+                     (launch + HOLD - 130e-12, 0), (launch + HOLD + 130e-12, VDD), (end, VDD)])
+    return time, port, eb
+
+
+def short_record(pulse=SHORT, leakage=LEAKAGE, end=9.4e-9):
+    record = Record(pattern="0100", end=end)
+    time = record.time()
+    port = np.zeros(len(time))
+    for index, bit in enumerate(record.pattern):
+        scale = 1.0 if bit == "1" else leakage
+        port += scale * fit.model_pulse(time - record.launch(index) - LAUNCH_DELAY, **pulse)
+    return time, port, record.clock(time), record.data(time)
+
+
+def shaper_log(enables=(0.481, 0.484, 0.486, 0.487, 0.489, 0.491),
+               launches=(348.1, 348.3, 347.9, 348.0, 348.2, 348.5)):
+    lines = ["No. of Data Rows : 21170"]
+    for enable, launch in zip(enables, launches):
+        lines += [f"t_en_ns = {enable:e}", f"launch_ps = {launch:e}", "lead_ps = 2.255e+02"]
+    lines += ["zero_pulses = 0.000000e+00", "supply_ua = 4.517904e+02"]
+    return "\n".join(lines) + "\n"
+
+
+# model
+def test_model_envelope_starts_at_kick_and_levels_at_limit():
+    arguments = dict(kick=2e-3, limit=30e-3, growth=0.1e-9, enable=2e-9, decay=0.2e-9)
+    assert fit.model_envelope(0.0, **arguments) == pytest.approx(2e-3)
+    assert fit.model_envelope(1.9e-9, **arguments) == pytest.approx(30e-3, rel=1e-6)
+    assert fit.model_envelope(-1e-12, **arguments) == 0.0
+    # one growth time on: 30 mV / sqrt(1 + 224 exp(-2))
+    assert fit.model_envelope(0.1e-9, **arguments) == pytest.approx(5.36098e-3, rel=1e-5)
+    # decay after enable
+    top = fit.model_envelope(2e-9, **arguments)
+    assert fit.model_envelope(2.2e-9, **arguments) == pytest.approx(top / np.e, rel=1e-9)
+
+
+# envelope
+def test_carrier_envelope_drops_the_second_harmonic():
+    time = np.arange(4000) * STEP
+    shape = 20e-3 * np.exp(-((time - 2e-9) / 0.6e-9) ** 2)
+    carrier = np.sin(2 * np.pi * 8e9 * time)
+    harmonic = 0.3 * np.sin(2 * np.pi * 16e9 * time)
+    middle = slice(1500, 2500)
+    raw = fit.measure.envelope(shape * (carrier + harmonic), STEP)
+    found = fit.carrier_envelope(shape * (carrier + harmonic), STEP, 8e9)
+    assert np.ptp(raw[middle] / shape[middle]) > 0.4
+    assert np.max(np.abs(found[middle] / shape[middle] - 1)) < 0.01
+
+
+def test_carrier_envelope_refuses_a_coarse_step():
+    with pytest.raises(fit.FitError, match="coarse"):
+        fit.carrier_envelope(np.zeros(1000), 50e-12, 8e9)
+
+
+# core fits
+def test_core_fit_known_answer():
+    time, port, eb = core_record()
+    found = fit.fit_core(time, port, eb)
+    assert found["fc_hz"] == pytest.approx(CORE["frequency"], rel=0.003)
+    assert found["limit_v"] == pytest.approx(CORE["limit"], rel=0.01)
+    assert found["growth_s"] == pytest.approx(CORE["growth"], rel=0.03)
+    assert found["decay_s"] == pytest.approx(CORE["decay"], rel=0.03)
+
+
+def test_core_fit_follows_growth_and_decay():
+    slow = dict(CORE, kick=1.5e-3, growth=0.2e-9, decay=0.1e-9)
+    time, port, eb = core_record(pulse=slow)
+    found = fit.fit_core(time, port, eb)
+    assert found["growth_s"] == pytest.approx(0.2e-9, rel=0.05)
+    assert found["decay_s"] == pytest.approx(0.1e-9, rel=0.05)
+
+
+def test_core_fit_launches_on_the_fall_of_eb():
+    # eb inverted: it rises at the launch and falls at the quench, which no core does
+    time, port, eb = core_record()
+    with pytest.raises(fit.FitError):
+        fit.fit_core(time, port, VDD - eb)
+
+
+def test_growth_fit_on_envelope():
+    time = np.arange(3000) * STEP
+    envelope = fit.model_envelope(time - 0.5e-9, 1e-3, 30e-3, 0.15e-9, 5e-9, 0.2e-9)
+    envelope = np.maximum(envelope, 1e-6)
+    assert fit.fit_growth(time, envelope, 0.5e-9, 30e-3) == pytest.approx(0.15e-9, rel=1e-3)
+
+
+def test_decay_fit_on_envelope():
+    time = np.arange(3000) * STEP
+    envelope = 25e-3 * np.exp(-np.maximum(time - 1e-9, 0) / 0.17e-9)
+    assert fit.fit_decay(time, envelope, 1.1e-9) == pytest.approx(0.17e-9, rel=1e-3)
+
+
+def test_limit_fit_refuses_a_ring_still_growing():
+    time = np.arange(2000) * STEP
+    envelope = 10e-3 + 10e-3 * time / time[-1]
+    with pytest.raises(fit.FitError, match="limit"):
+        fit.fit_limit(time, envelope, 0.5e-9, 1.9e-9)
+
+
+def test_core_fit_refuses_a_truncated_record():
+    time, port, eb = core_record(end=4.0e-9)
+    with pytest.raises(fit.FitError, match="truncated"):
+        fit.fit_core(time, port, eb)
+
+
+def test_core_fit_refuses_a_record_without_a_pulse():
+    time, port, eb = core_record()
+    with pytest.raises(fit.FitError, match="no pulse"):
+        fit.fit_core(time, 1e-3 * port, eb)
+
+
+def test_core_fit_refuses_a_record_without_a_quench():
+    time, port, eb = core_record()
+    eb = np.where(time > LAUNCH + 0.1e-9, 0.0, eb)
+    with pytest.raises(fit.FitError, match="rising"):
+        fit.fit_core(time, port, eb)
+
+
+def test_decay_fit_refuses_a_tail_that_is_cut():
+    time = np.arange(1300) * STEP
+    envelope = 25e-3 * np.exp(-np.maximum(time - 1e-9, 0) / 0.2e-9)
+    with pytest.raises(fit.FitError, match="truncated"):
+        fit.fit_decay(time, envelope, 1.05e-9)
+
+
+# kick
+def test_kick_closed_form_by_hand():
+    # exp(2 enable / growth) = 2, so kick = limit / sqrt(1 + 3 * 2)
+    assert fit.kick_from_peak(1.0, np.log(2) / 2, 1.0, 2.0) == pytest.approx(2 / np.sqrt(7), rel=1e-12)
+
+
+def test_kick_reproduces_the_model_peak():
+    peak = fit.model_envelope(0.49e-9, 1.7e-3, 32e-3, 0.125e-9, 0.49e-9, 0.2e-9)
+    assert fit.kick_from_peak(peak, 0.49e-9, 0.125e-9, 32e-3) == pytest.approx(1.7e-3, rel=1e-9)
+    # a longer enable needs a smaller kick for the same peak
+    assert fit.kick_from_peak(peak, 0.6e-9, 0.125e-9, 32e-3) < 1.7e-3
+
+
+def test_kick_refuses_a_peak_at_or_above_the_limit():
+    with pytest.raises(fit.FitError, match="limit"):
+        fit.kick_from_peak(33e-3, 0.49e-9, 0.125e-9, 32e-3)
+    with pytest.raises(fit.FitError):
+        fit.kick_from_peak(0.0, 0.49e-9, 0.125e-9, 32e-3)
+
+
+# leakage and short record
+def test_leakage_from_energies():
+    assert fit.leakage_from_energies(1e-19, 1e-15) == pytest.approx(1e-2, rel=1e-12)
+    with pytest.raises(fit.FitError):
+        fit.leakage_from_energies(1e-15, 1e-19)
+    with pytest.raises(fit.FitError, match="no pulse"):
+        fit.leakage_from_energies(1e-19, 0.0)
+
+
+def test_short_fit_known_answer():
+    time, port, clock, data = short_record()
+    found = fit.fit_short(time, port, clock, data, SHORT["frequency"])
+    peak = fit.model_envelope(SHORT["enable"], SHORT["kick"], SHORT["limit"], SHORT["growth"],
+                              SHORT["enable"], SHORT["decay"])
+    assert found["peak_v"] == pytest.approx(peak, rel=0.04)
+    assert found["leakage"] == pytest.approx(LEAKAGE, rel=0.05)
+
+
+def test_short_fit_refuses_a_record_without_a_pulse():
+    time, port, clock, data = short_record()
+    with pytest.raises(fit.FitError, match="no pulse"):
+        fit.fit_short(time, 1e-3 * port, clock, data, SHORT["frequency"])
+
+
+def test_short_fit_refuses_a_truncated_record():
+    time, port, clock, data = short_record(end=8.0e-9)
+    with pytest.raises(fit.measure.MeasureError, match="truncated"):
+        fit.fit_short(time, port, clock, data, SHORT["frequency"])
+
+
+# shaper log
+def test_shaper_figures_are_means():
+    enable, launch = fit.shaper_figures(shaper_log())
+    assert enable == pytest.approx(np.mean([0.481, 0.484, 0.486, 0.487, 0.489, 0.491]) * 1e-9, rel=1e-9)
+    assert launch == pytest.approx(np.mean([348.1, 348.3, 347.9, 348.0, 348.2, 348.5]) * 1e-12, rel=1e-9)
+
+
+def test_shaper_log_with_a_missing_figure_fails():
+    text = shaper_log().replace("launch_ps = 3.479000e+02\n", "")
+    assert text != shaper_log()
+    with pytest.raises(fit.FitError, match="launch_ps"):
+        fit.shaper_figures(text)
+
+
+def test_shaper_log_with_a_garbled_figure_fails():
+    text = shaper_log().replace("t_en_ns = 4.860000e-01", "t_en_ns = 4.86O000e-01")
+    assert text != shaper_log()
+    with pytest.raises(fit.FitError, match="not a number"):
+        fit.shaper_figures(text)
+
+
+# whole corner
+def write_record(path, time, columns):
+    names = list(columns)
+    table = np.column_stack([time] + [columns[name] for name in names])
+    np.savetxt(path, table, fmt="% .10e", header=" time " + " ".join(names), comments="")
+    return path
+
+
+def test_fit_corner_known_answer(tmp_path):
+    time, port, eb = core_record()
+    core = write_record(tmp_path / "core.txt", time, {
+        "v(outp)": 1.0 + port / 2, "v(outn)": 1.0 - port / 2, "v(e)": VDD - eb, "v(eb)": eb})
+    time, port, clock, data = short_record(pulse=dict(SHORT, frequency=CORE["frequency"]))
+    short = write_record(tmp_path / "short.txt", time, {
+        "v(outp)": 1.0 + port / 2, "v(outn)": 1.0 - port / 2, "v(clk)": clock, "v(data)": data})
+    log = tmp_path / "shaper.log"
+    log.write_text(shaper_log(enables=[0.49] * 6, launches=[350.0] * 6))
+
+    found = fit.fit_corner(core, short, log)
+    assert list(found) == list(fit.PARAMETERS)
+    assert found["fc_hz"] == pytest.approx(CORE["frequency"], rel=0.003)
+    assert found["limit_v"] == pytest.approx(CORE["limit"], rel=0.01)
+    assert found["growth_s"] == pytest.approx(CORE["growth"], rel=0.03)
+    assert found["decay_s"] == pytest.approx(CORE["decay"], rel=0.03)
+    assert found["enable_s"] == pytest.approx(0.49e-9, rel=1e-9)
+    assert found["launch_s"] == pytest.approx(350e-12, rel=1e-9)
+    assert found["leakage"] == pytest.approx(LEAKAGE, rel=0.05)
+    # The band-limited envelope reads the model's sharp corner at enable 3% low,
+    # and the kick, near the limit, moves seven times as much.
+    assert found["kick_v"] == pytest.approx(SHORT["kick"], rel=0.3)
+
+
+def test_fit_corner_refuses_missing_files(tmp_path):
+    with pytest.raises(fit.FitError, match="cannot read"):
+        fit.fit_corner(tmp_path / "core.txt", tmp_path / "short.txt", tmp_path / "shaper.log")
+
+
+def test_fit_corner_refuses_a_garbled_record(tmp_path):
+    core = tmp_path / "core.txt"
+    core.write_text(" time v(outp) v(outn) v(e) v(eb)\n" + "0 1 1 0 1.2\n" * 20 + "1e-12 1 x 0 1.2\n")
+    log = tmp_path / "shaper.log"
+    log.write_text(shaper_log())
+    with pytest.raises(fit.FitError):
+        fit.fit_corner(core, core, log)
+
+
+# deck rendering
+def test_render_includes_corner_and_cells_and_one_thread(tmp_path):
+    deck = tmp_path / "bench.sp"
+    deck.write_text("Title line\n.include $ROOT/design/a.sp\nR1 a 0 1k\n.control\nrun\n.endc\n.end\n")
+    header = tmp_path / "header.spice"
+    header.write_text("* tt\n")
+    cells = tmp_path / "cells.spice"
+    cells.write_text("* cells\n")
+    out = spice.render(deck, header, cells, "/project", tmp_path / "run" / "bench.sp")
+    lines = out.read_text().splitlines()
+    assert lines[0] == "Title line"
+    assert lines[1] == f".include {header.resolve()}"
+    assert lines[2] == f".include {cells.resolve()}"
+    assert lines[3] == ".include /project/design/a.sp"
+    assert lines[lines.index(".control") + 1] == "set num_threads=1"
+    assert "$ROOT" not in out.read_text()
+
+
+def test_render_refuses_a_missing_header(tmp_path):
+    deck = tmp_path / "bench.sp"
+    deck.write_text("Title\n.control\nrun\n.endc\n.end\n")
+    with pytest.raises(spice.SpiceError, match="no such file"):
+        spice.render(deck, tmp_path / "none.spice", deck, "/project", tmp_path / "out.sp")
+
+
+def test_log_failures_are_found():
+    assert spice.failures("Error on line 268 or its substitute:\n")
+    assert spice.failures("doAnalyses: TRAN:  Timestep too small; time = 1e-9\n")
+    assert spice.failures("Error: measure  launch  :  failed!\n")
+    assert not spice.failures("No. of Data Rows : 2536\nNote: Simulation executed from .control section\n")
