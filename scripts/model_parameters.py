@@ -46,6 +46,8 @@ def main():
             runs = {bench: pool.submit(simulate, bench, arguments.header, arguments.netlist, arguments.out)
                     for bench in BENCHES}
             seconds = {bench: run.result() for bench, run in runs.items()}
+        for bench in BENCHES:
+            print(f"{bench}_seconds = {seconds[bench]:.1f}")
         parameters = fit.fit_corner(*(arguments.out / bench / name for bench, name in BENCHES.items()))
     except (spice.SpiceError, fit.FitError) as error:
         print(f"model_parameters: {error}", file=sys.stderr)
@@ -53,8 +55,6 @@ def main():
 
     for name in fit.PARAMETERS:
         print(f"{name} = {parameters[name]:.6g}")
-    for bench in BENCHES:
-        print(f"{bench}_seconds = {seconds[bench]:.1f}")
     return 0
 
 
