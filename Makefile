@@ -44,9 +44,10 @@ layout: $(STAMP)
 layout-plot: layout
 	$(PYTHON) scripts/plot_layout.py build/gds/scupl_core.gds doc/plots/scupl_core_layout.png
 
-# datasheet plot of the port at tt, from the last tx run of make test
+# datasheet plots from the last tx and model runs of make test
 plots: $(STAMP)
 	PYTHONPATH=. $(PYTHON) scripts/plot_port.py build/signoff/scupl/spec/tx/tt/port.txt doc/plots/tx_port_tt.png
+	$(PYTHON) scripts/plot_model.py build/signoff/scupl/spec/model doc/plots
 
 # sizing tables rebuilt from source into build/tables, which signoff compares with tables/
 built-tables: $(STAMP)

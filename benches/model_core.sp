@@ -1,4 +1,4 @@
-SCUPL core alone, ring growth, top and decay for the model
+SCUPL core alone, held on to its top and quenched, for the model's decay
 
 .include $ROOT/design/scupl_coil.sp
 .include $ROOT/benches/package.sp

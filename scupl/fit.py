@@ -5,8 +5,9 @@ The model's envelope grows from kick towards limit as
     a(tau) = limit / sqrt(1 + (limit^2 / kick^2 - 1) exp(-2 tau / growth))
 
 while eb is low, for tau below enable, and decays as exp(-tau / decay) after.
-The growth equation is linear in tau as ln(limit^2 / a^2 - 1), with a slope of
--2 / growth, which is twice the slope of ln a while a is small.
+The short transmitter run gives fc, the kick at eb's fall, and limit and
+growth fitted to its rise, the held core's quench gives decay, and the shaper
+gives enable.
 """
 
 import re
@@ -26,7 +27,7 @@ PARAMETERS = ("fc_hz", "kick_v", "limit_v", "growth_s", "enable_s", "decay_s", "
 
 # records
 CORE_COLUMNS = ("v(outp)", "v(outn)", "v(e)", "v(eb)")
-SHORT_COLUMNS = ("v(outp)", "v(outn)", "v(clk)", "v(data)")
+SHORT_COLUMNS = ("v(outp)", "v(outn)", "v(clk)", "v(data)", "v(xdut.eb)")
 SHORT_PATTERN = "0100"
 BIT_PERIOD = 2e-9
 MINIMUM_SWING = 0.1
@@ -40,10 +41,11 @@ HARMONIC_PASS = 1.5
 HARMONIC_STOP = 1.75
 
 # fit windows
-# The growth is fitted from 5% to 50% of the limit. A smaller start would
-# take in the band-limited envelope's smear of the kick's own step.
-GROWTH_BOTTOM = 0.05
-GROWTH_TOP = 0.5
+# Trial limits run from just above the peak to twice it. A rise that is still
+# exponential at its peak takes the largest.
+GROWTH_LIMIT_RANGE = (1.001, 2.0)
+GROWTH_LIMIT_COUNT = 1000
+GROWTH_LEAST_RISE = 1.5
 DECAY_SETTLE = 0.3e-9
 DECAY_FALL = 20.0
 TOP_FLATNESS = 0.05
@@ -115,39 +117,17 @@ def check_pulse(envelope_values, what):
 
 
 # fits on arrays
-def fit_limit(time, envelope_values, start, end):
-    """Mean envelope over [start, end], which must be flat to TOP_FLATNESS."""
+def check_top(time, envelope_values, start, end):
+    """Refuses an envelope that still moves by more than TOP_FLATNESS over [start, end]."""
     inside = window(time, start, end)
     middle = 0.5 * (start + end)
     first = np.mean(envelope_values[inside & (time < middle)])
     last = np.mean(envelope_values[inside & (time >= middle)])
-    limit = np.mean(envelope_values[inside])
     check_pulse(envelope_values[inside], "top window")
-    if abs(last - first) > TOP_FLATNESS * limit:
+    if abs(last - first) > TOP_FLATNESS * np.mean(envelope_values[inside]):
         raise FitError(
             f"envelope moves from {first * 1e3:.3g} to {last * 1e3:.3g} mV over the top window, "
-            f"it has not reached its limit")
-    return limit
-
-
-def fit_growth(time, envelope_values, launch, limit):
-    """Growth time from ln(limit^2 / a^2 - 1) after launch, below half the limit."""
-    if not limit > 0:
-        raise FitError(f"limit {limit!r} is not positive")
-    after = time >= launch
-    bottom = np.nonzero(after & (envelope_values >= GROWTH_BOTTOM * limit))[0]
-    top = np.nonzero(after & (envelope_values >= GROWTH_TOP * limit))[0]
-    if len(top) == 0:
-        raise FitError(f"envelope never reaches {GROWTH_TOP:g} of the limit after the launch")
-    start, end = time[bottom[0]], time[top[0]]
-    inside = window(time, start, end) & (time < end)
-    level = envelope_values[inside]
-    if np.min(level) <= 0:
-        raise FitError("envelope is not positive inside the growth window")
-    rate = slope(time[inside], np.log(limit ** 2 / level ** 2 - 1))
-    if rate >= 0:
-        raise FitError("envelope does not grow after the launch")
-    return -2.0 / rate
+            f"it has not reached its top")
 
 
 def fit_decay(time, envelope_values, start):
@@ -167,17 +147,43 @@ def fit_decay(time, envelope_values, start):
     return -1.0 / rate
 
 
-def kick_from_peak(peak, enable, growth, limit):
-    """Kick that makes the growth equation reach peak at enable."""
-    for name, value in (("peak", peak), ("enable", enable), ("growth", growth), ("limit", limit)):
-        if not (np.isfinite(value) and value > 0):
-            raise FitError(f"{name} {value!r} is not a positive number")
-    if peak >= limit:
-        raise FitError(f"peak {peak * 1e3:.4g} mV is not below the limit {limit * 1e3:.4g} mV")
-    exponent = 2 * enable / growth
-    if exponent > 600:
-        raise FitError(f"enable is {enable / growth:.3g} growth times, the kick underflows")
-    return limit / np.sqrt(1 + (limit ** 2 / peak ** 2 - 1) * np.exp(exponent))
+def fit_growth(time, envelope_values, launch, kick):
+    """Limit and growth time of the growth equation that best follows the rise.
+
+    The rise runs from launch to the envelope's peak. For each trial limit the
+    equation is a line through the origin in ln(limit^2 / a^2 - 1), whose
+    slope gives growth, and the limit with the least squared envelope error
+    is kept.
+    """
+    if not (np.isfinite(kick) and kick > 0):
+        raise FitError(f"kick {kick!r} is not a positive number")
+    after = np.nonzero(time >= launch)[0]
+    if len(after) < MINIMUM_SAMPLES:
+        raise FitError(f"record ends at {time[-1] * 1e9:.3f} ns, no rise after the launch")
+    top = after[np.argmax(envelope_values[after])]
+    peak = envelope_values[top]
+    if peak <= kick * GROWTH_LEAST_RISE:
+        raise FitError(f"envelope rises from {kick * 1e3:.3g} to {peak * 1e3:.3g} mV only, no growth")
+    inside = window(time, launch, time[top])
+    tau = time[inside] - launch
+    level = envelope_values[inside]
+    if np.min(level) <= 0:
+        raise FitError("envelope is not positive during the rise")
+
+    best = None
+    for limit in peak * np.linspace(*GROWTH_LIMIT_RANGE, GROWTH_LIMIT_COUNT):
+        shifted = np.log(limit ** 2 / level ** 2 - 1) - np.log(limit ** 2 / kick ** 2 - 1)
+        rate = np.dot(tau, shifted) / np.dot(tau, tau)
+        if rate >= 0:
+            continue
+        growth = -2.0 / rate
+        model = limit / np.sqrt(1 + (limit ** 2 / kick ** 2 - 1) * np.exp(-2 * tau / growth))
+        error = np.sum((model - level) ** 2)
+        if best is None or error < best[0]:
+            best = (error, limit, growth)
+    if best is None:
+        raise FitError("envelope does not grow after the launch")
+    return best[1], best[2]
 
 
 def leakage_from_energies(zero_energy, one_energy):
@@ -215,7 +221,7 @@ def shaper_figures(log_text, ones=SHAPER_ONES):
 
 
 def fit_core(time, port, eb):
-    """fc, growth, limit and decay of the core held on for its top."""
+    """Decay of the core held on for its top, then quenched."""
     step = time[1] - time[0]
     launch = mid_crossing(time, eb, "falling", name="eb")
     quench = mid_crossing(time, eb, "rising", after=launch, name="eb")
@@ -229,18 +235,14 @@ def fit_core(time, port, eb):
     frequency = measure.centre_frequency(port[ring], step)
     envelope_values = carrier_envelope(port, step, frequency)
 
+    # the quench starts from the held top
     period = 1.0 / frequency
-    limit = fit_limit(time, envelope_values, 0.5 * (launch + quench), quench - period)
-    return {
-        "fc_hz": frequency,
-        "limit_v": limit,
-        "growth_s": fit_growth(time, envelope_values, launch, limit),
-        "decay_s": fit_decay(time, envelope_values, quench + DECAY_SETTLE),
-    }
+    check_top(time, envelope_values, 0.5 * (launch + quench), quench - period)
+    return {"decay_s": fit_decay(time, envelope_values, quench + DECAY_SETTLE)}
 
 
-def fit_short(time, port, clock, data, frequency, pattern=SHORT_PATTERN):
-    """Envelope peak of the '1' and the leakage of a '0' after a '0'."""
+def fit_short(time, port, clock, data, eb, pattern=SHORT_PATTERN):
+    """fc, kick at eb's fall, limit and growth of the '1', and the leakage of a '0' after a '0'."""
     readings = measure.read_slots(time, port, clock, data, len(pattern), BIT_PERIOD)
     bits = "".join(str(reading.slot.bit) for reading in readings)
     if bits != pattern:
@@ -253,10 +255,19 @@ def fit_short(time, port, clock, data, frequency, pattern=SHORT_PATTERN):
         raise FitError(f"the '1' slot holds no pulse, envelope peak {readings[one].peak * 1e3:.3g} mV")
 
     slot = readings[one].slot
+    frequency = readings[one].frequency
     envelope_values = carrier_envelope(port, time[1] - time[0], frequency)
-    inside = window(time, slot.start, slot.end)
+    launch = mid_crossing(time, eb, "falling", after=slot.start, name="eb")
+    if launch > slot.end:
+        raise FitError(f"eb falls at {launch * 1e9:.3f} ns, after the '1' slot ends")
+    kick = float(np.interp(launch, time, envelope_values))
+    slot_window = window(time, slot.start, slot.end)
+    limit, growth = fit_growth(time[slot_window], envelope_values[slot_window], launch, kick)
     return {
-        "peak_v": float(np.max(envelope_values[inside])),
+        "fc_hz": float(frequency),
+        "kick_v": kick,
+        "limit_v": float(limit),
+        "growth_s": float(growth),
         "leakage": leakage_from_energies(readings[quiet].energy, readings[one].energy),
     }
 
@@ -275,19 +286,14 @@ def fit_corner(core_record, short_record, shaper_log):
         raise FitError(str(error)) from error
 
     try:
-        parameters = fit_core(core.time, measure.port_voltage(core), core["v(eb)"])
+        held = fit_core(core.time, measure.port_voltage(core), core["v(eb)"])
         pulse = fit_short(short.time, measure.port_voltage(short), short["v(clk)"], short["v(data)"],
-                          parameters["fc_hz"])
+                          short["v(xdut.eb)"])
     except measure.MeasureError as error:
         raise FitError(str(error)) from error
     enable, launch = shaper_figures(log_text)
 
-    parameters.update(
-        enable_s=enable,
-        launch_s=launch,
-        leakage=pulse["leakage"],
-        kick_v=kick_from_peak(pulse["peak_v"], enable, parameters["growth_s"], parameters["limit_v"]),
-    )
+    parameters = dict(pulse, enable_s=enable, decay_s=held["decay_s"], launch_s=launch)
     return {name: float(parameters[name]) for name in PARAMETERS}
 
 

@@ -13,7 +13,8 @@ HOLD = 2.0e-9
 CORE = dict(frequency=8.1e9, kick=0.5e-3, limit=32e-3, growth=0.125e-9, enable=HOLD, decay=0.2e-9)
 
 # short record: the '1' of 0 1 0 0 launches LAUNCH_DELAY after its falling edge
-SHORT = dict(frequency=8.0e9, kick=1.7e-3, limit=32e-3, growth=0.125e-9, enable=0.49e-9, decay=0.2e-9)
+SHORT = dict(frequency=8.0e9, kick=5.7e-3, limit=33e-3, growth=0.18e-9, enable=0.49e-9, decay=0.2e-9)
+LEAD_IN = 0.1e-9
 LAUNCH_DELAY = 0.35e-9
 LEAKAGE = 3e-3
 
@@ -31,14 +32,25 @@ def core_record(end=5e-9, pulse=CORE, launch=LAUNCH):
     return time, port, eb
 
 
+def smooth_pulse(tau, pulse):
+    """Model pulse with a short exponential lead-in, so its envelope is continuous at the launch."""
+    lead = pulse["kick"] * np.exp(np.minimum(tau, 0) / LEAD_IN) * (tau < 0)
+    carrier = np.sin(2 * np.pi * pulse["frequency"] * tau)
+    return fit.model_pulse(tau, **pulse) + lead * carrier
+
+
 def short_record(pulse=SHORT, leakage=LEAKAGE, end=9.4e-9):
     record = Record(pattern="0100", end=end)
     time = record.time()
     port = np.zeros(len(time))
     for index, bit in enumerate(record.pattern):
         scale = 1.0 if bit == "1" else leakage
-        port += scale * fit.model_pulse(time - record.launch(index) - LAUNCH_DELAY, **pulse)
-    return time, port, record.clock(time), record.data(time)
+        port += scale * smooth_pulse(time - record.launch(index) - LAUNCH_DELAY, pulse)
+    launch = record.launch(1) + LAUNCH_DELAY
+    eb = ramp(time, [(0, VDD), (launch - 65e-12, VDD), (launch + 65e-12, 0),
+                     (launch + pulse["enable"] - 100e-12, 0), (launch + pulse["enable"] + 100e-12, VDD),
+                     (end, VDD)])
+    return time, port, record.clock(time), record.data(time), eb
 
 
 def shaper_log(enables=(0.481, 0.484, 0.486, 0.487, 0.489, 0.491),
@@ -84,19 +96,12 @@ def test_carrier_envelope_refuses_a_coarse_step():
 # core fits
 def test_core_fit_known_answer():
     time, port, eb = core_record()
-    found = fit.fit_core(time, port, eb)
-    assert found["fc_hz"] == pytest.approx(CORE["frequency"], rel=0.003)
-    assert found["limit_v"] == pytest.approx(CORE["limit"], rel=0.01)
-    assert found["growth_s"] == pytest.approx(CORE["growth"], rel=0.03)
-    assert found["decay_s"] == pytest.approx(CORE["decay"], rel=0.03)
+    assert fit.fit_core(time, port, eb)["decay_s"] == pytest.approx(CORE["decay"], rel=0.03)
 
 
-def test_core_fit_follows_growth_and_decay():
-    slow = dict(CORE, kick=1.5e-3, growth=0.2e-9, decay=0.1e-9)
-    time, port, eb = core_record(pulse=slow)
-    found = fit.fit_core(time, port, eb)
-    assert found["growth_s"] == pytest.approx(0.2e-9, rel=0.05)
-    assert found["decay_s"] == pytest.approx(0.1e-9, rel=0.05)
+def test_core_fit_follows_the_decay():
+    time, port, eb = core_record(pulse=dict(CORE, decay=0.1e-9))
+    assert fit.fit_core(time, port, eb)["decay_s"] == pytest.approx(0.1e-9, rel=0.05)
 
 
 def test_core_fit_launches_on_the_fall_of_eb():
@@ -108,9 +113,25 @@ def test_core_fit_launches_on_the_fall_of_eb():
 
 def test_growth_fit_on_envelope():
     time = np.arange(3000) * STEP
-    envelope = fit.model_envelope(time - 0.5e-9, 1e-3, 30e-3, 0.15e-9, 5e-9, 0.2e-9)
-    envelope = np.maximum(envelope, 1e-6)
-    assert fit.fit_growth(time, envelope, 0.5e-9, 30e-3) == pytest.approx(0.15e-9, rel=1e-3)
+    envelope = fit.model_envelope(time - 0.5e-9, 3e-3, 30e-3, 0.15e-9, 0.5e-9, 0.2e-9)
+    limit, growth = fit.fit_growth(time, envelope, 0.5e-9, 3e-3)
+    assert limit == pytest.approx(30e-3, rel=0.01)
+    assert growth == pytest.approx(0.15e-9, rel=0.02)
+
+
+def test_growth_fit_tells_a_slow_rise_from_a_fast_one():
+    time = np.arange(3000) * STEP
+    slow = fit.model_envelope(time - 0.5e-9, 3e-3, 30e-3, 0.3e-9, 0.8e-9, 0.2e-9)
+    limit, growth = fit.fit_growth(time, slow, 0.5e-9, 3e-3)
+    assert limit == pytest.approx(30e-3, rel=0.02)
+    assert growth == pytest.approx(0.3e-9, rel=0.03)
+
+
+def test_growth_fit_refuses_a_falling_envelope():
+    time = np.arange(3000) * STEP
+    falling = 25e-3 * np.exp(-time / 0.2e-9)
+    with pytest.raises(fit.FitError, match="no growth"):
+        fit.fit_growth(time, falling, 0.5e-9, float(np.interp(0.5e-9, time, falling)))
 
 
 def test_decay_fit_on_envelope():
@@ -119,11 +140,11 @@ def test_decay_fit_on_envelope():
     assert fit.fit_decay(time, envelope, 1.1e-9) == pytest.approx(0.17e-9, rel=1e-3)
 
 
-def test_limit_fit_refuses_a_ring_still_growing():
+def test_top_check_refuses_a_ring_still_growing():
     time = np.arange(2000) * STEP
     envelope = 10e-3 + 10e-3 * time / time[-1]
-    with pytest.raises(fit.FitError, match="limit"):
-        fit.fit_limit(time, envelope, 0.5e-9, 1.9e-9)
+    with pytest.raises(fit.FitError, match="top"):
+        fit.check_top(time, envelope, 0.5e-9, 1.9e-9)
 
 
 def test_core_fit_refuses_a_truncated_record():
@@ -152,26 +173,6 @@ def test_decay_fit_refuses_a_tail_that_is_cut():
         fit.fit_decay(time, envelope, 1.05e-9)
 
 
-# kick
-def test_kick_closed_form_by_hand():
-    # exp(2 enable / growth) = 2, so kick = limit / sqrt(1 + 3 * 2)
-    assert fit.kick_from_peak(1.0, np.log(2) / 2, 1.0, 2.0) == pytest.approx(2 / np.sqrt(7), rel=1e-12)
-
-
-def test_kick_reproduces_the_model_peak():
-    peak = fit.model_envelope(0.49e-9, 1.7e-3, 32e-3, 0.125e-9, 0.49e-9, 0.2e-9)
-    assert fit.kick_from_peak(peak, 0.49e-9, 0.125e-9, 32e-3) == pytest.approx(1.7e-3, rel=1e-9)
-    # a longer enable needs a smaller kick for the same peak
-    assert fit.kick_from_peak(peak, 0.6e-9, 0.125e-9, 32e-3) < 1.7e-3
-
-
-def test_kick_refuses_a_peak_at_or_above_the_limit():
-    with pytest.raises(fit.FitError, match="limit"):
-        fit.kick_from_peak(33e-3, 0.49e-9, 0.125e-9, 32e-3)
-    with pytest.raises(fit.FitError):
-        fit.kick_from_peak(0.0, 0.49e-9, 0.125e-9, 32e-3)
-
-
 # leakage and short record
 def test_leakage_from_energies():
     assert fit.leakage_from_energies(1e-19, 1e-15) == pytest.approx(1e-2, rel=1e-12)
@@ -182,24 +183,32 @@ def test_leakage_from_energies():
 
 
 def test_short_fit_known_answer():
-    time, port, clock, data = short_record()
-    found = fit.fit_short(time, port, clock, data, SHORT["frequency"])
-    peak = fit.model_envelope(SHORT["enable"], SHORT["kick"], SHORT["limit"], SHORT["growth"],
-                              SHORT["enable"], SHORT["decay"])
-    assert found["peak_v"] == pytest.approx(peak, rel=0.04)
+    time, port, clock, data, eb = short_record()
+    found = fit.fit_short(time, port, clock, data, eb)
+    assert found["fc_hz"] == pytest.approx(SHORT["frequency"], rel=0.005)
+    assert found["kick_v"] == pytest.approx(SHORT["kick"], rel=0.05)
+    assert found["limit_v"] == pytest.approx(SHORT["limit"], rel=0.05)
+    assert found["growth_s"] == pytest.approx(SHORT["growth"], rel=0.05)
     assert found["leakage"] == pytest.approx(LEAKAGE, rel=0.05)
 
 
+def test_short_fit_reads_the_kick_at_the_fall_of_eb():
+    time, port, clock, data, eb = short_record()
+    late = np.interp(time - 0.1e-9, time, eb)
+    found = fit.fit_short(time, port, clock, data, late)
+    assert found["kick_v"] > 1.5 * SHORT["kick"]
+
+
 def test_short_fit_refuses_a_record_without_a_pulse():
-    time, port, clock, data = short_record()
+    time, port, clock, data, eb = short_record()
     with pytest.raises(fit.FitError, match="no pulse"):
-        fit.fit_short(time, 1e-3 * port, clock, data, SHORT["frequency"])
+        fit.fit_short(time, 1e-3 * port, clock, data, eb)
 
 
 def test_short_fit_refuses_a_truncated_record():
-    time, port, clock, data = short_record(end=8.0e-9)
+    time, port, clock, data, eb = short_record(end=8.0e-9)
     with pytest.raises(fit.measure.MeasureError, match="truncated"):
-        fit.fit_short(time, port, clock, data, SHORT["frequency"])
+        fit.fit_short(time, port, clock, data, eb)
 
 
 # shaper log
@@ -235,24 +244,23 @@ def test_fit_corner_known_answer(tmp_path):
     time, port, eb = core_record()
     core = write_record(tmp_path / "core.txt", time, {
         "v(outp)": 1.0 + port / 2, "v(outn)": 1.0 - port / 2, "v(e)": VDD - eb, "v(eb)": eb})
-    time, port, clock, data = short_record(pulse=dict(SHORT, frequency=CORE["frequency"]))
+    time, port, clock, data, eb = short_record()
     short = write_record(tmp_path / "short.txt", time, {
-        "v(outp)": 1.0 + port / 2, "v(outn)": 1.0 - port / 2, "v(clk)": clock, "v(data)": data})
+        "v(outp)": 1.0 + port / 2, "v(outn)": 1.0 - port / 2, "v(clk)": clock, "v(data)": data,
+        "v(xdut.eb)": eb})
     log = tmp_path / "shaper.log"
     log.write_text(shaper_log(enables=[0.49] * 6, launches=[350.0] * 6))
 
     found = fit.fit_corner(core, short, log)
     assert list(found) == list(fit.PARAMETERS)
-    assert found["fc_hz"] == pytest.approx(CORE["frequency"], rel=0.003)
-    assert found["limit_v"] == pytest.approx(CORE["limit"], rel=0.01)
-    assert found["growth_s"] == pytest.approx(CORE["growth"], rel=0.03)
+    assert found["fc_hz"] == pytest.approx(SHORT["frequency"], rel=0.005)
+    assert found["kick_v"] == pytest.approx(SHORT["kick"], rel=0.05)
+    assert found["limit_v"] == pytest.approx(SHORT["limit"], rel=0.05)
+    assert found["growth_s"] == pytest.approx(SHORT["growth"], rel=0.05)
     assert found["decay_s"] == pytest.approx(CORE["decay"], rel=0.03)
     assert found["enable_s"] == pytest.approx(0.49e-9, rel=1e-9)
     assert found["launch_s"] == pytest.approx(350e-12, rel=1e-9)
     assert found["leakage"] == pytest.approx(LEAKAGE, rel=0.05)
-    # The band-limited envelope reads the model's sharp corner at enable 3% low,
-    # and the kick, near the limit, moves seven times as much.
-    assert found["kick_v"] == pytest.approx(SHORT["kick"], rel=0.3)
 
 
 def test_fit_corner_refuses_missing_files(tmp_path):
