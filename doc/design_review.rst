@@ -50,7 +50,8 @@ its severity, the fix and the test or run that covers it.
      - medium
      - The model also takes the growth time constant and the enable time,
        and is compared on the envelope integral as well as on energy.
-     - model bench, energy_error_db at every corner (not built yet)
+     - model bench, energy_error_db and integral_error_db at every corner,
+       and the agreement test of a model 2 dB off
    * - The fall of e at ss_cold with eb made by one inverter from e leaves
        both steering switches off for 20 to 40 ps, and the tail drain falls
        into triode.
@@ -64,7 +65,8 @@ its severity, the fix and the test or run that covers it.
      - medium
      - Shape factor budgeted at 0.5, A times W kept below 27 mV ns at the
        highest-energy corner.
-     - tx bench line PSD estimate now, model psd_peak row later
+     - tx bench line PSD estimate, and the model bench's psd_peak row,
+       open at ff_hot
    * - Cold with bcs resistors. The damper falls to about 6.8 ohm and the
        tank loss to about 1.6 mS, so a driver that just meets the amplitude
        row hot with wcs resistors gives 1.44 times the swing and breaks the
@@ -189,8 +191,8 @@ present design.
      - Fixed by the launch change: the band estimate lies within 6.77 to
        9.43 GHz over the corners and crossings on the extracted core, and
        the energy spread over the sign-off corners is 1.06 dB.
-     - band rows of the model when it lands, energy spread printed by
-       signoff
+     - band_low and band_high rows of the model bench, the small tank
+       capacitor fault, energy spread printed by signoff
    * - One of ten tt mismatch samples at 39.7 mVpp, and a line PSD estimate
        that moved by 1.6 dB over the samples.
      - medium

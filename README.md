@@ -15,12 +15,13 @@ SCUPL is a 6 to 10 GHz impulse-radio UWB pulse generator for IHP SG13G2. For eve
 | scupl_core | design/scupl_core.sp | quench, pair with its bias, tank and driver, one file each, drawn by layout/scupl_core.py |
 | scupl_coil | design/scupl_coil.sp | lumped coil model, Q of 12 at 8 GHz, outside the core |
 | scupl | design/scupl.sp | top level with routing loads and supply decoupling |
+| scupl_pulse | model/scupl_pulse.sv | real-number model of the port voltage, with its PRBS15 testbench |
 
-The SCUPL datasheet gives the ports, the operation and the figures over corners. Each design failure met so far has a short note of its own beside it in doc, and the design review of the plan keeps its findings with the test that covers each.
+The SCUPL datasheet gives the ports, the operation, the model and the figures over corners. Each design failure met so far has a short note of its own beside it in doc, and the design review of the plan keeps its findings with the test that covers each.
 
 ## Results
 
-From `signoff run signoff/scupl.toml` in `make test`, on the extracted core (the shaper stays a schematic with wire estimates). The model rows are not measured yet.
+From `signoff run signoff/scupl.toml` in `make test`, on the extracted core (the shaper stays a schematic with wire estimates). The model rows come from the model bench, which fits the real-number model to block runs at each corner.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
@@ -33,7 +34,10 @@ From `signoff run signoff/scupl.toml` in `make test`, on the extracted core (the
 | ringing | at least 20 dB | 41.5 | ss_cold | met |
 | power | at most 3 mW | 2.90 | tt | met |
 | startup_margin | at least 1.5 | 2.43 | tt | met |
-| psd_peak, band_low, band_high, model_agreement | model rows | | | not measured, the model is not built |
+| psd_peak (model) | at most -41.3 dBm/MHz | -40.67 | ff_hot | missed, open |
+| band_low (model) | at least 6 GHz | 6.822 | ff_hot | met |
+| band_high (model) | at most 10 GHz | 9.272 | ff_hot | met |
+| model_agreement | at most 1.5 dB | 0.874 | ss_cold | met |
 | amplitude_hot_wcs (own row) | at least 40 mVpp | 48.8 | ss, 1.08 V, 85 C | met |
 | line_psd_cold_bcs (own row) | at most -41.3 dBm/MHz | -40.44 | ff, 1.32 V, -40 C | missed, open |
 | amplitude_mismatch_ff_hot, amplitude_mismatch_cold_bcs (own rows) | at least 40 mVpp, 10 samples | 62.2, 64.9 | ff_hot, ff at -40 C | met |
@@ -42,7 +46,7 @@ From `signoff run signoff/scupl.toml` in `make test`, on the extracted core (the
 
 `signoff run signoff/scupl_core.toml` judges the drawn core alone: no DRC errors, an LVS match, 7556 um2, a start-up margin of 2.43 to 2.49 on the extracted netlist, and its planted layout fault caught by LVS. `make rules` measures two of the kit's rules with a script of our own and reads no violation.
 
-Every open item, with its reason and best figure, is in signoff/pending, which CI prints. The line PSD estimate, which the model rows will replace, misses -41.3 dBm/MHz by up to 1.5 dB, and the design note Pulse energy over corners records the three attempts against it. The verdict is SIGNOFF OPEN.
+Every open item, with its reason and best figure, is in signoff/pending, which CI prints. The model's peak PSD misses -41.3 dBm/MHz at ff_hot by 0.63 dB, the line PSD estimate of the transistor pulses misses it by up to 1.5 dB in mismatch, and the design note Pulse energy over corners records the three attempts against it. The verdict is SIGNOFF OPEN.
 
 ## Use
 
@@ -54,6 +58,6 @@ The tests run the measurement code's pytest cases and then the whole sign-off:
 
     make test
 
-Both install the Python packages in requirements.txt. The project needs ngspice 45, KLayout (run in batch to generate the kit's PCells), the IHP SG13G2 kit in $PDK_ROOT and `signoff`, the project's sign-off tool, on PATH. `make test` builds the core layout and runs `signoff` on both configurations in signoff/. Only a run that ends in SIGNOFF PASS is signed off. `make test` also runs `make rules`. `make crossings` runs the tx, startup and shaper benches at four crossings outside CI, `make tables` rebuilds the gm/ID and delay tables, and `make layout-plot` redraws the picture of the core layout.
+Both install the Python packages in requirements.txt. The project needs ngspice 45, KLayout (run in batch to generate the kit's PCells), Verilator 5 with make and g++ for the model, the IHP SG13G2 kit in $PDK_ROOT and `signoff`, the project's sign-off tool, on PATH. `make test` builds the core layout and runs `signoff` on both configurations in signoff/. Only a run that ends in SIGNOFF PASS is signed off. `make test` also runs `make rules`. `make model` builds the model's executable into build/model. The design has no synthesized logic, so there is no OpenROAD flow and no logic fault. `make crossings` runs the tx, startup and shaper benches at four crossings outside CI, `make tables` rebuilds the gm/ID and delay tables, and `make layout-plot` redraws the picture of the core layout.
 
 Five more targets run outside CI, print a table of figures and write it under build. `make passives` runs the tx, startup and shaper benches with fast devices against wcs passives and slow devices against bcs passives, from benches/crossings/passives.toml. `make sensitivity-prelayout` and `make sensitivity-wires` rerun tx and startup at the sign-off corners and the two crossing rows on a copy of the design in build/variants, one with the post-layout gate model (pre_layout=0) on every core transistor of the schematic, the other with doubled wire estimates on e and eb. `make long` runs an 80-bit stream with a run of twelve ones and one of ten zeros at the highest-energy crossing. `make extracted-views` runs the extracted core with pre_layout=1 on its devices, against the sign-off view. Each target fails when a run fails, a figure is missing or a row is missed.

@@ -1,6 +1,6 @@
 # SCUPL datasheet
 
-SCUPL emits one gated LC-tank pulse at about 8 GHz for every '1' bit of a 500 Mb/s NRZ stream into a 100 ohm differential antenna port. The clock's falling edge launches each pulse, and a '0' leaves the tank quiet. The core is drawn, and every transistor figure below comes from its extracted netlist unless a table says otherwise.
+SCUPL emits one gated LC-tank pulse at about 8 GHz for every '1' bit of a 500 Mb/s NRZ stream into a 100 ohm differential antenna port. The clock's falling edge launches each pulse, and a '0' leaves the tank quiet. The core is drawn, and every transistor figure below comes from its extracted netlist unless a table says otherwise. The long-stream spectrum comes from a real-number model whose parameters are fitted to block runs at the same corner.
 
 ## Operation
 
@@ -49,13 +49,61 @@ These figures come from the tx, power and startup benches in the `signoff run` o
 
 The energy spread over the three corners is 1.06 dB, against 3.84 dB for the first design on its schematic. Under ten fixed-seed mismatch samples, extinction at tt is 37.1 dB or more, the amplitude at ff_hot is 62.2 mVpp or more and at the fast cold crossing 64.9 mVpp or more, and the line PSD estimate runs from -40.96 to -40.29 dBm/MHz at ff_hot and from -40.54 to -39.81 dBm/MHz at the fast cold crossing.
 
-The line PSD estimate takes the mean '1' pulse of the run and places OOK lines at multiples of 500 MHz. It misses -41.3 dBm/MHz by up to 0.9 dB at the slow and fast corners, and the binding PSD row belongs to the model, which is not built yet. The design note Pulse energy over corners records the attempts against this miss. The residual at the rising clock edge is large at ss_cold because the pulse is still decaying 1 ns after launch. This is harmless, because only falling edges launch pulses, and at the next launching edge it is 41 dB down.
+The line PSD estimate takes the mean '1' pulse of the run and places OOK lines at multiples of 500 MHz. It misses -41.3 dBm/MHz by up to 0.9 dB at the slow and fast corners. The binding PSD row belongs to the model, below, and the design note Pulse energy over corners records the attempts against this miss. The residual at the rising clock edge is large at ss_cold because the pulse is still decaying 1 ns after launch. This is harmless, because only falling edges launch pulses, and at the next launching edge it is 41 dB down.
 
 The least tail-drain voltage falls at the end of each enable, where e falls while eb is still on its slow rise and neither switch carries the whole current for a moment. A 220 fF hold cap keeps the drain at 0.16 V or more at ss_cold, in the mirror's triode region for that moment. The pulse has decayed by then, and extinction and ringing hold at every corner.
 
 ![Antenna port at tt](plots/tx_port_tt.png)
 
-The plot was made by scripts/plot_port.py (`make plots`) from the tt run of the tx bench in `make test`.
+![One pulse at the three corners](plots/port_corners.png)
+
+The first plot was made by scripts/plot_port.py from the tt run of the tx bench in `make test`. The second shows the pulse of the fourth slot, a '1' after a '0', from the tx runs of the model bench (`signoff sim signoff/scupl.toml model --corner tt`, and the same at ss_cold and ff_hot), drawn by scripts/plot_model.py. `make plots` redraws both from the runs of `make test`.
+
+## Model
+
+The model is model/scupl_pulse.sv in real-number SystemVerilog, built with `verilator --binary` together with its testbench model/scupl_pulse_tb.sv. Each falling clock edge samples data, and a '1' launches a pulse a delay launch after the edge. With tau the time since the launch, the envelope grows as the amplitude of an oscillator that compresses at a limit,
+
+    a(tau) = limit / sqrt(1 + (limit^2 / kick^2 - 1) exp(-2 tau / growth)),
+
+until tau reaches the enable time, and then decays as exp(-(tau - enable) / decay) on the carrier sin(2 pi fc tau). A '0' launches the same pulse scaled by the leakage, and pulses overlap freely. The parameters arrive as plusargs, and the model stops on a missing or malformed one.
+
+The model bench runs three block simulations at the corner and fits the eight parameters from them. The shaper bench gives the enable (the mean time that eb stays below mid-rail) and the launch delay. A short run of the shaper and core on the bits 0100 gives fc, the kick (the envelope where eb crosses mid-rail on its fall), the limit and the growth time (fitted to the rise of the '1'), and the leakage (the amplitude ratio of the last '0' to the '1', from their slot energies). The core alone, its tail held on until its envelope is flat and then quenched, gives the decay. The tx bench on the specification's pattern runs beside them and is only the reference for the agreement.
+
+| Parameter | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| fc (GHz) | 8.014 | 7.972 | 8.045 |
+| kick (mV) | 5.70 | 6.61 | 5.92 |
+| limit (mV) | 32.7 | 25.8 | 44.3 |
+| growth (ps) | 177.6 | 186.3 | 175.0 |
+| enable (ps) | 486.5 | 539.0 | 449.4 |
+| decay (ps) | 199.4 | 216.0 | 188.4 |
+| leakage (dB) | -50.1 | -53.3 | -48.2 |
+| launch (ps) | 348.2 | 531.1 | 254.7 |
+
+The testbench drives one whole period of PRBS15, 32767 bits or 65.5 us, and samples the port every 20 ps. The PSD is the single-sided spectrum of that record in 1 MHz bins with its lines kept, into 100 ohm and a 0 dBi antenna, and the band edges are where it falls 10 dB below its peak. The agreement compares each of the 14 pulses of the specification's pattern, run through the model on a 1 ps grid, with the same pulse of the extracted transistors.
+
+| Figure | tt | ss_cold | ff_hot | Limit |
+|---|---|---|---|---|
+| peak PSD (dBm/MHz) | -41.39 | -41.44 | -40.67 | at most -41.3, missed at ff_hot |
+| frequency of the peak (GHz) | 8.0 | 8.0 | 8.0 | printed only |
+| lower -10 dB edge (GHz) | 6.886 | 6.961 | 6.822 | at least 6 |
+| upper -10 dB edge (GHz) | 9.138 | 8.986 | 9.272 | at most 10 |
+| energy error against the transistors (dB) | 0.315 | 0.874 | 0.146 | at most 1.5 |
+| envelope integral error (dB) | 0.224 | 1.308 | 0.293 | printed only |
+| long-stream run (s) | 2.8 | 3.5 | 3.5 | printed only |
+| whole bench (s) | 189 | 229 | 225 | printed only |
+
+These figures come from `signoff sim signoff/scupl.toml model --corner tt` and the same at ss_cold and ff_hot, on the extracted core with the shaper as a schematic. The long-stream run is the Verilator executable alone, and the whole bench is dominated by the tx run beside the block runs (186 to 236 s on one core). The ss_cold and ff_hot runs shared the machine.
+
+The peak lies on the 8 GHz line, a multiple of the 500 MHz bit rate. The model's pulses at ss_cold hold 0.74 to 0.87 dB less energy than the transistors', because the transistors keep growing while eb rises slowly after mid-rail and the model stops at mid-rail. The model's peak PSD at ss_cold therefore reads low, and the tx bench's line PSD estimate of the transistors reads -40.47 dBm/MHz there. The design note Model pulse shape gives the cause and what was tried. At ff_hot, where the PSD row is missed, the model is within 0.15 dB of the transistors.
+
+![Model pulse against the transistors](plots/model_pulse.png)
+
+![Long-stream PSD of the model](plots/model_psd.png)
+
+Both plots come from the same three model bench runs and were drawn by scripts/plot_model.py. The model's carrier starts at zero phase at the launch, so the two pulses differ in phase. Their energies are compared in the table above.
+
+A tank capacitor drawn 1.5 um on a side instead of 4.5 um is the planted fault of the model. The model bench at ff_hot then fits fc at 8.76 GHz, and the upper -10 dB edge moves from 9.27 to 10.08 GHz, past the band (scratch run of `signoff sim` on a patched copy). `signoff run` plants it in a copy of the project and requires the band_high row to fail.
 
 ## Crossings
 
@@ -70,7 +118,9 @@ The first four rows come from the tx, startup and shaper benches run with `signo
 | ff, 1.32 V, 85 C, wcs | 60.9 to 61.5 | -41.16 | 0.908 to 0.919 | 7.79 to 7.82 | 36.2 | 2.19 | 0.46 |
 | ss, 1.08 V, -40 C, bcs | 50.8 to 51.6 | -40.92 | 1.116 to 1.127 | 8.21 to 8.22 | 40.2 | 2.75 | 0.52 to 0.54 |
 
-Every row of the specification holds at these crossings except the line PSD estimate, which the model will judge. The energy over the nine corners and crossings lies within 2.2 dB.
+Every row of the specification holds at these crossings except the line PSD estimate. The energy over the nine corners and crossings lies within 2.2 dB.
+
+The model bench run once at the fast cold crossing (`signoff sim signoff/scupl.toml model --corner ff_hot --at temp=-40`, fast devices, 1.32 V, bcs) reads a peak PSD of -40.05 dBm/MHz, a band of 6.907 to 9.243 GHz and an energy error of 0.255 dB. That crossing is not a row of the model.
 
 ## Tank capacitance
 
@@ -153,6 +203,7 @@ The tail is sized for start-up margin at every corner. The pair's negative condu
 | eb pull-down with a 290 ohm source resistor, 220 fF hold cap, dampers 3.8 to 6 ohm, tap 0.81 | fast corners took a sharper kick, the tail drain fell to 0.05 V | line PSD -38.05 dBm/MHz at ff -40 C bcs | -40.46 dBm/MHz, energy spread 1.67 dB, every amplitude row with 42.9 mVpp or more | `make test` on the schematic |
 | rshunt of 1e12 ohm in every configuration | the operating point failed at ss_cold in two sizings | transient op failed, timestep too small | a solution at every corner tried | tx at ss_cold |
 | Core drawn, wire estimates replaced by its extraction, tank capacitor 42 to 31 fF and taps 73 to 60 fF | the extracted tank resonated 8% low | fc 8.09 to 8.31 GHz on the schematic, 7.61 GHz startup resonance on the extracted core before the trim | fc 7.97 to 8.05 GHz, energy spread 1.06 dB | `make test` |
+| PSD and band judged on the model's PRBS15 stream instead of the mean transistor pulse, circuit unchanged | the line PSD estimate takes one mean pulse and no pattern | line PSD estimate -40.80 dBm/MHz and band 6.98 to 9.43 GHz at ff_hot | model -40.67 dBm/MHz and 6.822 to 9.272 GHz at ff_hot | tx in `make test`, model bench at ff_hot |
 
 The design notes give the cause and the fix of each change, with the runs that showed them.
 
@@ -166,6 +217,6 @@ The sizes and the reasons for them are beside each device in the design files. T
 
 The layout picture is made by scripts/plot_layout.py (`make layout-plot`) from the GDS that `make layout` builds.
 
-## Not built yet
+## Open items
 
-The real-number model, its long-stream PSD and its agreement with the transistors are still to come, and so is the model fault. Every such item, and every figure above that misses a limit or a target, is in the open items, which CI prints.
+The peak PSD of the model misses -41.3 dBm/MHz at ff_hot by 0.63 dB, and the line PSD rows of the transistors at the fast cold crossing and in mismatch miss as well. These, the own targets that are not met, and the parts of the work still to do are in the open items, which CI prints with their reasons and best figures.
