@@ -39,14 +39,14 @@ Rantenna outp outn 100
 Xpad_p outp 0 cparasitic c=105f
 Xpad_n outn 0 cparasitic c=105f
 
-.save v(outp) v(outn) v(e) v(eb)
+.save v(outp) v(outn) v(eb)
 .tran 1p 5n 0 2p
 
 .control
 run
-linearize v(outp) v(outn) v(e) v(eb)
+linearize v(outp) v(outn) v(eb)
 set wr_singlescale
 set wr_vecnames
-wrdata core.txt v(outp) v(outn) v(e) v(eb)
+wrdata core.txt v(outp) v(outn) v(eb)
 .endc
 .end

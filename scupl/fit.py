@@ -26,7 +26,7 @@ class FitError(ValueError):
 PARAMETERS = ("fc_hz", "kick_v", "limit_v", "growth_s", "enable_s", "decay_s", "leakage", "launch_s")
 
 # records
-CORE_COLUMNS = ("v(outp)", "v(outn)", "v(e)", "v(eb)")
+CORE_COLUMNS = ("v(outp)", "v(outn)", "v(eb)")
 SHORT_COLUMNS = ("v(outp)", "v(outn)", "v(clk)", "v(data)", "v(xdut.eb)")
 SHORT_PATTERN = "0100"
 BIT_PERIOD = 2e-9

@@ -111,20 +111,15 @@ def test_core_fit_launches_on_the_fall_of_eb():
         fit.fit_core(time, port, VDD - eb)
 
 
-def test_growth_fit_on_envelope():
+# a fast rise that reaches the limit, and a slow one twice as long
+@pytest.mark.parametrize("growth_s, enable_s, limit_tolerance, growth_tolerance",
+                         [(0.15e-9, 0.5e-9, 0.01, 0.02), (0.3e-9, 0.8e-9, 0.02, 0.03)])
+def test_growth_fit_on_envelope(growth_s, enable_s, limit_tolerance, growth_tolerance):
     time = np.arange(3000) * STEP
-    envelope = fit.model_envelope(time - 0.5e-9, 3e-3, 30e-3, 0.15e-9, 0.5e-9, 0.2e-9)
+    envelope = fit.model_envelope(time - 0.5e-9, 3e-3, 30e-3, growth_s, enable_s, 0.2e-9)
     limit, growth = fit.fit_growth(time, envelope, 0.5e-9, 3e-3)
-    assert limit == pytest.approx(30e-3, rel=0.01)
-    assert growth == pytest.approx(0.15e-9, rel=0.02)
-
-
-def test_growth_fit_tells_a_slow_rise_from_a_fast_one():
-    time = np.arange(3000) * STEP
-    slow = fit.model_envelope(time - 0.5e-9, 3e-3, 30e-3, 0.3e-9, 0.8e-9, 0.2e-9)
-    limit, growth = fit.fit_growth(time, slow, 0.5e-9, 3e-3)
-    assert limit == pytest.approx(30e-3, rel=0.02)
-    assert growth == pytest.approx(0.3e-9, rel=0.03)
+    assert limit == pytest.approx(30e-3, rel=limit_tolerance)
+    assert growth == pytest.approx(growth_s, rel=growth_tolerance)
 
 
 def test_growth_fit_refuses_a_falling_envelope():
@@ -243,7 +238,7 @@ def write_record(path, time, columns):
 def test_fit_corner_known_answer(tmp_path):
     time, port, eb = core_record()
     core = write_record(tmp_path / "core.txt", time, {
-        "v(outp)": 1.0 + port / 2, "v(outn)": 1.0 - port / 2, "v(e)": VDD - eb, "v(eb)": eb})
+        "v(outp)": 1.0 + port / 2, "v(outn)": 1.0 - port / 2, "v(eb)": eb})
     time, port, clock, data, eb = short_record()
     short = write_record(tmp_path / "short.txt", time, {
         "v(outp)": 1.0 + port / 2, "v(outn)": 1.0 - port / 2, "v(clk)": clock, "v(data)": data,
@@ -270,7 +265,7 @@ def test_fit_corner_refuses_missing_files(tmp_path):
 
 def test_fit_corner_refuses_a_garbled_record(tmp_path):
     core = tmp_path / "core.txt"
-    core.write_text(" time v(outp) v(outn) v(e) v(eb)\n" + "0 1 1 0 1.2\n" * 20 + "1e-12 1 x 0 1.2\n")
+    core.write_text(" time v(outp) v(outn) v(eb)\n" + "0 1 1 1.2\n" * 20 + "1e-12 1 x 1.2\n")
     log = tmp_path / "shaper.log"
     log.write_text(shaper_log())
     with pytest.raises(fit.FitError):

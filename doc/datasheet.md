@@ -67,7 +67,7 @@ The model is model/scupl_pulse.sv in real-number SystemVerilog, built with `veri
 
 until tau reaches the enable time, and then decays as exp(-(tau - enable) / decay) on the carrier sin(2 pi fc tau). A '0' launches the same pulse scaled by the leakage, and pulses overlap freely. The parameters arrive as plusargs, and the model stops on a missing or malformed one.
 
-The model bench runs three block simulations at the corner and fits the eight parameters from them. The shaper bench gives the enable (the mean time that eb stays below mid-rail) and the launch delay. A short run of the shaper and core on the bits 0100 gives fc, the kick (the envelope where eb crosses mid-rail on its fall), the limit and the growth time (fitted to the rise of the '1'), and the leakage (the amplitude ratio of the last '0' to the '1', from their slot energies). The core alone, its tail held on until its envelope is flat and then quenched, gives the decay. The tx bench on the specification's pattern runs beside them and is only the reference for the agreement.
+The model bench runs three block simulations at the corner and fits the eight parameters from them. The shaper bench gives the enable (the mean time that eb stays below mid-rail) and the launch delay. A short run of the shaper and core on the bits 0100 gives fc, the kick (the envelope where eb crosses mid-rail on its fall), the limit and the growth time (fitted to the rise of the '1'), and the leakage (the amplitude ratio of the last '0' to the '1', from their slot energies). The core alone, its tail held on until its envelope is flat and then quenched, gives the decay. In that run e and eb come from sources through 100 ohm with the shaper's edges at tt at every corner, because the shaper cannot hold the tail on for 2 ns. The tx bench on the specification's pattern runs beside them and is only the reference for the agreement.
 
 | Parameter | tt | ss_cold | ff_hot |
 |---|---|---|---|
