@@ -10,13 +10,14 @@ Xwire_e e vss cparasitic c=6f
 Xwire_eb eb vss cparasitic c=6f
 .ends switch_load
 
-* bias input like the core's, rsil sense over the diode, 100 uA with 100 kohm
-* output resistance
+* bias input like the core's, supply compensation, rsil sense over the diode,
+* 100 uA with 100 kohm output resistance
 .subckt bias_standin supply ibias vss
 Ibias supply ibias 100u
 Rbias supply ibias 100k
+Xcompensation supply vss ibias scupl_bias
 Xsense ibias bias vss rsil w=0.5u l=71u
-Xdiode bias bias vss vss sg13_lv_nmos w=24u l=0.5u ng=12
+Xdiode bias bias vss vss sg13_lv_nmos w=12u l=0.5u ng=6
 .ends bias_standin
 
 .param supply_level={vdd}

@@ -10,16 +10,19 @@ Xtap_n tn gate_n cap_cmim w=6.3u l=6.3u
 Xbias_p vdd gate_p vss rppd w=0.5u l=38u
 Xbias_n vdd gate_n vss rppd w=0.5u l=38u
 
-* driver pair, 0.23 mA a side, gm about 2.6 mS
+* driver pair, 0.17 mA a side, gm about 2.2 mS
 Xdrive_p outn gate_p source vss sg13_lv_nmos w=12u l=0.13u ng=6
 Xdrive_n outp gate_n source vss sg13_lv_nmos w=12u l=0.13u ng=6
 
-* drain loads, 400 ohm, 0.09 V of drop
+* drain loads, 400 ohm, 0.07 V of drop
 Xload_p vdd outp vss rppd w=2u l=2.8u
 Xload_n vdd outn vss rppd w=2u l=2.8u
 
-* driver tail, plain and temperature parts like the pair tail, 0.46 mA at tt
-Xtail source bias vss vss sg13_lv_nmos w=50u l=0.5u ng=25
-Xtail_ptat source ptat vss vss sg13_lv_nmos w=46u l=0.5u ng=23
+* driver tail, plain and temperature parts like the pair tail, 0.34 mA at tt
+* The port amplitude follows this current. It sits 2.5 dB below the first
+* design's, which puts the least amplitude and the highest line PSD estimate
+* about the same distance inside their limits.
+Xtail source bias vss vss sg13_lv_nmos w=38u l=0.5u ng=19
+Xtail_ptat source ptat vss vss sg13_lv_nmos w=34u l=0.5u ng=17
 
 .ends scupl_driver

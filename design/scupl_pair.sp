@@ -11,9 +11,11 @@ Xpair_p tp tn source vss sg13_lv_nmos w=50u l=0.13u ng=25
 Xpair_n tn tp source vss sg13_lv_nmos w=50u l=0.13u ng=25
 
 * bias input, rsil sense above the diode
-* 1 kohm of the damper's material, 0.1 V at 100 uA, references the ptat branch.
+* 1 kohm of the damper's material, 62 mV at the 62 uA that the supply
+* compensation (SCUPL bias) leaves at tt, references the ptat branch.
+* The diode is half its first width, so the tails keep their currents at tt.
 Xsense ibias bias vss rsil w=0.5u l=71u
-Xdiode bias bias vss vss sg13_lv_nmos w=24u l=0.5u ng=12
+Xdiode bias bias vss vss sg13_lv_nmos w=12u l=0.5u ng=6
 
 * temperature reference, 25 uA set by the rsil sense over 4 kohm of rppd
 * The sense drop rises with rsil (3100 ppm/K) and the rppd hardly moves, so this

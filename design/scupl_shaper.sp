@@ -18,17 +18,19 @@ Xbias_filter ibias starve vss rppd w=0.5u l=19u
 Xbias_cap starve vss cap_cmim w=25u l=25u
 
 * delay chain, d = not c after the enable time
-* The ibias pin sits one rsil sense drop (0.1 V) above the core's bias diode, so the
+* The ibias pin sits one rsil sense drop above the core's bias diode, so the
 * starved stage carries the same drop in its source and mirrors the diode plainly,
-* about 58 uA from 14u against the 24u diode.
+* about 75 uA from 22u against the 12u diode at tt. The diode current falls with
+* the supply (SCUPL bias), so this stage runs slower at high supply, and the
+* enable holds within about 30 ps over the sign-off corners.
 Xchain1_n n1 c vss vss sg13_lv_nmos w=1u l=0.13u
 Xchain1_p n1 c vdd vdd sg13_lv_pmos w=2u l=0.13u
-Xchain2_s n2 starve s2 vss sg13_lv_nmos w=14u l=0.5u ng=7
+Xchain2_s n2 starve s2 vss sg13_lv_nmos w=22u l=0.5u ng=11
 Xchain2_n s2 n1 s2_sense vss sg13_lv_nmos w=2u l=0.13u
-Xchain2_sense s2_sense vss vss rsil w=0.5u l=122u ; 1.7 kohm, 0.1 V at 58 uA
+Xchain2_sense s2_sense vss vss rsil w=0.5u l=78u ; 1.1 kohm, the diode's sense drop
 Xchain2_p n2 n1 vdd vdd sg13_lv_pmos w=1u l=0.13u ; small, limits kick onto n2
 Xchain3_n d n2 vss vss sg13_lv_nmos w=1u l=0.13u
-Xchain3_p d n2 vdd vdd sg13_lv_pmos w=3u l=0.13u
+Xchain3_p d n2 vdd vdd sg13_lv_pmos w=2u l=0.13u
 
 * launch delay, cd = c after four gates
 * eb crosses mid-rail 160 to 350 ps after e rises, so the pair source has settled
@@ -42,18 +44,12 @@ Xlaunch3_p l3 l2 vdd vdd sg13_lv_pmos w=2u l=0.13u
 Xlaunch4_n cd l3 vss vss sg13_lv_nmos w=2u l=0.13u
 Xlaunch4_p cd l3 vdd vdd sg13_lv_pmos w=4u l=0.13u
 
-* window end delay, dlb = not d after five gates
-* e falls only after the slow rise of eb has finished.
-Xwindow1_n w1 d vss vss sg13_lv_nmos w=1u l=0.13u
-Xwindow1_p w1 d vdd vdd sg13_lv_pmos w=2u l=0.13u
-Xwindow2_n w2 w1 vss vss sg13_lv_nmos w=1u l=0.13u
-Xwindow2_p w2 w1 vdd vdd sg13_lv_pmos w=2u l=0.13u
-Xwindow3_n w3 w2 vss vss sg13_lv_nmos w=1u l=0.13u
-Xwindow3_p w3 w2 vdd vdd sg13_lv_pmos w=2u l=0.13u
-Xwindow4_n w4 w3 vss vss sg13_lv_nmos w=1u l=0.13u
-Xwindow4_p w4 w3 vdd vdd sg13_lv_pmos w=2u l=0.13u
-Xwindow5_n dlb w4 vss vss sg13_lv_nmos w=2u l=0.13u
-Xwindow5_p dlb w4 vdd vdd sg13_lv_pmos w=4u l=0.13u
+* window end, dlb = not d
+* e falls within about 50 ps of eb's mid-rail rise at every corner, so the run
+* switch stops feeding the pair when the idle switch takes the tail back. A later
+* e kept the pair running through eb's rise and stretched the slow pulses.
+Xwindow_n dlb d vss vss sg13_lv_nmos w=2u l=0.13u
+Xwindow_p dlb d vdd vdd sg13_lv_pmos w=4u l=0.13u
 
 * e window, e = a and dlb
 Xwindow_a_n x a window_mid vss sg13_lv_nmos w=6u l=0.13u
@@ -69,22 +65,36 @@ Xedrive_p e x vdd vdd sg13_lv_pmos w=12u l=0.13u ; 120u run switch gate
 * 90%) at every sign-off corner, so a fast corner gets no sharper kick than a slow
 * one. The pull-up is weak on purpose: the current comes back to tp over one to
 * two periods, so the end of the enable adds no kick whose phase would depend on
-* the enable time.
+* the enable time. The pull-up is an R C edge too, a wide PMOS with 200 ohm of
+* rppd in its source, 120 to 240 ps over the corners against 143 to 297 ps for the
+* plain 4u PMOS before it.
 Xpulse_c_n h cd vss vss sg13_lv_nmos w=2u l=0.13u
-Xpulse_d_n h d vss vss sg13_lv_nmos w=2u l=0.13u
+Xpulse_d_n h d vss vss sg13_lv_nmos w=6u l=0.13u ; fast end, h falls one gate after d
 Xpulse_d_p pulse_upper d vdd vdd sg13_lv_pmos w=16u l=0.13u
 Xpulse_c_p h cd pulse_upper vdd sg13_lv_pmos w=16u l=0.13u
 Xbdrive_n eb h bdrive_source vss sg13_lv_nmos w=40u l=0.13u
 Xbdrive_r bdrive_source vss vss rppd w=2u l=2u
-Xbdrive_p eb h vdd vdd sg13_lv_pmos w=4u l=0.13u
+Xbdrive_p eb h pull_source vdd sg13_lv_pmos w=16u l=0.13u
+Xbdrive_up vdd pull_source vss rppd w=2u l=1.6u
 
 * wire estimates
 Xwire_a a vss cparasitic c=2f
 Xwire_c c vss cparasitic c=2f
+Xwire_gate_mid gate_mid vss cparasitic c=0.5f
+Xwire_n1 n1 vss cparasitic c=1f
 Xwire_n2 n2 vss cparasitic c=1f
+Xwire_s2 s2 vss cparasitic c=0.5f
 Xwire_d d vss cparasitic c=2f
+Xwire_l1 l1 vss cparasitic c=1f
+Xwire_l2 l2 vss cparasitic c=1f
+Xwire_l3 l3 vss cparasitic c=1f
 Xwire_cd cd vss cparasitic c=1f
 Xwire_dlb dlb vss cparasitic c=1f
 Xwire_x x vss cparasitic c=1f
+Xwire_window_mid window_mid vss cparasitic c=0.5f
 Xwire_h h vss cparasitic c=1f
+Xwire_pulse_upper pulse_upper vss cparasitic c=0.5f
+Xwire_bdrive_source bdrive_source vss cparasitic c=1f
+Xwire_pull_source pull_source vss cparasitic c=1f
+Xwire_starve starve vss cparasitic c=2f
 .ends scupl_shaper
