@@ -40,10 +40,10 @@ def setting(name):
     return value
 
 
-def simulate(name, folder, header, netlist):
+def simulate(name, folder, header, netlist, parameters=None):
     run_folder = folder / name
     run_folder.mkdir(parents=True, exist_ok=True)
-    deck = spice.render(ROOT / DECKS[name], header, netlist, ROOT, run_folder / "run.sp")
+    deck = spice.render(ROOT / DECKS[name], header, netlist, ROOT, run_folder / "run.sp", parameters)
     started = time.monotonic()
     spice.run(deck, run_folder)
     return run_folder, time.monotonic() - started
@@ -84,9 +84,15 @@ def figures(folder, header, netlist, vdd):
         transistors = background.submit(simulate, "tx", folder, header, netlist)
 
         runs = {}
-        for name in ("shaper", "core", "short"):
-            runs[name], seconds = simulate(name, folder, header, netlist)
+
+        def block(name, parameters=None):
+            runs[name], seconds = simulate(name, folder, header, netlist, parameters)
             lines.append(f"{name}_run_s = {seconds:.1f}")
+
+        # the held core takes the shaper's edges at this corner
+        block("shaper")
+        block("core", fit.core_edges(fit.shaper_figures((runs["shaper"] / "run.log").read_text())))
+        block("short")
 
         parameters = fit.fit_corner(runs["core"] / "core.txt", runs["short"] / "short.txt",
                                     runs["shaper"] / "run.log")
@@ -140,9 +146,12 @@ def figures(folder, header, netlist, vdd):
     model_energy = [reading.energy for reading in ones(model_readings)]
     transistor_integral = agreement.envelope_integrals(transistor_time, transistor_port, transistor_readings)
     model_integral = agreement.envelope_integrals(model_time, pattern_port, model_readings)
+    transistor_psd = agreement.line_psd_dbm(transistor_time, transistor_port, transistor_readings, BIT_PERIOD)
     lines += [
         f"energy_error_db = {agreement.energy_error_db(model_energy, transistor_energy):.3f}",
         f"integral_error_db = {agreement.integral_error_db(model_integral, transistor_integral):.3f}",
+        f"line_psd_dbm_mhz = {transistor_psd:.2f}",
+        f"psd_gap_db = {agreement.psd_gap_db(transistor_psd, measure.dbm(peak_power)):.3f}",
     ]
     for reading, energy in zip(ones(model_readings), transistor_energy):
         lines.append(f"pulse_energy_db = {10 * np.log10(reading.energy / energy):.3f}")

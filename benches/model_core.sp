@@ -11,14 +11,25 @@ Xdecap2 vdd 0 cap_cmim w=25u l=25u
 Xdecap3 vdd 0 cap_cmim w=25u l=25u
 Xdecap4 vdd 0 cap_cmim w=25u l=25u
 
-* Steering gates with the shaper's edges from the SCUPL datasheet, Shaper
-* timing, at tt. Ramps are 10 to 90% over 0.8. e rises in 90 ps and leads
-* eb's fall by 0.23 ns, eb falls in 130 ps and stays below mid-rail for 2 ns,
-* so the ring reaches its top. eb rises in 210 ps, and e falls 0.13 ns before
-* eb reaches 90%, as in the shaper.
-Ve e_source 0 pwl(0 0 0.5n 0 0.6125n {vdd} 2.7n {vdd} 2.8125n 0)
+* Steering gates with the shaper's edges at the same corner. The model bench
+* reads them from the shaper run and sets e_rise, e_fall, eb_fall, eb_rise
+* (10 to 90%), lead (e up to eb down, at mid-rail) and trail (eb at 90% to e
+* down) as parameters, so a deck run without them stops. Ramps are 10 to 90%
+* over 0.8 of their length. eb stays low for 2 ns, so the ring reaches its
+* top, and then rises and quenches it as the shaper does.
+.param hold=2n
+.param e_start=0.5n
+.param e_ramp={e_rise/0.8}
+.param e_fall_ramp={e_fall/0.8}
+.param eb_fall_ramp={eb_fall/0.8}
+.param eb_rise_ramp={eb_rise/0.8}
+.param eb_fall_start={e_start+e_ramp/2+lead-eb_fall_ramp/2}
+.param eb_rise_start={eb_fall_start+eb_fall_ramp+hold}
+.param e_fall_start={eb_rise_start+0.9*eb_rise_ramp+trail-e_fall_ramp/2}
+Ve e_source 0 pwl(0 0 {e_start} 0 {e_start+e_ramp} {vdd} {e_fall_start} {vdd} {e_fall_start+e_fall_ramp} 0)
 Re e_source e 100
-Veb eb_source 0 pwl(0 {vdd} 0.7n {vdd} 0.8625n 0 2.6525n 0 2.915n {vdd})
+Veb eb_source 0 pwl(0 {vdd} {eb_fall_start} {vdd} {eb_fall_start+eb_fall_ramp} 0
++ {eb_rise_start} 0 {eb_rise_start+eb_rise_ramp} {vdd})
 Reb eb_source eb 100
 
 * bias current, 100 uA with 100 kohm output resistance

@@ -65,7 +65,7 @@ while slot < 10
   let bit = bits[slot]
   if bit > 0.5
     * unlet first, because a failed meas keeps the value from the slot before
-    unlet launch width lead trail eb_fall eb_rise e_rise
+    unlet launch width lead trail eb_fall eb_rise e_rise e_fall
     meas tran launch trig v(clk) val=$&mid fall=1 td=$&window targ v(eb) val=$&mid fall=1 td=$&window
     meas tran width trig v(eb) val=$&mid fall=1 td=$&window targ v(eb) val=$&mid rise=1 td=$&window
     meas tran lead trig v(e) val=$&mid rise=1 td=$&window targ v(eb) val=$&mid fall=1 td=$&window
@@ -73,6 +73,7 @@ while slot < 10
     meas tran eb_fall trig v(eb) val=$&high fall=1 td=$&window targ v(eb) val=$&low fall=1 td=$&window
     meas tran eb_rise trig v(eb) val=$&low rise=1 td=$&window targ v(eb) val=$&high rise=1 td=$&window
     meas tran e_rise trig v(e) val=$&low rise=1 td=$&window targ v(e) val=$&high rise=1 td=$&window
+    meas tran e_fall trig v(e) val=$&high fall=1 td=$&window targ v(e) val=$&low fall=1 td=$&window
     let t_en_ns = width * 1e9
     let launch_ps = launch * 1e12
     let lead_ps = lead * 1e12
@@ -81,7 +82,8 @@ while slot < 10
     let eb_fall_ps = eb_fall * 1e12
     let eb_rise_ps = eb_rise * 1e12
     let e_rise_ps = e_rise * 1e12
-    print eb_fall_ps eb_rise_ps e_rise_ps
+    let e_fall_ps = e_fall * 1e12
+    print eb_fall_ps eb_rise_ps e_rise_ps e_fall_ps
   else
     unlet e_peak eb_least
     meas tran e_peak max v(e) from=$&start to=$&stop

@@ -227,3 +227,41 @@ present design.
        core these crossings read 60.9 mVpp and 7.79 GHz, and 50.8 mVpp,
        -40.92 dBm/MHz and 8.21 GHz.
      - make passives, recorded in the datasheet
+
+Review of the model landing
+---------------------------
+
+These cases were found by reading the landed model and by running its model
+and tx benches at the sign-off corners and at the fast cold condition. They
+were then worked through the present model bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The model bench at ss_cold read a peak PSD of -41.44 dBm/MHz and met
+       the PSD row, while the line PSD estimate of the transistor pulses
+       read -40.47. Its envelope integral was 1.31 dB low against an energy
+       error of 0.87 dB. The held core was driven with the shaper's tt
+       edges at every corner, and the model's growth ended at eb's
+       mid-rail while the transistors grew on through eb's 276 ps rise.
+     - high
+     - The held core takes the shaper's edges at the same corner from the
+       shaper run and gives the decay. The enable is read from the
+       transistor pulse of the short run, where its tail traced back at
+       that decay meets the growth. At ss_cold the model now reads
+       -40.54 dBm/MHz, 0.07 dB below the transistor estimate.
+     - model_integral_agreement (at most 1.5 dB) and model_psd_gap (at most
+       0.3 dB) at every corner
+   * - The PSD row was judged only at the sign-off corners. The model at
+       fast devices, 1.32 V, -40 C with bcs passives, the highest-energy
+       condition, read -40.05 dBm/MHz, above every sign-off corner.
+     - high
+     - An own model row at that condition, and the gap row there as well,
+       so that the model cannot pass it by reading low.
+     - psd_peak_cold_bcs (-40.74 dBm/MHz) and model_psd_gap_cold_bcs
+       (0.301 dB), both missed and listed in the open items

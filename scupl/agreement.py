@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from scupl.measure import MeasureError, envelope, integral, segment
+from scupl.measure import MeasureError, envelope, integral, line_spectrum, mean_pulse, segment
 
 
 def _decibels(model, transistors, scale):
@@ -28,6 +28,18 @@ def energy_error_db(model, transistors):
 def integral_error_db(model, transistors):
     """Greatest absolute difference in dB between matching envelope integrals."""
     return float(np.max(np.abs(_decibels(model, transistors, 20))))
+
+
+def line_psd_dbm(time, port, readings, period):
+    """Peak of the line PSD estimate of the mean '1' pulse, as the tx bench reads it, in dBm/MHz."""
+    return float(line_spectrum(mean_pulse(time, port, readings), time[1] - time[0], period).peak_dbm)
+
+
+def psd_gap_db(transistor_dbm, model_dbm):
+    """How far the model's peak PSD reads below the transistors' line estimate, in dB."""
+    if not (np.isfinite(transistor_dbm) and np.isfinite(model_dbm)):
+        raise MeasureError(f"a PSD figure is not a number ({transistor_dbm!r}, {model_dbm!r})")
+    return float(transistor_dbm) - float(model_dbm)
 
 
 def envelope_integrals(time, port, readings):

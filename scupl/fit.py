@@ -4,10 +4,11 @@ The model's envelope grows from kick towards limit as
 
     a(tau) = limit / sqrt(1 + (limit^2 / kick^2 - 1) exp(-2 tau / growth))
 
-while eb is low, for tau below enable, and decays as exp(-tau / decay) after.
-The short transmitter run gives fc, the kick at eb's fall, and limit and
-growth fitted to its rise, the held core's quench gives decay, and the shaper
-gives enable.
+until enable and decays as exp(-tau / decay) after. The short transmitter run
+gives fc, the kick at eb's fall, limit and growth fitted to its rise, and
+enable, where its tail traced back meets the growth. The held core, driven
+with the shaper's edges at the same corner, gives decay from its quench, and
+the shaper gives the launch delay.
 """
 
 import re
@@ -34,7 +35,11 @@ MINIMUM_SWING = 0.1
 
 # The shaper bench's bits are 0 1 0 1 1 0 1 1 1 0, six of them ones.
 SHAPER_ONES = 6
-SHAPER_FIGURES = ("t_en_ns", "launch_ps")
+SHAPER_FIGURES = ("launch_ps", "lead_ps", "trail_ps", "e_rise_ps", "e_fall_ps", "eb_fall_ps", "eb_rise_ps")
+# e falls before eb reaches 90%, so trail is negative.
+SHAPER_SIGNED = ("trail_ps",)
+# edges of the held core's gate drive
+CORE_EDGES = ("lead", "trail", "e_rise", "e_fall", "eb_fall", "eb_rise")
 
 # harmonic lowpass edge, in carrier frequencies
 HARMONIC_PASS = 1.5
@@ -48,6 +53,8 @@ GROWTH_LIMIT_COUNT = 1000
 GROWTH_LEAST_RISE = 1.5
 DECAY_SETTLE = 0.3e-9
 DECAY_FALL = 20.0
+# The tail that holds most of the pulse integral, from 90% to 10% of the peak.
+TAIL_WINDOW = (0.9, 0.1)
 TOP_FLATNESS = 0.05
 CORE_TAIL = 1.5e-9
 MINIMUM_SAMPLES = 10
@@ -186,6 +193,40 @@ def fit_growth(time, envelope_values, launch, kick):
     return best[1], best[2]
 
 
+def fit_enable(time, envelope_values, launch, kick, limit, growth, decay):
+    """End of the growth, where the tail traced back at the decay meets it.
+
+    The tail runs from TAIL_WINDOW[0] to TAIL_WINDOW[1] of the peak after the
+    peak. A line of slope -1 / decay in ln a is fitted to it, and enable is
+    the time after launch at which the growth equation reaches that line.
+    """
+    for name, value in (("kick", kick), ("limit", limit), ("growth", growth), ("decay", decay)):
+        if not (np.isfinite(value) and value > 0):
+            raise FitError(f"{name} {value!r} is not a positive number")
+    after = np.nonzero(time >= launch)[0]
+    if len(after) < MINIMUM_SAMPLES:
+        raise FitError(f"record ends at {time[-1] * 1e9:.3f} ns, no pulse after the launch")
+    top = after[np.argmax(envelope_values[after])]
+    peak = envelope_values[top]
+    check_pulse(envelope_values[after], "pulse record")
+    below = [top + np.nonzero(envelope_values[top:] < fraction * peak)[0] for fraction in TAIL_WINDOW]
+    if len(below[1]) == 0:
+        raise FitError(f"envelope does not fall to {TAIL_WINDOW[1]:g} of its peak, it is truncated")
+    inside = window(time, time[below[0][0]], time[below[1][0]])
+    tau = time[inside] - launch
+    level = np.mean(np.log(envelope_values[inside]) + tau / decay)
+
+    # growth rises and the tail falls, so they meet once
+    trial = np.arange(0.0, time[below[1][0]] - launch, time[1] - time[0])
+    grown = model_envelope(trial, kick, limit, growth, np.inf, decay)
+    met = np.nonzero(grown >= np.exp(level - trial / decay))[0]
+    if len(met) == 0:
+        raise FitError("the growth does not reach the tail before the tail ends")
+    if met[0] == 0:
+        raise FitError("the tail traced back lies below the kick, the pulse does not grow")
+    return float(trial[met[0]])
+
+
 def leakage_from_energies(zero_energy, one_energy):
     """Amplitude ratio of a '0' to a '1' from their slot energies."""
     if not (np.isfinite(one_energy) and one_energy > 0):
@@ -201,7 +242,7 @@ NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
 def shaper_figures(log_text, ones=SHAPER_ONES):
-    """Mean t_en in seconds and mean launch delay in seconds from the shaper log."""
+    """Mean of each shaper figure over the '1' slots, in seconds."""
     values = {name: [] for name in SHAPER_FIGURES}
     for number, line in enumerate(log_text.splitlines(), start=1):
         words = line.split("=", 1)
@@ -215,9 +256,19 @@ def shaper_figures(log_text, ones=SHAPER_ONES):
     for name, found in values.items():
         if len(found) != ones:
             raise FitError(f"shaper log holds {len(found)} {name} figures, the bench prints {ones}")
-        if not all(np.isfinite(found)) or min(found) <= 0:
+        if not all(np.isfinite(found)):
+            raise FitError(f"shaper log {name} figures {found} are not all numbers")
+        if name not in SHAPER_SIGNED and min(found) <= 0:
             raise FitError(f"shaper log {name} figures {found} are not all positive")
-    return np.mean(values["t_en_ns"]) * 1e-9, np.mean(values["launch_ps"]) * 1e-12
+    return {name[:-len("_ps")]: float(np.mean(found)) * 1e-12 for name, found in values.items()}
+
+
+def core_edges(shaper):
+    """Gate edges of the held core deck, as its parameters, in seconds."""
+    missing = [name for name in CORE_EDGES if name not in shaper]
+    if missing:
+        raise FitError(f"shaper figures lack {missing}")
+    return {name: shaper[name] for name in CORE_EDGES}
 
 
 def fit_core(time, port, eb):
@@ -241,8 +292,8 @@ def fit_core(time, port, eb):
     return {"decay_s": fit_decay(time, envelope_values, quench + DECAY_SETTLE)}
 
 
-def fit_short(time, port, clock, data, eb, pattern=SHORT_PATTERN):
-    """fc, kick at eb's fall, limit and growth of the '1', and the leakage of a '0' after a '0'."""
+def fit_short(time, port, clock, data, eb, decay, pattern=SHORT_PATTERN):
+    """fc, kick at eb's fall, limit, growth and enable of the '1', and the leakage of a '0' after a '0'."""
     readings = measure.read_slots(time, port, clock, data, len(pattern), BIT_PERIOD)
     bits = "".join(str(reading.slot.bit) for reading in readings)
     if bits != pattern:
@@ -263,11 +314,13 @@ def fit_short(time, port, clock, data, eb, pattern=SHORT_PATTERN):
     kick = float(np.interp(launch, time, envelope_values))
     slot_window = window(time, slot.start, slot.end)
     limit, growth = fit_growth(time[slot_window], envelope_values[slot_window], launch, kick)
+    enable = fit_enable(time[slot_window], envelope_values[slot_window], launch, kick, limit, growth, decay)
     return {
         "fc_hz": float(frequency),
         "kick_v": kick,
         "limit_v": float(limit),
         "growth_s": float(growth),
+        "enable_s": enable,
         "leakage": leakage_from_energies(readings[quiet].energy, readings[one].energy),
     }
 
@@ -288,12 +341,12 @@ def fit_corner(core_record, short_record, shaper_log):
     try:
         held = fit_core(core.time, measure.port_voltage(core), core["v(eb)"])
         pulse = fit_short(short.time, measure.port_voltage(short), short["v(clk)"], short["v(data)"],
-                          short["v(xdut.eb)"])
+                          short["v(xdut.eb)"], held["decay_s"])
     except measure.MeasureError as error:
         raise FitError(str(error)) from error
-    enable, launch = shaper_figures(log_text)
+    shaper = shaper_figures(log_text)
 
-    parameters = dict(pulse, enable_s=enable, decay_s=held["decay_s"], launch_s=launch)
+    parameters = dict(pulse, decay_s=held["decay_s"], launch_s=shaper["launch"])
     return {name: float(parameters[name]) for name in PARAMETERS}
 
 

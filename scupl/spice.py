@@ -1,5 +1,6 @@
 """Runnable copies of the bench decks and their ngspice runs."""
 
+import math
 import os
 import re
 import subprocess
@@ -18,11 +19,12 @@ FAILURE = re.compile(
     re.IGNORECASE)
 
 
-def render(deck, header, netlist, root, out):
+def render(deck, header, netlist, root, out, parameters=None):
     """Write a copy of deck with the corner header and the cell netlist included.
 
-    The title stays the first line, the two includes follow it, $ROOT becomes
-    the project root, and the control block runs on one thread.
+    The title stays the first line, the two includes follow it, then a .param
+    line for each of the given parameters, $ROOT becomes the project root, and
+    the control block runs on one thread.
     """
     deck, out = Path(deck), Path(out)
     for source in (deck, header, netlist):
@@ -38,9 +40,17 @@ def render(deck, header, netlist, root, out):
         raise SpiceError(f"{deck}: {len(controls)} .control lines, one expected")
     body.insert(controls[0] + 1, "set num_threads=1")
 
+    settings = []
+    for name, value in (parameters or {}).items():
+        if not re.fullmatch(r"[a-z_][a-z0-9_]*", name):
+            raise SpiceError(f"{name!r} is not a parameter name")
+        if not math.isfinite(float(value)):
+            raise SpiceError(f"parameter {name} is {value}")
+        settings.append(f".param {name}={float(value)!r}")
+
     text = [lines[0],
             f".include {Path(header).resolve()}",
-            f".include {Path(netlist).resolve()}"] + body
+            f".include {Path(netlist).resolve()}"] + settings + body
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text("\n".join(text) + "\n")
     return out

@@ -96,3 +96,57 @@ def test_pattern_drive_launches_on_falling_edges_only():
     assert falling[:4] == pytest.approx([1e-9, 3e-9, 5e-9, 7e-9], abs=1e-12)
     assert rising[:4] == pytest.approx([2e-9, 4e-9, 6e-9, 8e-9], abs=1e-12)
     assert [int(np.interp(edge, time, data) > 0.6) for edge in falling[:4]] == [0, 1, 1, 0]
+
+
+# line PSD estimate of the transistors and the model's gap below it
+from scupl.agreement import line_psd_dbm, psd_gap_db  # noqa: E402
+
+
+def record_readings(amplitude):
+    record = Record(pulses={index: Pulse(amplitude=amplitude) for index, bit in enumerate(PATTERN) if bit == "1"})
+    time = record.time()
+    port = record.port(time)
+    readings = measure.read_slots(time, port, record.clock(time), record.data(time), len(PATTERN), 2e-9)
+    return time, port, readings
+
+
+def independent_line_peak_dbm(pulse, period=2e-9, resistance=100.0):
+    """Strongest OOK line of one clean pulse, summed directly, lines of 1 to 20 GHz."""
+    offsets = np.arange(0, period, 1e-12)
+    wave = pulse.voltage(offsets)
+    wave = wave - np.mean(wave)
+    best = 0.0
+    for harmonic in range(2, 41):
+        transform = abs(np.sum(wave * np.exp(-2j * np.pi * harmonic / period * offsets))) * 1e-12
+        best = max(best, 2 * (0.5 * transform / period) ** 2 / resistance
+                   + 0.5 * transform ** 2 / (period * resistance) * 1e6)
+    return 10 * np.log10(best / 1e-3)
+
+
+def test_line_psd_of_known_pulses():
+    time, port, readings = record_readings(30e-3)
+    assert line_psd_dbm(time, port, readings, 2e-9) == pytest.approx(
+        independent_line_peak_dbm(Pulse(amplitude=30e-3)), abs=0.05)
+
+
+# A model at half the transistors' amplitude reads 6 dB below them, and the
+# sign turns when the two are swapped.
+def test_gap_of_a_model_at_half_amplitude():
+    strong = line_psd_dbm(*record_readings(30e-3), 2e-9)
+    weak = line_psd_dbm(*record_readings(15e-3), 2e-9)
+    assert psd_gap_db(strong, weak) == pytest.approx(6.0206, abs=0.01)
+    assert psd_gap_db(weak, strong) == pytest.approx(-6.0206, abs=0.01)
+    assert psd_gap_db(strong, strong) == 0.0
+
+
+@pytest.mark.parametrize("transistors, model", [(np.nan, -41.0), (-41.0, np.nan), (-np.inf, -41.0)])
+def test_gap_of_a_missing_figure_fails(transistors, model):
+    with pytest.raises(MeasureError):
+        psd_gap_db(transistors, model)
+
+
+def test_line_psd_without_a_one_fails():
+    time, port, readings = record_readings(30e-3)
+    zeros = [reading for reading in readings if not reading.slot.bit]
+    with pytest.raises(MeasureError):
+        line_psd_dbm(time, port, zeros, 2e-9)

@@ -39,7 +39,7 @@ def smooth_pulse(tau, pulse):
     return fit.model_pulse(tau, **pulse) + lead * carrier
 
 
-def short_record(pulse=SHORT, leakage=LEAKAGE, end=9.4e-9):
+def short_record(pulse=SHORT, leakage=LEAKAGE, end=9.4e-9, eb_low=None):
     record = Record(pattern="0100", end=end)
     time = record.time()
     port = np.zeros(len(time))
@@ -47,17 +47,19 @@ def short_record(pulse=SHORT, leakage=LEAKAGE, end=9.4e-9):
         scale = 1.0 if bit == "1" else leakage
         port += scale * smooth_pulse(time - record.launch(index) - LAUNCH_DELAY, pulse)
     launch = record.launch(1) + LAUNCH_DELAY
+    low = pulse["enable"] if eb_low is None else eb_low
     eb = ramp(time, [(0, VDD), (launch - 65e-12, VDD), (launch + 65e-12, 0),
-                     (launch + pulse["enable"] - 100e-12, 0), (launch + pulse["enable"] + 100e-12, VDD),
-                     (end, VDD)])
+                     (launch + low - 100e-12, 0), (launch + low + 100e-12, VDD), (end, VDD)])
     return time, port, record.clock(time), record.data(time), eb
 
 
-def shaper_log(enables=(0.481, 0.484, 0.486, 0.487, 0.489, 0.491),
-               launches=(348.1, 348.3, 347.9, 348.0, 348.2, 348.5)):
+def shaper_log(launches=(348.1, 348.3, 347.9, 348.0, 348.2, 348.5),
+               rises=(207.1, 208.3, 208.0, 207.9, 208.6, 208.1)):
     lines = ["No. of Data Rows : 21170"]
-    for enable, launch in zip(enables, launches):
-        lines += [f"t_en_ns = {enable:e}", f"launch_ps = {launch:e}", "lead_ps = 2.255e+02"]
+    for launch, rise in zip(launches, rises):
+        lines += [f"t_en_ns = {0.486:e}", f"launch_ps = {launch:e}", "lead_ps = 2.255e+02",
+                  "trail_ps = -1.33e+02", "eb_fall_ps = 1.27e+02", f"eb_rise_ps = {rise:e}",
+                  "e_rise_ps = 9.1e+01", "e_fall_ps = 8.4e+01"]
     lines += ["zero_pulses = 0.000000e+00", "supply_ua = 4.517904e+02"]
     return "\n".join(lines) + "\n"
 
@@ -179,38 +181,112 @@ def test_leakage_from_energies():
 
 def test_short_fit_known_answer():
     time, port, clock, data, eb = short_record()
-    found = fit.fit_short(time, port, clock, data, eb)
+    found = fit.fit_short(time, port, clock, data, eb, SHORT["decay"])
     assert found["fc_hz"] == pytest.approx(SHORT["frequency"], rel=0.005)
     assert found["kick_v"] == pytest.approx(SHORT["kick"], rel=0.05)
     assert found["limit_v"] == pytest.approx(SHORT["limit"], rel=0.05)
     assert found["growth_s"] == pytest.approx(SHORT["growth"], rel=0.05)
+    assert found["enable_s"] == pytest.approx(SHORT["enable"], rel=0.02)
     assert found["leakage"] == pytest.approx(LEAKAGE, rel=0.05)
+
+
+# The enable comes from the pulse, not from eb, so a pulse that grows on
+# after eb rises gives a later enable than eb shows.
+def test_short_fit_takes_the_enable_from_the_pulse():
+    time, port, clock, data, eb = short_record(pulse=dict(SHORT, enable=0.6e-9), eb_low=SHORT["enable"])
+    found = fit.fit_short(time, port, clock, data, eb, SHORT["decay"])
+    assert found["enable_s"] == pytest.approx(0.6e-9, rel=0.02)
 
 
 def test_short_fit_reads_the_kick_at_the_fall_of_eb():
     time, port, clock, data, eb = short_record()
     late = np.interp(time - 0.1e-9, time, eb)
-    found = fit.fit_short(time, port, clock, data, late)
+    found = fit.fit_short(time, port, clock, data, late, SHORT["decay"])
     assert found["kick_v"] > 1.5 * SHORT["kick"]
 
 
 def test_short_fit_refuses_a_record_without_a_pulse():
     time, port, clock, data, eb = short_record()
     with pytest.raises(fit.FitError, match="no pulse"):
-        fit.fit_short(time, 1e-3 * port, clock, data, eb)
+        fit.fit_short(time, 1e-3 * port, clock, data, eb, SHORT["decay"])
 
 
 def test_short_fit_refuses_a_truncated_record():
     time, port, clock, data, eb = short_record(end=8.0e-9)
     with pytest.raises(fit.measure.MeasureError, match="truncated"):
-        fit.fit_short(time, port, clock, data, eb)
+        fit.fit_short(time, port, clock, data, eb, SHORT["decay"])
+
+
+# enable, where the tail traced back meets the growth
+def enable_case(enable=0.45e-9, decay=0.2e-9, end=3e-9):
+    time = np.arange(int(round(end / STEP)) + 1) * STEP
+    envelope = fit.model_envelope(time - 0.5e-9, 3e-3, 30e-3, 0.15e-9, enable, decay)
+    return time, envelope
+
+
+def test_enable_fit_known_answer():
+    time, envelope = enable_case()
+    found = fit.fit_enable(time, envelope, 0.5e-9, 3e-3, 30e-3, 0.15e-9, 0.2e-9)
+    assert found == pytest.approx(0.45e-9, abs=2e-12)
+
+
+def test_enable_fit_follows_a_later_end():
+    time, envelope = enable_case(enable=0.3e-9)
+    assert fit.fit_enable(time, envelope, 0.5e-9, 3e-3, 30e-3, 0.15e-9, 0.2e-9) == \
+        pytest.approx(0.3e-9, abs=2e-12)
+
+
+# A decay read twice too long traces the tail back higher, so the growth meets
+# it early, and one twice too short meets it late.
+def test_enable_fit_moves_with_a_wrong_decay():
+    time, envelope = enable_case()
+    early = fit.fit_enable(time, envelope, 0.5e-9, 3e-3, 30e-3, 0.15e-9, 0.4e-9)
+    late = fit.fit_enable(time, envelope, 0.5e-9, 3e-3, 30e-3, 0.15e-9, 0.1e-9)
+    assert early < 0.43e-9
+    assert late > 0.47e-9
+
+
+def test_enable_fit_refuses_a_cut_tail():
+    time, envelope = enable_case(end=1.1e-9)
+    with pytest.raises(fit.FitError, match="truncated"):
+        fit.fit_enable(time, envelope, 0.5e-9, 3e-3, 30e-3, 0.15e-9, 0.2e-9)
+
+
+@pytest.mark.parametrize("decay", [np.nan, 0.0, -0.2e-9])
+def test_enable_fit_refuses_a_missing_decay(decay):
+    time, envelope = enable_case()
+    with pytest.raises(fit.FitError, match="decay"):
+        fit.fit_enable(time, envelope, 0.5e-9, 3e-3, 30e-3, 0.15e-9, decay)
 
 
 # shaper log
 def test_shaper_figures_are_means():
-    enable, launch = fit.shaper_figures(shaper_log())
-    assert enable == pytest.approx(np.mean([0.481, 0.484, 0.486, 0.487, 0.489, 0.491]) * 1e-9, rel=1e-9)
-    assert launch == pytest.approx(np.mean([348.1, 348.3, 347.9, 348.0, 348.2, 348.5]) * 1e-12, rel=1e-9)
+    found = fit.shaper_figures(shaper_log())
+    assert found["launch"] == pytest.approx(np.mean([348.1, 348.3, 347.9, 348.0, 348.2, 348.5]) * 1e-12, rel=1e-9)
+    assert found["eb_rise"] == pytest.approx(np.mean([207.1, 208.3, 208.0, 207.9, 208.6, 208.1]) * 1e-12, rel=1e-9)
+    assert found["trail"] == pytest.approx(-133e-12, rel=1e-9)
+
+
+def test_core_edges_are_the_shaper_edges():
+    edges = fit.core_edges(fit.shaper_figures(shaper_log()))
+    assert sorted(edges) == sorted(fit.CORE_EDGES)
+    assert edges["eb_fall"] == pytest.approx(127e-12, rel=1e-9)
+    assert edges["e_fall"] == pytest.approx(84e-12, rel=1e-9)
+    assert edges["lead"] == pytest.approx(225.5e-12, rel=1e-9)
+
+
+def test_core_edges_refuse_a_missing_edge():
+    shaper = fit.shaper_figures(shaper_log())
+    del shaper["eb_rise"]
+    with pytest.raises(fit.FitError, match="eb_rise"):
+        fit.core_edges(shaper)
+
+
+def test_shaper_log_with_a_negative_edge_fails():
+    text = shaper_log().replace("eb_fall_ps = 1.27e+02", "eb_fall_ps = -1.27e+02")
+    assert text != shaper_log()
+    with pytest.raises(fit.FitError, match="eb_fall_ps"):
+        fit.shaper_figures(text)
 
 
 def test_shaper_log_with_a_missing_figure_fails():
@@ -221,7 +297,7 @@ def test_shaper_log_with_a_missing_figure_fails():
 
 
 def test_shaper_log_with_a_garbled_figure_fails():
-    text = shaper_log().replace("t_en_ns = 4.860000e-01", "t_en_ns = 4.86O000e-01")
+    text = shaper_log().replace("launch_ps = 3.479000e+02", "launch_ps = 3.47900Oe+02")
     assert text != shaper_log()
     with pytest.raises(fit.FitError, match="not a number"):
         fit.shaper_figures(text)
@@ -244,7 +320,7 @@ def test_fit_corner_known_answer(tmp_path):
         "v(outp)": 1.0 + port / 2, "v(outn)": 1.0 - port / 2, "v(clk)": clock, "v(data)": data,
         "v(xdut.eb)": eb})
     log = tmp_path / "shaper.log"
-    log.write_text(shaper_log(enables=[0.49] * 6, launches=[350.0] * 6))
+    log.write_text(shaper_log(launches=[350.0] * 6))
 
     found = fit.fit_corner(core, short, log)
     assert list(found) == list(fit.PARAMETERS)
@@ -253,7 +329,7 @@ def test_fit_corner_known_answer(tmp_path):
     assert found["limit_v"] == pytest.approx(SHORT["limit"], rel=0.05)
     assert found["growth_s"] == pytest.approx(SHORT["growth"], rel=0.05)
     assert found["decay_s"] == pytest.approx(CORE["decay"], rel=0.03)
-    assert found["enable_s"] == pytest.approx(0.49e-9, rel=1e-9)
+    assert found["enable_s"] == pytest.approx(SHORT["enable"], rel=0.02)
     assert found["launch_s"] == pytest.approx(350e-12, rel=1e-9)
     assert found["leakage"] == pytest.approx(LEAKAGE, rel=0.05)
 
@@ -288,6 +364,22 @@ def test_render_includes_corner_and_cells_and_one_thread(tmp_path):
     assert lines[3] == ".include /project/design/a.sp"
     assert lines[lines.index(".control") + 1] == "set num_threads=1"
     assert "$ROOT" not in out.read_text()
+
+
+def test_render_sets_parameters_after_the_includes(tmp_path):
+    deck = tmp_path / "bench.sp"
+    deck.write_text("Title\nV1 a 0 pwl(0 0 {lead} 1)\n.control\nrun\n.endc\n.end\n")
+    out = spice.render(deck, deck, deck, "/project", tmp_path / "out.sp", {"lead": 2.25e-10, "trail": -1.3e-10})
+    lines = out.read_text().splitlines()
+    assert lines[3:5] == [".param lead=2.25e-10", ".param trail=-1.3e-10"]
+
+
+@pytest.mark.parametrize("parameters", [{"lead": float("nan")}, {"lead time": 1e-10}, {"lead": "soon"}])
+def test_render_refuses_a_bad_parameter(tmp_path, parameters):
+    deck = tmp_path / "bench.sp"
+    deck.write_text("Title\n.control\nrun\n.endc\n.end\n")
+    with pytest.raises((spice.SpiceError, ValueError)):
+        spice.render(deck, deck, deck, "/project", tmp_path / "out.sp", parameters)
 
 
 def test_render_refuses_a_missing_header(tmp_path):

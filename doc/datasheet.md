@@ -67,41 +67,44 @@ The model is model/scupl_pulse.sv in real-number SystemVerilog, built with `veri
 
 until tau reaches the enable time, and then decays as exp(-(tau - enable) / decay) on the carrier sin(2 pi fc tau). A '0' launches the same pulse scaled by the leakage, and pulses overlap freely. The parameters arrive as plusargs, and the model stops on a missing or malformed one.
 
-The model bench runs three block simulations at the corner and fits the eight parameters from them. The shaper bench gives the enable (the mean time that eb stays below mid-rail) and the launch delay. A short run of the shaper and core on the bits 0100 gives fc, the kick (the envelope where eb crosses mid-rail on its fall), the limit and the growth time (fitted to the rise of the '1'), and the leakage (the amplitude ratio of the last '0' to the '1', from their slot energies). The core alone, its tail held on until its envelope is flat and then quenched, gives the decay. In that run e and eb come from sources through 100 ohm with the shaper's edges at tt at every corner, because the shaper cannot hold the tail on for 2 ns. The tx bench on the specification's pattern runs beside them and is only the reference for the agreement.
+The model bench runs three block simulations at the corner and fits the eight parameters from them. The shaper bench gives the launch delay and the edges of e and eb (their rise and fall times, e's lead on eb's fall, and e's fall against eb at 90% on its rise). The core alone is driven with those edges through 100 ohm, its tail held on until its envelope is flat and then quenched as the shaper quenches it, and gives the decay. A short run of the shaper and core on the bits 0100 gives fc, the kick (the envelope where eb crosses mid-rail on its fall), the limit and the growth time (fitted to the rise of the '1'), the enable and the leakage (the amplitude ratio of the last '0' to the '1', from their slot energies). The enable is read from the transistor pulse, not from eb. The tail of the '1' from 90% to 10% of its peak is fitted with a line of the held core's decay in ln a, and the enable is where the growth equation reaches that line traced back. The tx bench on the specification's pattern runs beside them and is the reference for the agreement.
 
-| Parameter | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| fc (GHz) | 8.014 | 7.972 | 8.045 |
-| kick (mV) | 5.70 | 6.61 | 5.92 |
-| limit (mV) | 32.7 | 25.8 | 44.3 |
-| growth (ps) | 177.6 | 186.3 | 175.0 |
-| enable (ps) | 486.5 | 539.0 | 449.4 |
-| decay (ps) | 199.4 | 216.0 | 188.4 |
-| leakage (dB) | -50.1 | -53.3 | -48.2 |
-| launch (ps) | 348.2 | 531.1 | 254.7 |
+| Parameter | tt | ss_cold | ff_hot | fast cold condition |
+|---|---|---|---|---|
+| fc (GHz) | 8.014 | 7.972 | 8.045 | 8.081 |
+| kick (mV) | 5.70 | 6.61 | 5.92 | 7.20 |
+| limit (mV) | 32.7 | 25.8 | 44.3 | 39.3 |
+| growth (ps) | 177.6 | 186.3 | 175.0 | 158.0 |
+| enable (ps) | 477 | 597 | 446 | 386 |
+| decay (ps) | 194.9 | 220.8 | 189.2 | 231.4 |
+| leakage (dB) | -50.1 | -53.3 | -48.2 | -47.5 |
+| launch (ps) | 348.2 | 531.1 | 254.7 | 245.9 |
+
+The fast cold condition is fast devices, 1.32 V, -40 C with bcs passives, the highest-energy condition, run as the ff_hot corner at -40 C.
 
 The testbench drives one whole period of PRBS15, 32767 bits or 65.5 us, and samples the port every 20 ps. The PSD is the single-sided spectrum of that record in 1 MHz bins with its lines kept, into 100 ohm and a 0 dBi antenna, and the band edges are where it falls 10 dB below its peak. The agreement compares each of the 14 pulses of the specification's pattern, run through the model on a 1 ps grid, with the same pulse of the extracted transistors.
 
-| Figure | tt | ss_cold | ff_hot | Limit |
-|---|---|---|---|---|
-| peak PSD (dBm/MHz) | -41.39 | -41.44 | -40.67 | at most -41.3, missed at ff_hot |
-| frequency of the peak (GHz) | 8.0 | 8.0 | 8.0 | printed only |
-| lower -10 dB edge (GHz) | 6.886 | 6.961 | 6.822 | at least 6 |
-| upper -10 dB edge (GHz) | 9.138 | 8.986 | 9.272 | at most 10 |
-| energy error against the transistors (dB) | 0.315 | 0.874 | 0.146 | at most 1.5 |
-| envelope integral error (dB) | 0.224 | 1.308 | 0.293 | printed only |
-| long-stream run (s) | 2.8 | 3.5 | 3.5 | printed only |
-| whole bench (s) | 189 | 229 | 225 | printed only |
+| Figure | tt | ss_cold | ff_hot | fast cold condition | Limit |
+|---|---|---|---|---|---|
+| peak PSD (dBm/MHz) | -41.65 | -40.54 | -40.74 | -40.74 | at most -41.3, missed at ss_cold, ff_hot and the fast cold condition |
+| frequency of the peak (GHz) | 8.0 | 8.0 | 8.0 | 8.0 | printed only |
+| lower -10 dB edge (GHz) | 6.864 | 7.023 | 6.820 | 6.870 | at least 6 |
+| upper -10 dB edge (GHz) | 9.160 | 8.901 | 9.275 | 9.284 | at most 10 |
+| energy error against the transistors (dB) | 0.485 | 0.250 | 0.220 | 0.702 | at most 1.5 |
+| envelope integral error (dB) | 0.484 | 0.420 | 0.370 | 0.836 | at most 1.5 |
+| line PSD estimate of the transistors (dBm/MHz) | -41.56 | -40.47 | -40.80 | -40.44 | printed only |
+| model below the line estimate (dB) | 0.094 | 0.068 | -0.065 | 0.301 | at most 0.3, missed at the fast cold condition |
+| long-stream run (s) | 2.4 | 2.0 | 2.1 | 4.5 | printed only |
 
-These figures come from `signoff sim signoff/scupl.toml model --corner tt` and the same at ss_cold and ff_hot, on the extracted core with the shaper as a schematic. The long-stream run is the Verilator executable alone, and the whole bench is dominated by the tx run beside the block runs (186 to 236 s on one core). The ss_cold and ff_hot runs shared the machine.
+These figures come from `signoff sim signoff/scupl.toml model --corner tt --samples 0`, the same at ss_cold, `--corner ff_hot --at temp=85` and `--corner ff_hot --at temp=-40`, on the extracted core with the shaper as a schematic. The tx run beside the block runs took 164 to 222 s on one core, and the runs shared the machine. The line PSD estimate is the tx bench's own, taken from the mean '1' pulse of the tx run that the model bench makes, and the gap is that estimate minus the model's peak PSD, so a positive gap means that the model reads low. The model's PSD rows hold only while the gap stays within 0.3 dB, and the own rows psd_peak_cold_bcs and model_psd_gap_cold_bcs judge the fast cold condition.
 
-The peak lies on the 8 GHz line, a multiple of the 500 MHz bit rate. The model's pulses at ss_cold hold 0.74 to 0.87 dB less energy than the transistors', because the transistors keep growing while eb rises slowly after mid-rail and the model stops at mid-rail. The model's peak PSD at ss_cold therefore reads low, and the tx bench's line PSD estimate of the transistors reads -40.47 dBm/MHz there. The design note Model pulse shape gives the cause and what was tried. At ff_hot, where the PSD row is missed, the model is within 0.15 dB of the transistors.
+The peak lies on the 8 GHz line, a multiple of the 500 MHz bit rate. At the sign-off corners each model pulse carries between 0.49 dB less and 0.07 dB more energy than the same transistor pulse. At tt the transistors hold their top about 50 ps past the model's enable and then fall faster, so the integrals agree better than the energies. At the fast cold condition the model's pulses carry 0.33 to 0.70 dB less energy than the transistors', because the model is fitted to the first '1' of the short run and the transistor pulses grow stronger over the pattern there. The gap misses its 0.3 dB by 0.001 dB for that reason. The design note Model pulse shape gives the cause, the fix and the figures before it.
 
 ![Model pulse against the transistors](plots/model_pulse.png)
 
 ![Long-stream PSD of the model](plots/model_psd.png)
 
-Both plots come from the same three model bench runs and were drawn by scripts/plot_model.py. The model's carrier starts at zero phase at the launch, so the two pulses differ in phase. Their energies are compared in the table above.
+Both plots come from the three model bench runs of the first model, before the change of its edges and enable, and were drawn by scripts/plot_model.py. They were not redrawn. The model's carrier starts at zero phase at the launch, so the two pulses differ in phase. Their energies are compared in the table above.
 
 A tank capacitor drawn 1.5 um on a side instead of 4.5 um is the planted fault of the model. The model bench at ff_hot then fits fc at 8.76 GHz, and the upper -10 dB edge moves from 9.27 to 10.08 GHz, past the band (scratch run of `signoff sim` on a patched copy). `signoff run` plants it in a copy of the project and requires the band_high row to fail.
 
@@ -120,7 +123,7 @@ The first four rows come from the tx, startup and shaper benches run with `signo
 
 Every row of the specification holds at these crossings except the line PSD estimate. The energy over the nine corners and crossings lies within 2.2 dB.
 
-The model bench run once at the fast cold crossing (`signoff sim signoff/scupl.toml model --corner ff_hot --at temp=-40`, fast devices, 1.32 V, bcs) reads a peak PSD of -40.05 dBm/MHz, a band of 6.907 to 9.243 GHz and an energy error of 0.255 dB. That crossing is not a row of the model.
+The model bench at the fast cold crossing (`signoff sim signoff/scupl.toml model --corner ff_hot --at temp=-40`, fast devices, 1.32 V, bcs) reads a peak PSD of -40.74 dBm/MHz, a band of 6.870 to 9.284 GHz and an energy error of 0.702 dB. Its own rows psd_peak_cold_bcs and model_psd_gap_cold_bcs are open (Model, above).
 
 ## Tank capacitance
 
@@ -204,6 +207,7 @@ The tail is sized for start-up margin at every corner. The pair's negative condu
 | rshunt of 1e12 ohm in every configuration | the operating point failed at ss_cold in two sizings | transient op failed, timestep too small | a solution at every corner tried | tx at ss_cold |
 | Core drawn, wire estimates replaced by its extraction, tank capacitor 42 to 31 fF and taps 73 to 60 fF | the extracted tank resonated 8% low | fc 8.09 to 8.31 GHz on the schematic, 7.61 GHz startup resonance on the extracted core before the trim | fc 7.97 to 8.05 GHz, energy spread 1.06 dB | `make test` |
 | PSD and band judged on the model's PRBS15 stream instead of the mean transistor pulse, circuit unchanged | the line PSD estimate takes one mean pulse and no pattern | line PSD estimate -40.80 dBm/MHz and band 6.98 to 9.43 GHz at ff_hot | model -40.67 dBm/MHz and 6.822 to 9.272 GHz at ff_hot | tx in `make test`, model bench at ff_hot |
+| Held core driven with the shaper's edges at its own corner, the model's enable read from the transistor pulse, circuit unchanged | the model read the PSD low at ss_cold | model -41.44 dBm/MHz against a line estimate of -40.47 at ss_cold, integral error 1.308 dB, and -40.05 dBm/MHz at the fast cold condition | -40.54 dBm/MHz at ss_cold, 0.068 dB below the line estimate, integral error 0.420 dB, and -40.74 dBm/MHz, 0.301 dB below, at the fast cold condition | model bench at ss_cold and at ff_hot, -40 C |
 
 The design notes give the cause and the fix of each change, with the runs that showed them.
 
@@ -219,4 +223,4 @@ The layout picture is made by scripts/plot_layout.py (`make layout-plot`) from t
 
 ## Open items
 
-The peak PSD of the model misses -41.3 dBm/MHz at ff_hot by 0.63 dB, and the line PSD rows of the transistors at the fast cold crossing and in mismatch miss as well. These, the own targets that are not met, and the parts of the work still to do are in the open items, which CI prints with their reasons and best figures.
+The peak PSD of the model misses -41.3 dBm/MHz at ss_cold, at ff_hot and at the fast cold condition by up to 0.76 dB, the model reads 0.301 dB below the transistors at the fast cold condition against at most 0.3, and the line PSD rows of the transistors at the fast cold crossing and in mismatch miss as well. These, the own targets that are not met, and the parts of the work still to do are in the open items, which CI prints with their reasons and best figures.
