@@ -8,12 +8,14 @@
 * ss_cold and ff at -40 C, against 1.03 to 1.39 mA without it.
 .subckt scupl_bias vdd vss ibias
 
-* 15.6 kohm, about 38 uA at tt, 22 uA at ss_cold and 55 uA at ff, 1.32 V
-Xsteal_r vdd steal_diode vss rppd w=0.5u l=30u
+* 59 kohm, a third of the steal, which the copy multiplies by three
+Xsteal_r vdd steal_diode vss rppd w=1u l=228u
 
-* unit mirror, drain on the bias input above the core's sense resistor
-Xsteal_diode steal_diode steal_diode vss vss sg13_lv_nmos w=2u l=0.5u
-Xsteal_copy ibias steal_diode vss vss sg13_lv_nmos w=2u l=0.5u
+* mirror of three, drain on the bias input above the core's sense resistor
+* Long and wide, because its offset moves every tail. One sigma of a 2u/0.5u pair
+* moved the tails by about 3%.
+Xsteal_diode steal_diode steal_diode vss vss sg13_lv_nmos w=4u l=3u ng=2
+Xsteal_copy ibias steal_diode vss vss sg13_lv_nmos w=12u l=3u ng=6
 
 * wire estimates
 Xwire_steal steal_diode vss cparasitic c=2f

@@ -2,27 +2,26 @@
 
 .subckt scupl_driver vdd vss tp tn bias ptat outp outn
 
-* capacitive tap, 60 fF against 17 fF of gate and wire, tap ratio 0.78
-Xtap_p tp gate_p cap_cmim w=6.3u l=6.3u
-Xtap_n tn gate_n cap_cmim w=6.3u l=6.3u
+* capacitive tap, 106 fF against 15 fF of gate and wire, tap ratio 0.87
+Xtap_p tp gate_p cap_cmim w=8.4u l=8.4u
+Xtap_n tn gate_n cap_cmim w=8.4u l=8.4u
 
 * gate bias to vdd, the tank's DC level, 19 kohm for a corner near 110 MHz
 Xbias_p vdd gate_p vss rppd w=0.5u l=38u
 Xbias_n vdd gate_n vss rppd w=0.5u l=38u
 
-* driver pair, 0.17 mA a side, gm about 2.2 mS
+* driver pair, 0.16 mA a side, gm about 2.1 mS
 Xdrive_p outn gate_p source vss sg13_lv_nmos w=12u l=0.13u ng=6
 Xdrive_n outp gate_n source vss sg13_lv_nmos w=12u l=0.13u ng=6
 
-* drain loads, 400 ohm, 0.07 V of drop
+* drain loads, 400 ohm, 64 mV of drop
 Xload_p vdd outp vss rppd w=2u l=2.8u
 Xload_n vdd outn vss rppd w=2u l=2.8u
 
-* driver tail, plain and temperature parts like the pair tail, 0.34 mA at tt
-* The port amplitude follows this current. It sits 2.5 dB below the first
-* design's, which puts the least amplitude and the highest line PSD estimate
-* about the same distance inside their limits.
-Xtail source bias vss vss sg13_lv_nmos w=38u l=0.5u ng=19
-Xtail_ptat source ptat vss vss sg13_lv_nmos w=34u l=0.5u ng=17
+* driver tail, plain and temperature parts like the pair tail, 0.32 mA at tt
+* The port amplitude follows this current. It puts the least amplitude and the
+* highest line PSD estimate about the same distance inside their limits.
+Xtail source bias vss vss sg13_lv_nmos w=36u l=0.5u ng=18
+Xtail_ptat source ptat vss vss sg13_lv_nmos w=32u l=0.5u ng=16
 
 .ends scupl_driver

@@ -28,12 +28,12 @@ Xratio_load ratio_drain ratio_drain vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2
 Xratio_copy ptat ratio_drain vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2
 Xptat_diode ptat ptat vss vss sg13_lv_nmos w=6u l=0.5u ng=3
 
-* tail, half plain and half from the temperature reference, 1.39 mA at tt
+* tail, half plain and half from the temperature reference, 1.2 mA at tt
 * The half and half blend rises by about 1000 ppm/K, which holds the pair's growth
 * and the driver's gain over temperature (tail current 1.29 mA at -40 C and
 * 1.48 mA at 85 C in an idle operating point at tt).
-Xtail tail bias vss vss sg13_lv_nmos w=150u l=0.5u ng=75
-Xtail_ptat tail ptat vss vss sg13_lv_nmos w=140u l=0.5u ng=70
+Xtail tail bias vss vss sg13_lv_nmos w=136u l=0.5u ng=68
+Xtail_ptat tail ptat vss vss sg13_lv_nmos w=126u l=0.5u ng=63
 
 * bias decoupling, keeps the tail switching off the mirror gates
 Xbias_cap bias vss cap_cmim w=14u l=14u

@@ -29,8 +29,8 @@ Xchain2_s n2 starve s2 vss sg13_lv_nmos w=22u l=0.5u ng=11
 Xchain2_n s2 n1 s2_sense vss sg13_lv_nmos w=2u l=0.13u
 Xchain2_sense s2_sense vss vss rsil w=0.5u l=78u ; 1.1 kohm, the diode's sense drop
 Xchain2_p n2 n1 vdd vdd sg13_lv_pmos w=1u l=0.13u ; small, limits kick onto n2
-Xchain3_n d n2 vss vss sg13_lv_nmos w=1u l=0.13u
-Xchain3_p d n2 vdd vdd sg13_lv_pmos w=2u l=0.13u
+Xchain3_n d n2 vss vss sg13_lv_nmos w=2u l=0.13u
+Xchain3_p d n2 vdd vdd sg13_lv_pmos w=4u l=0.13u
 
 * launch delay, cd = c after four gates
 * eb crosses mid-rail 160 to 350 ps after e rises, so the pair source has settled
@@ -55,8 +55,8 @@ Xwindow_p dlb d vdd vdd sg13_lv_pmos w=4u l=0.13u
 Xwindow_a_n x a window_mid vss sg13_lv_nmos w=6u l=0.13u
 Xwindow_d_n window_mid dlb vss vss sg13_lv_nmos w=6u l=0.13u
 Xwindow_a_p x a vdd vdd sg13_lv_pmos w=4u l=0.13u
-Xwindow_d_p x dlb vdd vdd sg13_lv_pmos w=4u l=0.13u
-Xedrive_n e x vss vss sg13_lv_nmos w=6u l=0.13u
+Xwindow_d_p x dlb vdd vdd sg13_lv_pmos w=8u l=0.13u ; fast e fall
+Xedrive_n e x vss vss sg13_lv_nmos w=12u l=0.13u
 Xedrive_p e x vdd vdd sg13_lv_pmos w=12u l=0.13u ; 120u run switch gate
 
 * eb pulse, eb = cd or d through the NOR h
@@ -69,7 +69,7 @@ Xedrive_p e x vdd vdd sg13_lv_pmos w=12u l=0.13u ; 120u run switch gate
 * rppd in its source, 120 to 240 ps over the corners against 143 to 297 ps for the
 * plain 4u PMOS before it.
 Xpulse_c_n h cd vss vss sg13_lv_nmos w=2u l=0.13u
-Xpulse_d_n h d vss vss sg13_lv_nmos w=6u l=0.13u ; fast end, h falls one gate after d
+Xpulse_d_n h d vss vss sg13_lv_nmos w=12u l=0.13u ; fast end, h falls one gate after d
 Xpulse_d_p pulse_upper d vdd vdd sg13_lv_pmos w=16u l=0.13u
 Xpulse_c_p h cd pulse_upper vdd sg13_lv_pmos w=16u l=0.13u
 Xbdrive_n eb h bdrive_source vss sg13_lv_nmos w=40u l=0.13u
