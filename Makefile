@@ -5,7 +5,7 @@ CORE_CONFIG := signoff/scupl_core.toml
 STAMP := build/.requirements
 
 .PHONY: all tx test pytest rules signoff layout layout-plot tables built-tables plots bench-% crossings passives \
-	sensitivity-prelayout sensitivity-wires long extracted-views model clean
+	sensitivity-prelayout sensitivity-wires long merged-view core-rc model clean
 
 all: tx
 
@@ -83,12 +83,12 @@ crossings: $(STAMP)
 	exit $$status
 
 # passives against transistors, with corners of their own, outside CI
-passives: $(STAMP)
+passives: $(STAMP) layout
 	$(PYTHON) scripts/sim_table.py --log build/passives.log --table build/passives.md \
-	  --title "Passives against transistors" --benches tx,startup,shaper \
-	  --column ff_hot_wcs --column ss_cold_bcs -- \
-	  $(SIGNOFF) sim benches/crossings/passives.toml tx startup shaper \
-	  --corner ff_hot_wcs,ss_cold_bcs --samples 0 -j 2 --out build/passives
+	  --title "Passives against transistors" --benches tx,startup,shaper,resistors \
+	  --column ff_hot_wcs --column ss_cold_bcs --column ff_cold_rsil_high --column ss_hot_rsil_low -- \
+	  $(SIGNOFF) sim benches/crossings/passives.toml tx startup shaper resistors \
+	  --corner ff_hot_wcs,ss_cold_bcs,ff_cold_rsil_high,ss_hot_rsil_low --samples 0 -j 2 --out build/passives
 
 # tx and startup on generated variants of the design, outside CI
 sensitivity-prelayout: $(STAMP)
@@ -103,14 +103,31 @@ long: $(STAMP)
 	  --title "Long stream" --benches long --column "ff_hot temp=-40" -- \
 	  $(SIGNOFF) sim benches/long.toml long --corner ff_hot --at temp=-40 --samples 0 -j 1 --out build/long
 
-# the extracted core with pre_layout=1 on its devices, against the sign-off view
-extracted-views: layout
-	$(SIGNOFF) extract $(CORE_CONFIG)
-	$(PYTHON) scripts/prelayout_view.py build/extracted/scupl_core.spice build/extracted/scupl_core_prelayout1.spice
-	$(PYTHON) scripts/sim_table.py --log build/prelayout1.log --table build/prelayout1.md \
-	  --title "Extracted core with pre_layout=1" --benches tx,startup \
+# the extracted core with its fingers merged at pre_layout=1, against the sign-off view
+# The extraction comes from scupl.toml, whose core has wiring capacitance only,
+# because resistive pieces would keep the fingers of a device apart.
+merged-view: $(STAMP) layout
+	$(SIGNOFF) extract $(CONFIG) scupl_core
+	$(PYTHON) scripts/merge_fingers.py build/extracted/scupl_core.spice build/extracted/scupl_core_merged.spice
+	$(PYTHON) scripts/sim_table.py --log build/merged.log --table build/merged.md \
+	  --title "Extracted core with merged fingers at pre_layout=1" --benches tx,startup \
 	  --column tt --column ss_cold --column ff_hot -- \
-	  $(SIGNOFF) sim benches/crossings/prelayout1.toml tx startup --corner tt,ss_cold,ff_hot --samples 0 -j 3 --out build/prelayout1
+	  $(SIGNOFF) sim benches/crossings/merged.toml tx startup --corner tt,ss_cold,ff_hot --samples 0 -j 2 --out build/merged
+
+# tx and startup on the core extracted with wire resistance, outside CI
+# The slow cold corner and the fast cold crossing run one after the other, each
+# tx run on one core for up to the bench's own time-out.
+core-rc: $(STAMP) layout
+	status=0; \
+	$(PYTHON) scripts/sim_table.py --log build/core_rc/ss_cold.log --table build/core_rc/ss_cold.md \
+	  --title "Core with wire resistance, ss_cold" --benches tx,startup --column ss_cold -- \
+	  $(SIGNOFF) sim benches/crossings/core_rc.toml tx startup --corner ss_cold --samples 0 -j 1 \
+	  --out build/core_rc/ss_cold || status=1; \
+	$(PYTHON) scripts/sim_table.py --log build/core_rc/ff_cold.log --table build/core_rc/ff_cold.md \
+	  --title "Core with wire resistance, ff_hot at -40 C" --benches tx,startup --column "ff_hot temp=-40" -- \
+	  $(SIGNOFF) sim benches/crossings/core_rc.toml tx startup --corner ff_hot --at temp=-40 --samples 0 -j 1 \
+	  --out build/core_rc/ff_cold || status=1; \
+	exit $$status
 
 # real-number model of the port under Verilator, into build/model
 model: $(STAMP)

@@ -13,6 +13,7 @@ FIGURES = {
            "line_psd_dbm_mhz", "band_low_ghz_estimate", "band_high_ghz_estimate"],
     "startup": ["margin"],
     "shaper": ["t_en_ns"],
+    "resistors": ["rsil_ohm", "rppd_ohm", "rsil_over_rppd"],
     "long": ["bit_errors", "vpp_mv", "energy_dbfj", "line_psd_dbm_mhz", "band_low_ghz_estimate",
              "band_high_ghz_estimate", "energy_step_db"],
 }
