@@ -169,9 +169,9 @@ present design.
      - Pair from 70 to 50 um, a real tank capacitor, short and narrow tank
        wiring (32 fF a node extracted), and a trim of the tank capacitor on
        the extracted core (42 to 31 fF), which puts fc at 7.97 to 8.05 GHz.
-       The extracted netlist with pre_layout=1 reads 7.35 to 7.45 GHz and
-       stays open.
-     - centre_frequency on the extracted core, make extracted-views
+       The extracted netlist with its fingers merged at pre_layout=1 reads
+       8.23 to 8.32 GHz (case 19 below).
+     - centre_frequency on the extracted core, make merged-view
    * - 15 fF more on each tank node and 6 fF more on e and eb left the first
        design at 34.7 to 39.2 mVpp.
      - high
@@ -205,8 +205,9 @@ present design.
      - medium
      - The layout's vias add 0.62 ohm to each damper by hand. A scratch run
        with the dampers longer by that much moved the amplitude by -0.2 dB
-       at ff_hot. No resistance extraction has been run.
-     - core_wire_resistance in the open items
+       at ff_hot. The start-up row now runs on the resistive extraction
+       (case 20 below).
+     - startup_margin_core on the "rc" view, make core-rc
    * - Read: 1 mV between the bias diode's source and a tail's source moves
        the pulse by 0.2 to 0.3 dB.
      - medium
@@ -227,3 +228,68 @@ present design.
        core these crossings read 60.9 mVpp and 7.79 GHz, and 50.8 mVpp,
        -40.92 dBm/MHz and 8.21 GHz.
      - make passives, recorded in the datasheet
+
+Review of the model landing
+---------------------------
+
+These cases were found by reading the landed design, model and layout and by
+runs of the landed design. Each is numbered as in that review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Case 18. The kit's statistical model draws the rsil and rppd sheet
+       resistances apart (sigma 4.67% and 3.3%), while its corners move
+       them together, so the rsil over rppd ratio that sets half of each
+       tail has a sigma near 5.7% that no corner shows.
+     - medium
+     - Two skew corners in the passives crossings, rsil wcs with rppd bcs
+       at ff, 1.32 V, -40 C and the reverse at ss, 1.08 V, 85 C, set by a
+       corner parameter on the kit's rppd sheet resistance. Every row of
+       the specification holds at both, with 46.7 mVpp least. The line PSD
+       estimate reads -39.61 dBm/MHz at the fast one and is listed in the
+       open items.
+     - make passives, with the resistors bench that reads back both
+       resistors at each corner
+   * - Case 19. The extracted netlist with split fingers at pre_layout=1
+       counts the outer fringe twice, because that term does not depend on
+       pre_layout. One 50 um pair device has 26.5 fF of gate-drain
+       capacitance merged at pre_layout=1 and 36.3 fF split at
+       pre_layout=1.
+     - medium
+     - The extracted fingers are merged back into multi-finger devices at
+       pre_layout=1, the view the kit was characterised for. It reads fc
+       8.23 to 8.32 GHz at tt, ss_cold and ff_hot against 7.97 to 8.05 GHz
+       on the sign-off view. The split view at pre_layout=1 is no longer
+       run. Which view silicon follows stays open.
+     - make merged-view, the merge's pytest cases, fc_gate_model_view in
+       the open items
+   * - Case 20. The startup bench on the core extracted with wire
+       resistance reads a tank loss 9 to 14% higher than with capacitance
+       alone and start-up margins of 2.19 to 2.35, and the tx bench on that
+       view did not finish within 30 minutes.
+     - medium
+     - The core's start-up row runs on the "rc" view (2.19 to 2.35). A
+       target outside CI runs tx on that view, about 33 minutes a run. At
+       ss_cold it reads 43.0 mVpp and at the fast cold crossing 56.5 mVpp
+       and widths down to 0.777 ns, 1.0 to 1.5 dB and 0.07 to 0.12 ns
+       below the "c" view, with line PSD estimates of -42.11 and -42.91 dBm/MHz. The
+       main rows stay on the "c" view, and the gap is in the open items.
+     - startup_margin_core of signoff/scupl_core.toml on the "rc" view,
+       make core-rc
+   * - Case 21. The open items held that signoff cannot judge the figures
+       of the own LU.b and wide-metal spacing checks as rows. A command
+       bench with no_corners and no cell is accepted in a configuration of
+       kind models.
+     - medium
+     - Rows latchup_violations and wide_spacing_violations, at most 0, on
+       a command bench that runs the own checks on the built GDS, in
+       signoff/scupl.toml. Kind analog refuses a command bench without a
+       cell, so the rows are not in the core's own configuration. Both read
+       0 on the drawn core.
+     - the two rows in signoff run of signoff/scupl.toml

@@ -44,7 +44,7 @@ From `signoff run signoff/scupl.toml` in `make test`, on the extracted core (the
 | line_psd_mismatch_ff_hot, line_psd_mismatch_cold_bcs (own rows) | at most -41.3 dBm/MHz, 10 samples | -40.29, -39.81 | ff_hot, ff at -40 C | missed, open |
 | energy spread (stretch) | within 1 dB | 1.06 dB | over corners | printed only, unmet |
 
-`signoff run signoff/scupl_core.toml` judges the drawn core alone: no DRC errors, an LVS match, 7556 um2, a start-up margin of 2.43 to 2.49 on the extracted netlist, and its planted layout fault caught by LVS. `make rules` measures two of the kit's rules with a script of our own and reads no violation.
+`signoff run signoff/scupl_core.toml` judges the drawn core alone: no DRC errors, an LVS match, 7556 um2, a start-up margin of 2.19 to 2.35 on the netlist extracted with wire resistance, and its planted layout fault caught by LVS. Two of the kit's rules are also measured on the drawn core by a script of our own, whose figures are the rows latchup_violations and wide_spacing_violations of signoff/scupl.toml, and `make rules` runs that script alone. Both read no violation.
 
 Every open item, with its reason and best figure, is in signoff/pending, which CI prints. The model's peak PSD misses -41.3 dBm/MHz at ff_hot by 0.63 dB, the line PSD estimate of the transistor pulses misses it by up to 1.5 dB in mismatch, and the design note Pulse energy over corners records the three attempts against it. The verdict is SIGNOFF OPEN.
 
@@ -60,4 +60,4 @@ The tests run the measurement code's pytest cases and then the whole sign-off:
 
 Both install the Python packages in requirements.txt. The project needs ngspice 45, KLayout (run in batch to generate the kit's PCells), Verilator 5 with make and g++ for the model, the IHP SG13G2 kit in $PDK_ROOT and `signoff`, the project's sign-off tool, on PATH. `make test` builds the core layout and runs `signoff` on both configurations in signoff/. Only a run that ends in SIGNOFF PASS is signed off. `make test` also runs `make rules`. `make model` builds the model's executable into build/model. The design has no synthesized logic, so there is no OpenROAD flow and no logic fault. `make crossings` runs the tx, startup and shaper benches at four crossings outside CI, `make tables` rebuilds the gm/ID and delay tables, and `make layout-plot` redraws the picture of the core layout.
 
-Five more targets run outside CI, print a table of figures and write it under build. `make passives` runs the tx, startup and shaper benches with fast devices against wcs passives and slow devices against bcs passives, from benches/crossings/passives.toml. `make sensitivity-prelayout` and `make sensitivity-wires` rerun tx and startup at the sign-off corners and the two crossing rows on a copy of the design in build/variants, one with the post-layout gate model (pre_layout=0) on every core transistor of the schematic, the other with doubled wire estimates on e and eb. `make long` runs an 80-bit stream with a run of twelve ones and one of ten zeros at the highest-energy crossing. `make extracted-views` runs the extracted core with pre_layout=1 on its devices, against the sign-off view. Each target fails when a run fails, a figure is missing or a row is missed.
+Six more targets run outside CI, print a table of figures and write it under build. `make passives` runs the tx, startup and shaper benches with fast devices against wcs passives and slow devices against bcs passives, and with rsil and rppd taken from opposite corners at the fast cold and slow hot conditions, from benches/crossings/passives.toml, where a resistors bench reads back both resistors of the tail reference at each corner. `make sensitivity-prelayout` and `make sensitivity-wires` rerun tx and startup at the sign-off corners and the two crossing rows on a copy of the design in build/variants, one with the post-layout gate model (pre_layout=0) on every core transistor of the schematic, the other with doubled wire estimates on e and eb. `make long` runs an 80-bit stream with a run of twelve ones and one of ten zeros at the highest-energy crossing. `make merged-view` merges the extracted core's one-finger devices back into multi-finger devices at pre_layout=1, the form that the kit's gate model was characterised for, and runs tx and startup on it at the sign-off corners. `make core-rc` runs tx and startup on the core extracted with wire resistance at ss_cold and at ff_hot taken to -40 C, one run after the other with a time-out of four hours each. Each target fails when a run fails, a figure is missing or a row is missed.

@@ -107,7 +107,7 @@ A tank capacitor drawn 1.5 um on a side instead of 4.5 um is the planted fault o
 
 ## Crossings
 
-The first four rows come from the tx, startup and shaper benches run with `signoff sim signoff/scupl.toml ... --at`, as `make crossings` runs them, and the last two from `make passives`, which has corners of its own with the passives against the transistors. All run on the extracted core.
+The first four rows come from the tx, startup and shaper benches run with `signoff sim signoff/scupl.toml ... --at`, as `make crossings` runs them, and the last four from `make passives`, which has corners of its own with the passives against the transistors. All run on the extracted core.
 
 | Crossing | amplitude (mVpp) | line PSD estimate (dBm/MHz) | width (ns) | fc (GHz) | extinction (dB) | margin | t_en (ns) |
 |---|---|---|---|---|---|---|---|
@@ -117,8 +117,21 @@ The first four rows come from the tx, startup and shaper benches run with `signo
 | ff, 1.08 V, 85 C, bcs | 53.1 to 54.0 | -42.79 | 0.889 to 0.892 | 8.01 to 8.04 | 37.6 | 2.25 | 0.47 to 0.48 |
 | ff, 1.32 V, 85 C, wcs | 60.9 to 61.5 | -41.16 | 0.908 to 0.919 | 7.79 to 7.82 | 36.2 | 2.19 | 0.46 |
 | ss, 1.08 V, -40 C, bcs | 50.8 to 51.6 | -40.92 | 1.116 to 1.127 | 8.21 to 8.22 | 40.2 | 2.75 | 0.52 to 0.54 |
+| ff, 1.32 V, -40 C, rsil wcs, rppd bcs | 69.6 to 71.2 | -39.61 | 0.903 to 0.932 | 8.06 to 8.09 | 36.8 | 3.09 | 0.42 to 0.43 |
+| ss, 1.08 V, 85 C, rsil bcs, rppd wcs | 46.7 to 47.3 | -41.54 | 1.108 to 1.119 | 7.94 to 7.95 | 39.6 | 2.02 | 0.56 to 0.57 |
 
 Every row of the specification holds at these crossings except the line PSD estimate. The energy over the nine corners and crossings lies within 2.2 dB.
+
+The kit's corners move the sheet resistances of rsil and rppd together, while its statistical model draws them apart (sigma 4.67% and 3.3%), so the ratio of the rsil sense to the rppd resistor that sets half of each tail has a sigma near 5.7% that no corner shows. The last two rows take each resistor from the opposite corner. A corner parameter overrides the kit's rppd sheet resistance after its corner library, and the resistors bench of `make passives` reads back what each corner gives the two resistors of the tail reference.
+
+| Corner | rsil sense (ohm) | rppd ratio resistor (ohm) | rsil over rppd |
+|---|---|---|---|
+| ff, 1.32 V, 85 C, wcs | 1307.8 | 4352.8 | 0.300 |
+| ss, 1.08 V, -40 C, bcs | 666.6 | 3509.6 | 0.190 |
+| ff, 1.32 V, -40 C, rsil wcs, rppd bcs | 879.0 | 3509.6 | 0.250 |
+| ss, 1.08 V, 85 C, rsil bcs, rppd wcs | 991.8 | 4352.8 | 0.228 |
+
+Against the fast cold crossing with bcs passives, the high ratio with wcs rsil reads 1.9 mVpp more and a line PSD estimate 0.83 dB higher. Against the slow hot crossing with wcs passives, the low ratio with bcs rsil reads 2.1 mVpp less, 46.7 mVpp at the least. Every row of the specification holds at both, and the line PSD estimate misses at the fast one. The tx and startup figures of these two rows come from one run on the design of commit 6cf91cf (`signoff sim benches/crossings/passives.toml tx startup --corner ff_cold_rsil_high,ss_hot_rsil_low`, 319 s on one core), t_en from a shaper bench run at the same two corners (52 s), and the resistor figures from the resistors bench at the four corners of the table.
 
 The model bench run once at the fast cold crossing (`signoff sim signoff/scupl.toml model --corner ff_hot --at temp=-40`, fast devices, 1.32 V, bcs) reads a peak PSD of -40.05 dBm/MHz, a band of 6.907 to 9.243 GHz and an energy error of 0.255 dB. That crossing is not a row of the model.
 
@@ -143,9 +156,29 @@ The extracted devices themselves hold more capacitance than the schematic's. Mag
 | extracted, 42 fF tank capacitor, 73 fF taps | 7.61 | not run | startup bench of scupl_core.toml |
 | extracted, 31 fF tank capacitor, 60 fF taps | 7.92 | 7.97 to 8.05 | `make test` |
 
-signoff simulates the extracted devices with pre_layout=0, which assumes that the extraction gives back the gate-to-contact capacitance that this model drops. `make extracted-views` runs the same extracted netlist with pre_layout=1 as a check of our own. That view reads fc of 7.35 to 7.45 GHz at the sign-off corners, below 7.5 GHz, with 41 to 52 mVpp and a line PSD estimate of -42.4 dBm/MHz or less. It counts the one-finger fringe once more on top of the extracted wiring, so it bounds the tank capacitance from above. No run here shows which view silicon follows, and fc cannot sit inside 7.5 to 8.5 GHz in both views at every crossing, so the tank is centred on the sign-off view and the gap stays in the open items.
+signoff simulates the extracted devices with pre_layout=0, which assumes that the extraction gives back the gate-to-contact capacitance that this model drops. In the kit's model pre_layout moves only the overlap and contact terms, and the outer fringe term does not depend on it. So the one-finger devices that Magic writes count the fringe once for every finger at either setting, and at pre_layout=1 they also keep the overlap and contact terms beside the extracted wiring. In the review of the model landing (case 19 of the design review), one 50 um pair device at tt has 26.5 fF of gate-drain capacitance with its 25 fingers merged at pre_layout=1, 28.1 fF split at pre_layout=0 and 36.3 fF split at pre_layout=1, figures that were not rerun here. The view that the kit was characterised for is the fingers merged at pre_layout=1. `make merged-view` merges the extracted one-finger devices back into multi-finger devices (same terminals and length, ng the count, w the sum, each net keeping its junction areas) and runs that netlist with its extracted wiring. The 434 extracted fingers become the 17 devices of the schematic and three dummy groups.
 
-Each damper is 6.0 ohm of rsil including the kit's contact ends. The layout adds 0.62 ohm of Via1 and Via2 pads in series with each damper, and 1.55 ohm of Via4 and TopVia1 in series with the tank and tap capacitor plates. The extraction holds no resistance. In a scratch run of the extracted core with each damper longer by those 0.62 ohm, the amplitude fell by 0.2 dB at ff_hot and 0.25 dB at ss_cold, and the line PSD estimate improved by 0.3 to 0.4 dB.
+| View of the extracted core | fc over tt, ss_cold, ff_hot (GHz) | startup margin | least amplitude (mVpp) | worst line PSD estimate (dBm/MHz) | Run |
+|---|---|---|---|---|---|
+| split fingers, pre_layout=0 (sign-off) | 7.97 to 8.05 | 2.43 to 2.49 | 48.1 | -40.80 (ff_hot) | `make test` |
+| split fingers, pre_layout=1 | 7.35 to 7.45 | not recorded | 41 | -42.4 or less | extracted-views, the target that merged-view replaced |
+| merged fingers, pre_layout=1 | 8.23 to 8.32 | 2.55 to 2.62 | 51.3 (ss_cold) | -40.43 (ff_hot) | `make merged-view` on the design of commit 6cf91cf, 74 s |
+
+The merged view reads fc 0.2 to 0.3 GHz above the sign-off view at the three corners, inside 7.5 to 8.5 GHz, with 0 bit errors and widths of 0.886 to 1.156 ns, and no row of the specification that the tx and startup benches print was missed there. The split view at pre_layout=1 counted the fringe twice and is no longer run. The tank stays centred on the sign-off view, and the merged view has not been run at the crossings, where the sign-off view reaches 8.22 GHz (ss, 1.08 V, -40 C, bcs).
+
+Each damper is 6.0 ohm of rsil including the kit's contact ends. The layout adds 0.62 ohm of Via1 and Via2 pads in series with each damper, and 1.55 ohm of Via4 and TopVia1 in series with the tank and tap capacitor plates. The extraction that the rows of signoff/scupl.toml use holds no resistance. In a scratch run of the extracted core with each damper longer by those 0.62 ohm, the amplitude fell by 0.2 dB at ff_hot and 0.25 dB at ss_cold, and the line PSD estimate improved by 0.3 to 0.4 dB.
+
+The core's own configuration runs its start-up row on the extraction with wire resistance ("rc"), where the tank loss reads 1.66 mS at tt, 1.60 mS at ss_cold and 1.69 mS at ff_hot, and the margin 2.25, 2.19 and 2.35 (`signoff run signoff/scupl_core.toml` on the design of commit 6cf91cf, which ended SIGNOFF PASS). The rows of signoff/scupl.toml stay on the capacitance-only extraction, because one tx run on the "rc" view takes about 33 minutes on one core. `make core-rc` runs tx and startup on that view at ss_cold and at the fast cold crossing, and its first run on the design of commit 6cf91cf took 2140 s and 2093 s, each with its extraction, post step and startup run.
+
+| Figure on the extracted core | ss_cold, "rc" | ss_cold, "c" | ff, 1.32 V, -40 C, bcs, "rc" | same, "c" |
+|---|---|---|---|---|
+| amplitude (mVpp) | 43.0 to 43.5 | 48.1 least | 56.5 to 59.9 | 67.5 to 69.3 |
+| width (ns) | 1.070 to 1.082 | 1.156 widest | 0.777 to 0.799 | 0.892 to 0.924 |
+| fc (GHz) | 7.88 to 7.89 | within 7.97 to 8.05 | 7.84 to 7.89 | 8.08 to 8.10 |
+| line PSD estimate (dBm/MHz) | -42.11 | -40.47 | -42.91 | -40.44 |
+| startup margin | 2.19 | 2.43 to 2.49 over the sign-off corners | 2.87 | 3.18 |
+
+The "c" figures are those of `make test` and `make crossings` above. With wire resistance the pulse is 1.0 to 1.5 dB smaller and 0.07 to 0.12 ns shorter, fc is 0.1 to 0.2 GHz lower, and the line PSD estimate is 1.6 to 2.5 dB lower. Both runs hold every row of the specification that tx and startup print, but the fast cold pulse is only 27 ps wider than the 0.75 ns limit. The other corners, crossings and mismatch samples have not been run on this view, and the open items keep it.
 
 ## Sensitivity
 
@@ -209,7 +242,7 @@ The design notes give the cause and the fix of each change, with the runs that s
 
 ## Sizes
 
-The sizes and the reasons for them are beside each device in the design files. The pair, mirrors and driver were sized from the gm/ID tables in tables/, which scripts/gmid_table.py writes from sg13_lv_nmos sweeps in ngspice, and the shaper from the delay table that scripts/delay_table.py writes.
+The sizes and the reasons for them are beside each device in the design files. The pair, mirrors and driver were sized from the gm/ID tables in tables/, which scripts/gmid_table.py writes from sg13_lv_nmos sweeps in ngspice, and the shaper from the delay table that scripts/delay_table.py writes. Its shaper_stage rows hold the starved stage as built, mirrored from the core's bias diode with the rsil sense under its switch. With one load that stage delays a falling output by 256 to 296 ps and a rising one by 84 to 190 ps over the table's five corners, and its falling delay is longest at ff_hot, where a plain inverter is fastest.
 
 ![gm/ID of sg13_lv_nmos](plots/gmid.png)
 

@@ -52,4 +52,4 @@ tests/test_rules.py draws every case with klayout.db in a temporary folder and c
 
 A one-off mutation pass over 53 single-line faults in layout/rules.py, whose script is not kept, was caught by the tests in every case except a change of the space check's metric to Projection or Square. On Manhattan lines the three metrics give the same pairs.
 
-The commands were also tried on two small layouts drawn with the kit's nmos and ptap1 PCells, which are not kept. They gave latchup_violations = 0 with the tap 15 um from the transistor's far side and 1 with it 25 um away. `make rules`, which `make test` runs before the sign-off, builds the core and runs both checks on it through scripts/rule_gate.py, which fails on any violation and on a check that gives no figure. On the drawn core both read 0. signoff cannot hold these figures as rows of its own, because its command benches must read the simulated netlist (the open items list it).
+The commands were also tried on two small layouts drawn with the kit's nmos and ptap1 PCells, which are not kept. They gave latchup_violations = 0 with the tap 15 um from the transistor's far side and 1 with it 25 um away. `make rules`, which `make test` runs before the sign-off, builds the core and runs both checks on it through scripts/rule_gate.py, which fails on any violation and on a check that gives no figure. On the drawn core both read 0. The same script is a command bench of signoff/scupl.toml, which reads the GDS at one corner, and its two figures are the rows latchup_violations and wide_spacing_violations there, at most 0 each. The core's own configuration is of kind analog, which refuses a command bench without a cell, so the rows are not there.
