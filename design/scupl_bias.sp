@@ -4,8 +4,8 @@
 * supply, and at l = 0.5 um their current moved by about 34% from ss, 1.08 V to
 * ff, 1.32 V. This branch takes a current from the bias input that grows with
 * the supply and falls at the slow corner, so the core's diode gets less at high
-* supply and more at low. It holds the pair tail within 1.18 to 1.33 mA over tt,
-* ss_cold and ff at -40 C, against 1.03 to 1.39 mA without it.
+* supply and more at low. It holds the idle pair tail within 1.14 to 1.31 mA
+* over tt, ss_cold, ff_hot and ff at -40 C, against 1.03 to 1.39 mA without it.
 .subckt scupl_bias vdd vss ibias
 
 * 59 kohm, a third of the steal, which the copy multiplies by three

@@ -17,27 +17,30 @@ Xpair_n tn tp source vss sg13_lv_nmos w=50u l=0.13u ng=25
 Xsense ibias bias vss rsil w=0.5u l=71u
 Xdiode bias bias vss vss sg13_lv_nmos w=12u l=0.5u ng=6
 
-* temperature reference, 25 uA set by the rsil sense over 4 kohm of rppd
+* temperature reference, about 23 uA at tt, set by the rsil sense over 4 kohm of
+* rppd and the difference of two gate voltages
 * The sense drop rises with rsil (3100 ppm/K) and the rppd hardly moves, so this
-* current rises by about 2000 ppm/K. Both resistors move together with their
-* corner, so the ratio stays within 3% at wcs and bcs, and the branch runs at the
-* diode's current density, so its vgs and the diode's cancel over process.
+* current rises by about 2000 ppm/K. The kit's corners move both resistors
+* together, but its statistics draw them apart (the skew corners of the passives
+* crossings). Since the diode was halved it runs at 5 to 6 uA/um against 3 to
+* 4.5 uA/um here, so the two gate voltages no longer cancel, and 13 to 30 mV of
+* their difference stands against a sense drop of 40 to 100 mV.
 Xratio ratio_drain ibias ratio_source vss sg13_lv_nmos w=6u l=0.5u ng=3
 Xratio_r ratio_source vss vss rppd w=1u l=15u
 Xratio_load ratio_drain ratio_drain vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2
 Xratio_copy ptat ratio_drain vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2
 Xptat_diode ptat ptat vss vss sg13_lv_nmos w=6u l=0.5u ng=3
 
-* tail, half plain and half from the temperature reference, 1.2 mA at tt
+* tail, half plain and half from the temperature reference, 1.2 mA idle at tt
 * The half and half blend rises by about 1000 ppm/K, which holds the pair's growth
 * and the driver's gain over temperature (tail current 1.29 mA at -40 C and
 * 1.48 mA at 85 C in an idle operating point at tt).
-Xtail tail bias vss vss sg13_lv_nmos w=136u l=0.5u ng=68
-Xtail_ptat tail ptat vss vss sg13_lv_nmos w=126u l=0.5u ng=63
+Xtail tail bias vss vss sg13_lv_nmos w=128u l=0.5u ng=64
+Xtail_ptat tail ptat vss vss sg13_lv_nmos w=120u l=0.5u ng=60
 
 * bias decoupling, keeps the tail switching off the mirror gates
-Xbias_cap bias vss cap_cmim w=14u l=14u
-Xptat_cap ptat vss cap_cmim w=14u l=14u
+Xbias_cap bias vss cap_cmim w=13u l=13u
+Xptat_cap ptat vss cap_cmim w=13u l=13u
 
 * The pair source floats while e is low unless something holds it, and its idle
 * voltage then depends on how long the tank has rested, which moved the pulse
