@@ -18,10 +18,10 @@ Xdrive_n outp gate_n source vss sg13_lv_nmos w=12u l=0.13u ng=6
 Xload_p vdd outp vss rppd w=2u l=2.8u
 Xload_n vdd outn vss rppd w=2u l=2.8u
 
-* driver tail, plain and temperature parts like the pair tail, 0.32 mA at tt
+* driver tail, plain and temperature parts like the pair tail, 0.33 mA at tt
 * The port amplitude follows this current. It puts the least amplitude and the
 * highest line PSD estimate about the same distance inside their limits.
 Xtail source bias vss vss sg13_lv_nmos w=36u l=0.5u ng=18
-Xtail_ptat source ptat vss vss sg13_lv_nmos w=32u l=0.5u ng=16
+Xtail_ptat source ptat vss vss sg13_lv_nmos w=34u l=0.5u ng=17
 
 .ends scupl_driver

@@ -84,6 +84,7 @@ Xwire_gate_mid gate_mid vss cparasitic c=0.5f
 Xwire_n1 n1 vss cparasitic c=1f
 Xwire_n2 n2 vss cparasitic c=1f
 Xwire_s2 s2 vss cparasitic c=0.5f
+Xwire_s2_sense s2_sense vss cparasitic c=0.5f
 Xwire_d d vss cparasitic c=2f
 Xwire_l1 l1 vss cparasitic c=1f
 Xwire_l2 l2 vss cparasitic c=1f

@@ -266,6 +266,20 @@ were then worked through the present model bench.
        so that the model cannot pass it by reading low.
      - psd_peak_cold_bcs (-40.74 dBm/MHz) and model_psd_gap_cold_bcs
        (0.301 dB), both missed and listed in the open items
+   * - Case 17. With one gain on every pulse, the amplitude rows allowed at
+       most -1.60 dB and the model's PSD at the fast cold condition needed at
+       least -1.25 dB, a window of 0.35 dB that mismatch closed. The slow
+       pulse held nearly all its amplitude 90 ps before its enable ended and
+       then added integral only.
+     - high
+     - The pulse end and supply compensation of the design note of that
+       name: a bias branch that takes more current at high supply and fast
+       process, an e window that ends with eb, an R C rise of eb, lower tank
+       loss and lighter tails. The window grew by about 2.4 dB in scratch
+       runs, and every PSD and amplitude row is met (SCUPL datasheet, What
+       changed and why).
+     - the amplitude, PSD and mismatch rows of signoff/scupl.toml, make
+       crossings, make passives
    * - Case 18. The kit's statistical model draws the rsil and rppd sheet
        resistances apart (sigma 4.67% and 3.3%), while its corners move
        them together, so the rsil over rppd ratio that sets half of each
@@ -316,3 +330,58 @@ were then worked through the present model bench.
        cell, so the rows are not in the core's own configuration. Both read
        0 on the drawn core.
      - the two rows in signoff run of signoff/scupl.toml
+
+Review of the pulse-end change
+------------------------------
+
+The pulse-end change was reviewed once it had been simulated, not before, by
+working cases through the design at the state before the last 5% came off the
+pair tail. The review ran DC operating points of the bias network at 16
+conditions, tx at the rsil-low skew corner, at the slow hot crossing with one
+mismatch sample and on the view with wire resistance, and read the running
+sign-off.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The targets on the view with wire resistance and on the merged-finger
+       view stopped with an unknown subcircuit, because their configurations
+       did not list the new bias block.
+     - medium
+     - Both configurations list scupl_bias.
+     - make core-rc and make merged-view, recorded in the datasheet
+   * - The pulses depend on how long the circuit has run. At ff, 1.32 V,
+       -40 C, bcs the first pulse after the operating point reads 53.9 mVpp
+       and the settled ones 49.2 to 49.6 mVpp. The shaper's filtered starve
+       node drifts by 8 mV and the enable by 14 ps over 30 ns. The model is
+       fitted to the first '1' of its short run.
+     - medium
+     - Not fixed. A filter of 2 kohm varied the pulses more and three times
+       the filter capacitor moved the drift to a slower one (scratch runs).
+       The model fitted to the first, strongest pulse reads 0.3 dB above the
+       transistors' line estimate at that condition, so its PSD errs high.
+     - psd_gap rows of the model, start_drift in the open items
+   * - The temperature reference no longer runs at the bias diode's current
+       density after the diode was halved, so 13 to 30 mV of gate-voltage
+       difference stands against a sense drop of 40 to 100 mV, and its
+       mismatch counts about 1.2 to 1.6 times more.
+     - low
+     - Not fixed in this change. The comment beside the reference says so.
+     - the PSD mismatch rows, reference_density in the open items
+   * - No row judges amplitude under mismatch at the slow hot crossing, where
+       the nominal amplitude is now the least (44.4 mVpp). One tt mismatch
+       sample run there read 41.8 to 42.5 mVpp.
+     - low
+     - A ten-sample run at that crossing and at ss_cold, outside CI.
+     - recorded in the datasheet, Figures at the sign-off corners
+   * - The documents described the previous design.
+     - low
+     - Datasheet, open items and comments rewritten from the last sign-off
+       run.
+     - this landing's documents
+

@@ -22,7 +22,7 @@ SIZES = {
     "bleed": ("nmos", 2, 0.5, 1),
     "ptat_diode": ("nmos", 6, 0.5, 3),
     "tail_ptat": ("nmos", 120, 0.5, 60),
-    "driver_tail_ptat": ("nmos", 32, 0.5, 16),
+    "driver_tail_ptat": ("nmos", 34, 0.5, 17),
     "ratio": ("nmos", 6, 0.5, 3),
     "ratio_load": ("pmos", 4, 0.5, 2),
     "ratio_copy": ("pmos", 4, 0.5, 2),

@@ -4,13 +4,13 @@ SCUPL emits one gated LC-tank pulse at about 8 GHz for every '1' bit of a 500 Mb
 
 ## Operation
 
-The shaper forms c = clk AND data with a NAND2 and an inverter. Data may change only while clk is low, so c falls only at a falling clock edge. When c falls, e rises at once and opens a window for the run switch. Four gates later eb falls and takes the idle switch off, and that edge launches the pulse. An odd chain of three inverters, whose middle stage is starved from the bias current, gives d, and eb rises again when d does. e falls five gates after d, so the window of e encloses the whole low time of eb.
+The shaper forms c = clk AND data with a NAND2 and an inverter. Data may change only while clk is low, so c falls only at a falling clock edge. When c falls, e rises at once and opens a window for the run switch. Four gates later eb falls and takes the idle switch off, and that edge launches the pulse. An odd chain of three inverters, whose middle stage is starved from the bias current, gives d, and eb rises again when d does. e falls one inverter after d, within about 50 ps of eb's mid-rail rise, so the run switch stops feeding the pair as the idle switch takes the tail back.
 
-In idle the idle switch draws the whole tail current (1.39 mA at tt) from tank node tp through the p coil half. When eb falls, the current leaves tp and flows into the common source of the cross-coupled pair through the run switch, which e has already turned on. The current that was flowing in the p coil half becomes a differential start of known sign and size, and because e has settled a period earlier, the pair is ready to take the current at that moment. A 290 ohm resistor in the source of the eb pull-down makes the fall an R C edge of 120 to 135 ps at every corner, so the start is alike at fast and slow corners. The pair's negative conductance exceeds the tank loss 2.4 to 2.5 times, and the envelope grows until eb rises. eb rises slowly through a weak pull-up, so the current returns to tp over one to two carrier periods and the end of the enable adds no kick whose phase would depend on the enable time. The tank then decays through the coil and the two 6 ohm rsil dampers. We never rely on a random start, so no bench uses an initial condition.
+In idle the idle switch draws the whole tail current (about 1.2 mA at tt) from tank node tp through the p coil half. When eb falls, the current leaves tp and flows into the common source of the cross-coupled pair through the run switch, which e has already turned on. The current that was flowing in the p coil half becomes a differential start of known sign and size, and because e has settled a period earlier, the pair is ready to take the current at that moment. A 290 ohm resistor in the source of the eb pull-down makes the fall an R C edge of 120 to 135 ps at every corner, so the start is alike at fast and slow corners. The pair's negative conductance exceeds the tank loss 2.6 to 3.3 times, and the envelope grows until eb rises. eb rises through a wide PMOS with 200 ohm of rppd in its source, an R C edge of 120 to 240 ps over the corners, so the current returns to tp over one to two carrier periods and the end of the enable adds no kick whose phase would depend on the enable time. The tank then decays through the coil and the two 4 ohm rsil dampers. We never rely on a random start, so no bench uses an initial condition.
 
-Half of each tail comes from a plain mirror of the bias input and half from a reference that rises with temperature. The input current passes a 1 kohm rsil sense resistor before its diode, and a branch at the diode's current density sets its current by that drop over an rppd. The rsil rises by 3100 ppm/K and the rppd by 170 ppm/K, so this current rises by about 2000 ppm/K, while its resistor corners cancel to within 3%. The blend holds the pair's growth and the driver's gain over temperature, which the hot rsil loss and the lower gm/ID would otherwise lower.
+The tail mirrors sit at vdd less a gate voltage, so left alone their current follows the supply and the process, by about 34% from ss at 1.08 V to ff at 1.32 V. The bias block (scupl_bias) takes a current from the bias input that grows with vdd less a gate voltage, so the core's diode gets less current at high supply and fast process and more at low supply and slow process. It holds the idle pair tail within 1.14 to 1.31 mA over tt, ss_cold, ff_hot and the fast cold condition, against 1.03 to 1.39 mA without it. Half of each tail comes from a plain mirror of the bias diode and half from a reference that rises with temperature. The input current passes a 1 kohm rsil sense resistor before its diode, and a branch sets its current by that drop and a gate-voltage difference over an rppd. The rsil rises by 3100 ppm/K and the rppd by 170 ppm/K, so this current rises by about 2000 ppm/K. The blend holds the pair's growth and the driver's gain over temperature, which the hot rsil loss and the lower gm/ID would otherwise lower.
 
-A capacitive tap (60 fF on 17 fF of gate, ratio 0.78) feeds a differential common-source driver with 400 ohm rppd loads and a 0.46 mA tail. It isolates the tank from the antenna and gives the port a defined source impedance of about 44 ohm a side. A small bleed of the bias current holds the pair's common source at a fixed voltage in every idle slot, so every pulse starts alike.
+A capacitive tap (106 fF on about 15 fF of gate, ratio 0.87) feeds a differential common-source driver with 400 ohm rppd loads and a 0.32 mA tail. It isolates the tank from the antenna and gives the port a defined source impedance of about 44 ohm a side. A small bleed of the bias current holds the pair's common source at a fixed voltage in every idle slot, so every pulse starts alike.
 
 ## Ports
 
@@ -19,7 +19,7 @@ A capacitive tap (60 fF on 17 fF of gate, ratio 0.78) feeds a differential commo
 | vdd, vss | supply | 1.08 to 1.32 V |
 | clk | input | 500 MHz clock, CMOS levels. The falling edge launches a pulse |
 | data | input | NRZ data, changing only while clk is low |
-| ibias | input | 100 uA bias current into a 1 kohm rsil sense resistor and a diode-connected NMOS, about 0.49 V at tt |
+| ibias | input | 100 uA bias current into the supply compensation, a 1 kohm rsil sense resistor and a diode-connected NMOS, about 0.48 V at tt |
 | outp, outn | output | antenna port, 100 ohm differential, no DC path in the load |
 
 The core's own ports are vdd, vss, e, eb, ibias, lp, ln, outp and outn. The coil model sits between vdd and lp, ln outside the core. Each coil half is 1.2854 nH with 5.385 ohm in series (Q of 12 at 8 GHz).
@@ -28,36 +28,38 @@ Every bench loads outp and outn with 105 fF each to ground, for the pad and its 
 
 ## Figures at the sign-off corners
 
-These figures come from the tx, power and startup benches in the `signoff run` of `make test`, on the extracted core with the shaper as a schematic with wire estimates. Each pulse of the pattern 0101011001011010011011101 is judged, and the table gives the range over the 14 pulses.
+These figures come from the tx, power and startup benches of a `signoff run signoff/scupl.toml` on this design, on the extracted core with the bias block and the shaper as schematics with wire estimates. Each pulse of the pattern 0101011001011010011011101 is judged, and the table gives the range over the 14 pulses.
 
 | Figure | tt (1.2 V, 27 C) | ss_cold (1.08 V, -40 C, wcs) | ff_hot (1.32 V, 85 C, bcs) | Limit |
 |---|---|---|---|---|
 | bit errors | 0 | 0 | 0 | 0 |
-| fc (GHz) | 8.01 to 8.05 | 7.97 to 7.98 | 8.02 to 8.05 | 7.5 to 8.5 |
-| 10% width (ns) | 0.930 to 0.956 | 1.144 to 1.156 | 0.889 to 0.903 | 0.75 to 1.2 |
-| amplitude (mVpp) | 54.7 to 55.2 | 48.1 to 48.4 | 63.6 to 64.7 | at least 40 |
-| extinction (dB) | 37.4 | 39.8 | 36.7 | at least 30 |
-| ringing at the next onset (dB) | 44.7 to 53.9 | 41.5 to 41.9 | 46.3 to 52.1 | at least 20 |
-| residual at the rising edge (dB) | 8.6 to 9.7 | 2.5 to 2.7 | 14.2 to 15.0 | printed only |
-| pulse energy (dBfJ) | 1.85 to 2.00 | 1.93 to 2.06 | 2.62 to 2.91 | stretch, within 1 dB over corners |
-| line PSD estimate (dBm/MHz) | -41.56 | -40.47 | -40.80 | model row at most -41.3 |
-| -10 dB band estimate (GHz) | 6.88 to 9.25 | 7.12 to 8.96 | 6.98 to 9.43 | model rows, 6 to 10 |
-| least tail-drain voltage (V) | 0.27 | 0.16 | 0.42 | printed only |
-| start-up margin | 2.43 | 2.49 | 2.44 | at least 1.5 |
-| start-up resonance (GHz) | 7.92 | 7.83 | 8.01 | printed only |
-| power, all ones (mW) | 2.90 | | | at most 3, tt only |
+| fc (GHz) | 8.00 to 8.01 | 7.95 to 7.97 | 7.99 to 8.01 | 7.5 to 8.5 |
+| 10% width (ns) | 0.904 to 0.926 | 1.018 to 1.035 | 0.887 to 0.915 | 0.75 to 1.2 |
+| amplitude (mVpp) | 48.5 to 49.4 | 44.2 to 45.5 | 46.9 to 49.2 | at least 40 |
+| extinction (dB) | 41.9 | 42.9 | 38.3 | at least 30 |
+| ringing at the next onset (dB) | 50.7 to 60.7 | 40.4 to 45.1 | 44.6 to 51.3 | at least 20 |
+| residual at the rising edge (dB) | 9.7 to 10.6 | 3.5 to 3.8 | 15.5 to 17.1 | printed only |
+| pulse energy (dBfJ) | 0.02 to 0.22 | -0.56 to -0.49 | -0.46 to -0.18 | stretch, within 1 dB over corners |
+| line PSD estimate (dBm/MHz) | -43.31 | -43.81 | -43.82 | model row at most -41.3 |
+| -10 dB band estimate (GHz) | 6.81 to 9.16 | 6.83 to 9.14 | 6.85 to 9.20 | model rows, 6 to 10 |
+| least tail-drain voltage (V) | 0.33 | 0.19 | 0.48 | printed only |
+| start-up margin | 2.79 | 3.14 | 2.55 | at least 1.5 |
+| start-up resonance (GHz) | 8.03 | 7.93 | 8.12 | printed only |
+| power, all ones (mW) | 2.77 | | | at most 3, tt only |
 
-The energy spread over the three corners is 1.06 dB, against 3.84 dB for the first design on its schematic. Under ten fixed-seed mismatch samples, extinction at tt is 37.1 dB or more, the amplitude at ff_hot is 62.2 mVpp or more and at the fast cold crossing 64.9 mVpp or more, and the line PSD estimate runs from -40.96 to -40.29 dBm/MHz at ff_hot and from -40.54 to -39.81 dBm/MHz at the fast cold crossing.
+The energy spread over the three corners is 0.78 dB, which meets the stretch row of 1 dB (1.06 dB before the pulse-end change, 3.84 dB for the first design on its schematic). The same run takes the fast corner cold (fast devices, 1.32 V, -40 C, bcs), where the pulses read 47.0 to 51.8 mVpp, 0.936 to 0.974 ns and a line PSD estimate of -42.59 dBm/MHz, and the slow corner hot (slow devices, 1.08 V, 85 C, wcs), where they read 42.0 to 42.6 mVpp, the least amplitude of all, and -44.95 dBm/MHz.
 
-The line PSD estimate takes the mean '1' pulse of the run and places OOK lines at multiples of 500 MHz. It misses -41.3 dBm/MHz by up to 0.9 dB at the slow and fast corners. The binding PSD row belongs to the model, below, and the design note Pulse energy over corners records the attempts against this miss. The residual at the rising clock edge is large at ss_cold because the pulse is still decaying 1 ns after launch. This is harmless, because only falling edges launch pulses, and at the next launching edge it is 41 dB down.
+Under ten fixed-seed mismatch samples in the same run, extinction at tt is 40.8 dB or more. At ff_hot the least amplitude is 43.6 mVpp and the line PSD estimate runs from -44.61 to -43.52 dBm/MHz. At the fast cold condition the least amplitude is 43.6 mVpp and the line PSD estimate runs from -43.41 to -42.19 dBm/MHz. Sample 8 draws the weakest pulse at every corner (45.2 mVpp at tt). The design note Mismatch and the line PSD at the fast cold crossing traced the 0.7 dB spread of the design before this one: the diode of the temperature reference (6 um by 0.5 um) moved the PSD by 0.21 dB per sigma through both tails, the shaper's starved stage by 0.14 dB per sigma through the enable, and the four devices of the reference branch together gave about two thirds of the variance.
 
-The least tail-drain voltage falls at the end of each enable, where e falls while eb is still on its slow rise and neither switch carries the whole current for a moment. A 220 fF hold cap keeps the drain at 0.16 V or more at ss_cold, in the mirror's triode region for that moment. The pulse has decayed by then, and extinction and ringing hold at every corner.
+The line PSD estimate takes the mean '1' pulse of the run and places OOK lines at multiples of 500 MHz. The binding PSD row belongs to the model, below. The residual at the rising clock edge is large at ss_cold because the pulse is still decaying 1 ns after launch. This is harmless, because only falling edges launch pulses, and at the next launching edge it is 40 dB down.
+
+The least tail-drain voltage falls at the end of each enable, where e falls as eb rises and neither switch carries the whole current for a moment. A 220 fF hold cap keeps the drain at 0.19 V or more at ss_cold. The pulse has decayed by then, and extinction and ringing hold at every corner.
 
 ![Antenna port at tt](plots/tx_port_tt.png)
 
 ![One pulse at the three corners](plots/port_corners.png)
 
-The first plot was made by scripts/plot_port.py from the tt run of the tx bench in `make test`. The second shows the pulse of the fourth slot, a '1' after a '0', from the tx runs of the model bench (`signoff sim signoff/scupl.toml model --corner tt`, and the same at ss_cold and ff_hot), drawn by scripts/plot_model.py. `make plots` redraws both from the runs of `make test`.
+The first plot was made by scripts/plot_port.py from the tt run of the tx bench in the sign-off run above. The second shows the pulse of the fourth slot, a '1' after a '0', from the tx runs of the model bench in the same run, drawn by scripts/plot_model.py. `make plots` redraws both from the runs of `make test`.
 
 ## Model
 
@@ -71,14 +73,14 @@ The model bench runs three block simulations at the corner and fits the eight pa
 
 | Parameter | tt | ss_cold | ff_hot | fast cold condition |
 |---|---|---|---|---|
-| fc (GHz) | 8.014 | 7.972 | 8.045 | 8.081 |
-| kick (mV) | 5.70 | 6.61 | 5.92 | 7.20 |
-| limit (mV) | 32.7 | 25.8 | 44.3 | 39.3 |
-| growth (ps) | 177.6 | 186.3 | 175.0 | 158.0 |
-| enable (ps) | 477 | 597 | 446 | 386 |
-| decay (ps) | 194.9 | 220.8 | 189.2 | 231.4 |
-| leakage (dB) | -50.1 | -53.3 | -48.2 | -47.5 |
-| launch (ps) | 348.2 | 531.1 | 254.7 | 245.9 |
+| fc (GHz) | 8.007 | 7.953 | 8.004 | 8.022 |
+| kick (mV) | 6.25 | 5.18 | 5.66 | 7.24 |
+| limit (mV) | 30.7 | 25.7 | 52.7 | 44.0 |
+| growth (ps) | 170.0 | 139.7 | 221.6 | 226.8 |
+| enable (ps) | 365 | 352 | 383 | 367 |
+| decay (ps) | 239.8 | 259.4 | 223.2 | 274.2 |
+| leakage (dB) | -49.8 | -51.9 | -47.7 | -48.0 |
+| launch (ps) | 382.1 | 586.6 | 279.1 | 269.4 |
 
 The fast cold condition is fast devices, 1.32 V, -40 C with bcs passives, the highest-energy condition, run as the ff_hot corner at -40 C.
 
@@ -86,44 +88,44 @@ The testbench drives one whole period of PRBS15, 32767 bits or 65.5 us, and samp
 
 | Figure | tt | ss_cold | ff_hot | fast cold condition | Limit |
 |---|---|---|---|---|---|
-| peak PSD (dBm/MHz) | -41.65 | -40.54 | -40.74 | -40.74 | at most -41.3, missed at ss_cold, ff_hot and the fast cold condition |
+| peak PSD (dBm/MHz) | -43.18 | -43.86 | -43.74 | -42.26 | at most -41.3 |
 | frequency of the peak (GHz) | 8.0 | 8.0 | 8.0 | 8.0 | printed only |
-| lower -10 dB edge (GHz) | 6.864 | 7.023 | 6.820 | 6.870 | at least 6 |
-| upper -10 dB edge (GHz) | 9.160 | 8.901 | 9.275 | 9.284 | at most 10 |
-| energy error against the transistors (dB) | 0.485 | 0.250 | 0.220 | 0.702 | at most 1.5 |
-| envelope integral error (dB) | 0.484 | 0.420 | 0.370 | 0.836 | at most 1.5 |
-| line PSD estimate of the transistors (dBm/MHz) | -41.56 | -40.47 | -40.80 | -40.44 | printed only |
-| model below the line estimate (dB) | 0.094 | 0.068 | -0.065 | 0.301 | at most 0.3, missed at the fast cold condition |
-| long-stream run (s) | 2.4 | 2.0 | 2.1 | 4.5 | printed only |
+| lower -10 dB edge (GHz) | 6.802 | 6.745 | 6.810 | 6.915 | at least 6 |
+| upper -10 dB edge (GHz) | 9.200 | 9.146 | 9.197 | 9.112 | at most 10 |
+| energy error against the transistors (dB) | 0.287 | 0.316 | 0.372 | 0.282 | at most 1.5 |
+| envelope integral error (dB) | 0.258 | 0.560 | 0.301 | 0.363 | at most 1.5 |
+| line PSD estimate of the transistors (dBm/MHz) | -43.31 | -43.81 | -43.82 | -42.59 | printed only |
+| model below the line estimate (dB) | -0.132 | 0.047 | -0.082 | -0.325 | at most 0.3 |
+| long-stream run (s) | 3.2 | 4.6 | 2.4 | 3.8 | printed only |
 
-These figures come from `signoff sim signoff/scupl.toml model --corner tt --samples 0`, the same at ss_cold, `--corner ff_hot --at temp=85` and `--corner ff_hot --at temp=-40`, on the extracted core with the shaper as a schematic. The tx run beside the block runs took 164 to 222 s on one core, and the runs shared the machine. The line PSD estimate is the tx bench's own, taken from the mean '1' pulse of the tx run that the model bench makes, and the gap is that estimate minus the model's peak PSD, so a positive gap means that the model reads low. The model's PSD rows hold only while the gap stays within 0.3 dB, and the own rows psd_peak_cold_bcs and model_psd_gap_cold_bcs judge the fast cold condition.
+These figures come from the model bench in the same `signoff run signoff/scupl.toml` as the figures above, on the extracted core with the bias block and the shaper as schematics. The tx run beside the block runs took 189 to 201 s on one core, and the runs shared the machine. The line PSD estimate is the tx bench's own, taken from the mean '1' pulse of the tx run that the model bench makes, and the gap is that estimate minus the model's peak PSD, so a positive gap means that the model reads low. The model's PSD rows hold only while the gap stays within 0.3 dB, and the own rows psd_peak_cold_bcs and model_psd_gap_cold_bcs judge the fast cold condition.
 
-The peak lies on the 8 GHz line, a multiple of the 500 MHz bit rate. At the sign-off corners each model pulse carries between 0.49 dB less and 0.07 dB more energy than the same transistor pulse. At tt the transistors hold their top about 50 ps past the model's enable and then fall faster, so the integrals agree better than the energies. At the fast cold condition the model's pulses carry 0.33 to 0.70 dB less energy than the transistors', because the model is fitted to the first '1' of the short run and the transistor pulses grow stronger over the pattern there. The gap misses its 0.3 dB by 0.001 dB for that reason. The design note Model pulse shape gives the cause, the fix and the figures before it.
+The peak lies on the 8 GHz line, a multiple of the 500 MHz bit rate. The model's peak PSD lies 0.46 dB below the specification's -41.8 dBm/MHz target at the fast cold condition and 1.4 dB or more below it at the sign-off corners. At the fast cold condition the model reads 0.33 dB above the transistors. It is fitted to the first '1' of the short run, which follows the operating point, and at that condition the first pulse after the operating point is the strongest: the tx bench's first pulse reads 51.8 mVpp and its settled pulses about 49.5 mVpp, because the shaper's filtered starve node drifts by about 8 mV as the pulses run (design review, Review of the pulse-end change). A long run of zeros in the PRBS15 stream lets it drift back, so the model, which gives every pulse the first pulse's strength, errs high there. The design note Model pulse shape gives the fit.
 
 ![Model pulse against the transistors](plots/model_pulse.png)
 
 ![Long-stream PSD of the model](plots/model_psd.png)
 
-Both plots come from the three model bench runs of the first model, before the change of its edges and enable, and were drawn by scripts/plot_model.py. They were not redrawn. The model's carrier starts at zero phase at the launch, so the two pulses differ in phase. Their energies are compared in the table above.
+Both plots come from the tt, ss_cold and ff_hot model bench runs of the same sign-off run and were drawn by scripts/plot_model.py (`make plots`). The model's carrier starts at zero phase at the launch, so the two pulses differ in phase. Their energies are compared in the table above.
 
-A tank capacitor drawn 1.5 um on a side instead of 4.5 um is the planted fault of the model. The model bench at ff_hot then fits fc at 8.76 GHz, and the upper -10 dB edge moves from 9.27 to 10.08 GHz, past the band (scratch run of `signoff sim` on a patched copy). `signoff run` plants it in a copy of the project and requires the band_high row to fail.
+A tank capacitor drawn 1.5 um on a side instead of 4.25 um is the planted fault of the model. The model bench at ff_hot then fits fc at 8.84 GHz, and the upper -10 dB edge moves from 9.20 to 10.22 GHz, past the band (scratch run of `signoff sim` on a patched copy of this design before the last 5% came off the pair tail). `signoff run` plants it in a copy of the project and requires the band_high row to fail.
 
 ## Crossings
 
-The first four rows come from the tx, startup and shaper benches run with `signoff sim signoff/scupl.toml ... --at`, as `make crossings` runs them, and the last four from `make passives`, which has corners of its own with the passives against the transistors. All run on the extracted core.
+The first four rows come from the tx, startup and shaper benches run with `signoff sim signoff/scupl.toml tx startup shaper --corner CORNER --at ... --samples 0`, as `make crossings` runs them, and the last four from the same benches and the resistors bench of `signoff sim benches/crossings/passives.toml` at its four corners, as `make passives` runs them, with the passives against the transistors. All run on this design's extracted core.
 
 | Crossing | amplitude (mVpp) | line PSD estimate (dBm/MHz) | width (ns) | fc (GHz) | extinction (dB) | margin | t_en (ns) |
 |---|---|---|---|---|---|---|---|
-| ss, 1.08 V, 85 C, wcs | 48.8 to 49.4 | -41.12 | 1.101 to 1.112 | 7.91 to 7.93 | 38.7 | 1.93 | 0.58 to 0.59 |
-| ss, 1.32 V, -40 C, wcs | 56.1 to 58.7 | -40.42 | 1.001 to 1.024 | 7.99 to 8.01 | 37.4 | 2.80 | 0.49 to 0.50 |
-| ff, 1.32 V, -40 C, bcs | 67.5 to 69.3 | -40.44 | 0.892 to 0.924 | 8.08 to 8.10 | 36.4 | 3.18 | 0.41 to 0.42 |
-| ff, 1.08 V, 85 C, bcs | 53.1 to 54.0 | -42.79 | 0.889 to 0.892 | 8.01 to 8.04 | 37.6 | 2.25 | 0.47 to 0.48 |
-| ff, 1.32 V, 85 C, wcs | 60.9 to 61.5 | -41.16 | 0.908 to 0.919 | 7.79 to 7.82 | 36.2 | 2.19 | 0.46 |
-| ss, 1.08 V, -40 C, bcs | 50.8 to 51.6 | -40.92 | 1.116 to 1.127 | 8.21 to 8.22 | 40.2 | 2.75 | 0.52 to 0.54 |
-| ff, 1.32 V, -40 C, rsil wcs, rppd bcs | 69.6 to 71.2 | -39.61 | 0.903 to 0.932 | 8.06 to 8.09 | 36.8 | 3.09 | 0.42 to 0.43 |
-| ss, 1.08 V, 85 C, rsil bcs, rppd wcs | 46.7 to 47.3 | -41.54 | 1.108 to 1.119 | 7.94 to 7.95 | 39.6 | 2.02 | 0.56 to 0.57 |
+| ss, 1.08 V, 85 C, wcs | 42.0 to 42.6 | -44.95 | 0.935 to 0.943 | 7.92 to 7.94 | 43.6 | 2.45 | 0.29 to 0.30 |
+| ss, 1.32 V, -40 C, wcs | 52.5 to 54.2 | -42.28 | 0.935 to 1.009 | 8.03 to 8.08 | 42.9 | 3.25 | 0.34 to 0.35 |
+| ff, 1.32 V, -40 C, bcs | 47.0 to 51.7 | -42.59 | 0.936 to 0.974 | 8.02 to 8.04 | 38.0 | 3.23 | 0.33 to 0.35 |
+| ff, 1.08 V, 85 C, bcs | 42.7 to 46.7 | -44.32 | 0.894 to 0.896 | 8.10 to 8.14 | 40.7 | 2.57 | 0.29 to 0.30 |
+| ff, 1.32 V, 85 C, wcs | 50.6 to 54.0 | -43.07 | 0.882 to 0.911 | 7.81 to 7.82 | 38.3 | 2.50 | 0.34 to 0.35 |
+| ss, 1.08 V, -40 C, bcs | 41.5 to 43.7 | -44.55 | 1.006 to 1.011 | 8.13 to 8.14 | 43.1 | 3.24 | 0.26 to 0.28 |
+| ff, 1.32 V, -40 C, rsil wcs, rppd bcs | 49.2 to 59.1 | -42.58 | 0.905 to 0.939 | 8.03 to 8.13 | 38.1 | 3.17 | 0.35 to 0.37 |
+| ss, 1.08 V, 85 C, rsil bcs, rppd wcs | 42.3 to 43.2 | -45.19 | 0.944 to 0.952 | 7.93 to 7.94 | 43.9 | 2.51 | 0.26 to 0.27 |
 
-Every row of the specification holds at these crossings except the line PSD estimate. The energy over the nine corners and crossings lies within 2.2 dB.
+Every row of the specification holds at every crossing. The weakest pulses are at the slow corner with bcs passives (41.5 mVpp) and the slow hot corner (42.0 mVpp), below the 42.5 mVpp that we set as our own target and inside the specification's 40 mVpp. The highest line PSD estimate is -42.28 dBm/MHz at the slow corner taken to 1.32 V. The first pulse after the operating point is the strongest at the fast cold conditions (59.1 mVpp at the skew corner against 49 to 52 for the settled pulses), as the Model section describes.
 
 The kit's corners move the sheet resistances of rsil and rppd together, while its statistical model draws them apart (sigma 4.67% and 3.3%), so the ratio of the rsil sense to the rppd resistor that sets half of each tail has a sigma near 5.7% that no corner shows. The last two rows take each resistor from the opposite corner. A corner parameter overrides the kit's rppd sheet resistance after its corner library, and the resistors bench of `make passives` reads back what each corner gives the two resistors of the tail reference.
 
@@ -134,9 +136,7 @@ The kit's corners move the sheet resistances of rsil and rppd together, while it
 | ff, 1.32 V, -40 C, rsil wcs, rppd bcs | 879.0 | 3509.6 | 0.250 |
 | ss, 1.08 V, 85 C, rsil bcs, rppd wcs | 991.8 | 4352.8 | 0.228 |
 
-Against the fast cold crossing with bcs passives, the high ratio with wcs rsil reads 1.9 mVpp more and a line PSD estimate 0.83 dB higher. Against the slow hot crossing with wcs passives, the low ratio with bcs rsil reads 2.1 mVpp less, 46.7 mVpp at the least. Every row of the specification holds at both, and the line PSD estimate misses at the fast one. The tx and startup figures of these two rows come from one run on the design of commit 6cf91cf (`signoff sim benches/crossings/passives.toml tx startup --corner ff_cold_rsil_high,ss_hot_rsil_low`, 319 s on one core), t_en from a shaper bench run at the same two corners (52 s), and the resistor figures from the resistors bench at the four corners of the table.
-
-The model bench at the fast cold crossing (`signoff sim signoff/scupl.toml model --corner ff_hot --at temp=-40`, fast devices, 1.32 V, bcs) reads a peak PSD of -40.74 dBm/MHz, a band of 6.870 to 9.284 GHz and an energy error of 0.702 dB. Its own rows psd_peak_cold_bcs and model_psd_gap_cold_bcs are open (Model, above).
+Against the fast cold crossing with bcs passives, the high ratio with wcs rsil reads a line PSD estimate 0.01 dB higher, and against the slow hot crossing with wcs passives, the low ratio with bcs rsil reads 0.3 mVpp more. On the design of commit 6cf91cf the high ratio read 0.83 dB higher.
 
 ## Tank capacitance
 
@@ -144,10 +144,10 @@ The tank is budgeted against the extracted parasitics. The wire estimates of the
 
 | Net | Schematic estimate (fF) | Extracted wiring (fF) |
 |---|---|---|
-| tp, tn | 15, 15 | 31.7, 32.9 (11 to 12 to vss, 8 to 9 to the pair source, 7.5 to tail, 2.2 between them) |
-| pair source | 5 | 44.6 |
-| tail drain | 8 | 128.8 |
-| driver gates | 2, 2 | 5.4, 5.6 |
+| tp, tn | 15, 15 | 32.1, 33.4 |
+| pair source | 5 | 43.6 |
+| tail drain | 8 | 115.8 |
+| driver gates | 2, 2 | 5.9, 6.1 |
 | outp, outn | 10, 10 | 4.0, 4.4 |
 | ibias | 6 | 6.2 |
 
@@ -157,19 +157,21 @@ The extracted devices themselves hold more capacitance than the schematic's. Mag
 |---|---|---|---|
 | schematic with wire estimates, 42 fF tank capacitor, 73 fF taps | 8.07 | 8.09 to 8.31 | `make test` before the layout |
 | extracted, 42 fF tank capacitor, 73 fF taps | 7.61 | not run | startup bench of scupl_core.toml |
-| extracted, 31 fF tank capacitor, 60 fF taps | 7.92 | 7.97 to 8.05 | `make test` |
+| extracted, 31 fF tank capacitor, 60 fF taps | 7.92 | 7.97 to 8.05 | `make test` on commit 6cf91cf |
+| extracted, bias block and new shaper, 6 ohm dampers, 31 fF tank capacitor, 60 fF taps | not run | 7.89 to 7.92 at tt | tx at tt during the pulse-end change |
+| extracted, 4 ohm dampers, 28 fF tank capacitor, 106 fF taps | 8.03 | 7.95 to 8.01 | `signoff run` of this design |
 
 signoff simulates the extracted devices with pre_layout=0, which assumes that the extraction gives back the gate-to-contact capacitance that this model drops. In the kit's model pre_layout moves only the overlap and contact terms, and the outer fringe term does not depend on it. So the one-finger devices that Magic writes count the fringe once for every finger at either setting, and at pre_layout=1 they also keep the overlap and contact terms beside the extracted wiring. In the review of the model landing (case 19 of the design review), one 50 um pair device at tt has 26.5 fF of gate-drain capacitance with its 25 fingers merged at pre_layout=1, 28.1 fF split at pre_layout=0 and 36.3 fF split at pre_layout=1, figures that were not rerun here. The view that the kit was characterised for is the fingers merged at pre_layout=1. `make merged-view` merges the extracted one-finger devices back into multi-finger devices (same terminals and length, ng the count, w the sum, each net keeping its junction areas) and runs that netlist with its extracted wiring. The 434 extracted fingers become the 17 devices of the schematic and three dummy groups.
 
 | View of the extracted core | fc over tt, ss_cold, ff_hot (GHz) | startup margin | least amplitude (mVpp) | worst line PSD estimate (dBm/MHz) | Run |
 |---|---|---|---|---|---|
-| split fingers, pre_layout=0 (sign-off) | 7.97 to 8.05 | 2.43 to 2.49 | 48.1 | -40.80 (ff_hot) | `make test` |
+| split fingers, pre_layout=0 (sign-off) | 7.95 to 8.01 | 2.55 to 3.14 | 44.2 (ss_cold) | -43.31 (tt) | `signoff run` of this design |
 | split fingers, pre_layout=1 | 7.35 to 7.45 | not recorded | 41 | -42.4 or less | extracted-views, the target that merged-view replaced |
-| merged fingers, pre_layout=1 | 8.23 to 8.32 | 2.55 to 2.62 | 51.3 (ss_cold) | -40.43 (ff_hot) | `make merged-view` on the design of commit 6cf91cf, 74 s |
+| merged fingers, pre_layout=1 | 8.23 to 8.34 | 2.67 to 3.31 | 44.3 (ss_cold) | -42.86 (tt) | `make merged-view` on this design |
 
-The merged view reads fc 0.2 to 0.3 GHz above the sign-off view at the three corners, inside 7.5 to 8.5 GHz, with 0 bit errors and widths of 0.886 to 1.156 ns, and no row of the specification that the tx and startup benches print was missed there. The split view at pre_layout=1 counted the fringe twice and is no longer run. The tank stays centred on the sign-off view, and the merged view has not been run at the crossings, where the sign-off view reaches 8.22 GHz (ss, 1.08 V, -40 C, bcs).
+The merged view reads fc 0.28 to 0.33 GHz above the sign-off view at the three corners, inside 7.5 to 8.5 GHz, with 0 bit errors and widths of 0.863 to 1.036 ns, and no row of the specification that the tx and startup benches print was missed there. The split view at pre_layout=1 counted the fringe twice and is no longer run. The tank stays centred on the sign-off view, and the merged view has not been run at the crossings, where the sign-off view reaches 8.14 GHz (ss, 1.08 V, -40 C, bcs and ff, 1.08 V, 85 C), so the merged view may pass 8.5 GHz there.
 
-Each damper is 6.0 ohm of rsil including the kit's contact ends. The layout adds 0.62 ohm of Via1 and Via2 pads in series with each damper, and 1.55 ohm of Via4 and TopVia1 in series with the tank and tap capacitor plates. The extraction that the rows of signoff/scupl.toml use holds no resistance. In a scratch run of the extracted core with each damper longer by those 0.62 ohm, the amplitude fell by 0.2 dB at ff_hot and 0.25 dB at ss_cold, and the line PSD estimate improved by 0.3 to 0.4 dB.
+Each damper is about 4.0 ohm of rsil including the kit's contact ends (6.0 ohm before the pulse-end change). The layout adds 0.62 ohm of Via1 and Via2 pads in series with each damper, and 1.55 ohm of Via4 and TopVia1 in series with the tank and tap capacitor plates. The extraction that the rows of signoff/scupl.toml use holds no resistance. In a scratch run of the previous design's extracted core with each damper longer by those 0.62 ohm, the amplitude fell by 0.2 dB at ff_hot and 0.25 dB at ss_cold. With 4 ohm dampers the same wire resistance is a larger share of the loss.
 
 The core's own configuration runs its start-up row on the extraction with wire resistance ("rc"), where the tank loss reads 1.66 mS at tt, 1.60 mS at ss_cold and 1.69 mS at ff_hot, and the margin 2.25, 2.19 and 2.35 (`signoff run signoff/scupl_core.toml` on the design of commit 6cf91cf, which ended SIGNOFF PASS). The rows of signoff/scupl.toml stay on the capacitance-only extraction, because one tx run on the "rc" view takes about 33 minutes on one core. `make core-rc` runs tx and startup on that view at ss_cold and at the fast cold crossing, and its first run on the design of commit 6cf91cf took 2140 s and 2093 s, each with its extraction, post step and startup run.
 
@@ -193,36 +195,36 @@ These runs were made on the schematic with wire estimates before the layout, by 
 | pre_layout=0 on the core | 47.7 (ss_cold) | -37.51 (ff, -40 C) | 8.81 to 9.01 | 1.197 |
 | doubled wire estimates | 43.7 (ss_cold) | -40.47 (ff, -40 C) | 7.80 to 8.14 | 1.196 |
 
-The extracted core replaces both: its gate model is pre_layout=0 and its wiring is extracted, and the tank was trimmed on it.
+The extracted core replaces both: its gate model is pre_layout=0 and its wiring is extracted, and the tank was trimmed on it. These runs belong to the design before the layout and were not repeated for the pulse-end change.
 
 ## Long stream
 
-`make long` runs 80 bits with a run of twelve ones and one of ten zeros, data changing 0.2 ns after each falling edge and 60 ps edges, at ff, 1.32 V, -40 C with bcs passives, the highest-energy crossing. On the extracted core it reads 0 bit errors, 66.4 to 69.1 mVpp, a mean-pulse line PSD estimate of -40.39 dBm/MHz and a band estimate of 7.11 to 9.40 GHz, and the first pulse after the run of zeros is 0.46 dB weaker than the last pulse of the run of ones (-40.28 dBm/MHz and 0.63 dB on the schematic). The run takes 535 s on one core.
+`make long` runs 80 bits with a run of twelve ones and one of ten zeros, data changing 0.2 ns after each falling edge and 60 ps edges, at ff, 1.32 V, -40 C with bcs passives, the highest-energy crossing. On the extracted core it reads 0 bit errors, 66.4 to 69.1 mVpp, a mean-pulse line PSD estimate of -40.39 dBm/MHz and a band estimate of 7.11 to 9.40 GHz, and the first pulse after the run of zeros is 0.46 dB weaker than the last pulse of the run of ones (-40.28 dBm/MHz and 0.63 dB on the schematic). The run takes 535 s on one core. These figures belong to the design of commit 6cf91cf, before the pulse-end change, and `make long` was not run on this design.
 
 ## Shaper timing
 
-These figures come from the shaper bench (`signoff sim signoff/scupl.toml shaper --corner tt,ss_cold,ff_hot --samples 0`), whose load is the core's run and idle switch gates with their wire. The bench has no row in the signoff configuration.
+These figures come from the shaper bench (`signoff sim signoff/scupl.toml shaper --corner tt,ss_cold,ff_hot --samples 0`) on this design, whose load is the core's run and idle switch gates with their wire. The bench has no row in the signoff configuration.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| t_en, eb below mid-rail (ns) | 0.48 to 0.49 | 0.53 to 0.54 | 0.44 to 0.45 |
-| clk fall to eb fall (ps) | 348 | 531 | 255 |
-| e rise to eb fall (ps) | 226 | 349 | 164 |
-| eb at 90% to e fall (ps) | -133 | -109 to -99 | -130 |
-| eb fall and rise, 90 to 10% and 10 to 90% (ps) | 127 and 208 | 134 and 276 | 118 and 167 |
-| e rise, 10 to 90% (ps) | 91 | 114 | 75 |
-| supply current, all ones (uA) | 452 | 381 | 534 |
+| t_en, eb below mid-rail (ns) | 0.31 to 0.32 | 0.27 to 0.28 | 0.33 to 0.35 |
+| clk fall to eb fall (ps) | 382 | 587 | 279 |
+| e rise to eb fall (ps) | 246 | 385 | 177 |
+| eb at 90% to e fall (ps) | -81 to -80 | -52 to -48 | -80 |
+| eb fall and rise, 90 to 10% and 10 to 90% (ps) | 138 and 147 | 136 and 183 | 127 and 127 |
+| e rise and fall, 10 to 90% (ps) | 96 and 43 | 122 and 57 | 80 and 38 |
+| supply current, all ones (uA) | 499 | 404 | 604 |
 | e or eb pulses in '0' slots | 0 | 0 | 0 |
 
-The negative figure in the fourth row is the gap at the end of each enable described above: e falls while eb is still below 90% on its slow rise.
+The enable of eb is now shorter at ss_cold than at tt, against 0.06 ns longer before, because the starved stage's current comes from the compensated bias diode, which carries more at low supply and slow process. e falls 50 to 80 ps before eb reaches 90% on its rise, which is the gap at the end of each enable described above.
 
 ## Pulse width, driver load and start-up
 
-The pulse width is set by the shaper and the damping. The enable (eb low) lasts 0.44 to 0.54 ns over the sign-off corners, and its slow end adds one to two periods while the current returns to tp. After that the tank decays through the coil's 5.4 ohm, the damper's 6 ohm and the driver's load, with a time constant of about 0.21 ns (twice the differential tank capacitance over the 1.52 mS loss of the startup bench at tt), so the 10% width is the enable plus about 0.45 ns. The widest pulse, 1.156 ns at ss_cold, comes from the slow corner's longer enable and slower return.
+The pulse width is set by the shaper and the damping. The enable (eb low) lasts 0.27 to 0.35 ns over the sign-off corners, the end of e and the R C rise of eb return the current to tp over one to two periods, and the tank then decays through the coil's 5.4 ohm, the dampers' 4 ohm and the driver's load, with the model's fitted decay of 0.22 to 0.27 ns. The 10% width runs from 0.887 ns at ff_hot to 1.035 ns at ss_cold, where the decay is slowest.
 
 The driver gives the antenna a defined load. Each output sees 400 ohm of rppd to vdd beside half of the antenna, about 44 ohm, and the tap isolates the tank from the port. In the first design the 105 fF pads moved fc at tt by less than 0.01 GHz.
 
-The tail is sized for start-up margin at every corner. The pair's negative conductance is half its gm, 3.5 to 3.9 mS at the sign-off corners, against a tank loss of 1.4 to 1.6 mS, which gives a margin of 2.4 to 2.5, and 1.93 at the slow hot crossing with wcs resistors, the least of all. The temperature blend of the tail holds the hot margin, where the rsil loss is highest and the pair's gm/ID lowest.
+The tail is sized for start-up margin at every corner. The pair's negative conductance is half its gm, 3.5 to 3.6 mS at the sign-off corners, against a tank loss of 1.14 to 1.36 mS, which gives a margin of 2.55 to 3.14, and 2.45 at the slow hot crossing with wcs passives, the least of the crossings run. The temperature blend of the tail holds the hot margin, where the rsil loss is highest and the pair's gm/ID lowest.
 
 ## What changed and why
 
@@ -241,6 +243,11 @@ The tail is sized for start-up margin at every corner. The pair's negative condu
 | Core drawn, wire estimates replaced by its extraction, tank capacitor 42 to 31 fF and taps 73 to 60 fF | the extracted tank resonated 8% low | fc 8.09 to 8.31 GHz on the schematic, 7.61 GHz startup resonance on the extracted core before the trim | fc 7.97 to 8.05 GHz, energy spread 1.06 dB | `make test` |
 | PSD and band judged on the model's PRBS15 stream instead of the mean transistor pulse, circuit unchanged | the line PSD estimate takes one mean pulse and no pattern | line PSD estimate -40.80 dBm/MHz and band 6.98 to 9.43 GHz at ff_hot | model -40.67 dBm/MHz and 6.822 to 9.272 GHz at ff_hot | tx in `make test`, model bench at ff_hot |
 | Held core driven with the shaper's edges at its own corner, the model's enable read from the transistor pulse, circuit unchanged | the model read the PSD low at ss_cold | model -41.44 dBm/MHz against a line estimate of -40.47 at ss_cold, integral error 1.308 dB, and -40.05 dBm/MHz at the fast cold condition | -40.54 dBm/MHz at ss_cold, 0.068 dB below the line estimate, integral error 0.420 dB, and -40.74 dBm/MHz, 0.301 dB below, at the fast cold condition | model bench at ss_cold and at ff_hot, -40 C |
+| A bias block that takes a current from the bias input growing with vdd less a gate voltage, and the core's bias diode halved | the tail mirrors' drains follow the supply, so the tails and the port amplitude followed supply and process | idle pair tail 1.03 to 1.39 mA from ss_cold to the fast cold condition, 48.1 to 69.3 mVpp over the same | 1.14 to 1.31 mA over tt, ss_cold, ff_hot and the fast cold condition, 44.2 to 51.8 mVpp | transient operating point of the core schematic, tx in `signoff run` |
+| Window of e ends one inverter after d, faster NOR pull-down and e fall, R C rise of eb, wider starved stage with a lower sense resistor | the slow pulse held its top while eb rose slowly and e stayed high | at ss_cold t_en 0.53 to 0.54 ns, width 1.144 to 1.156 ns, line PSD estimate -40.47 dBm/MHz | t_en 0.27 to 0.28 ns, width 1.018 to 1.035 ns, -43.81 dBm/MHz | shaper and tx in `signoff run` |
+| Dampers 6 to 4 ohm, pair tail 290 to 248 um, driver tail 96 to 68 um, taps 60 to 106 fF, tank capacitor 31 to 28 fF | the first two changes drew 3.08 mW, and lower tank loss gives the same swing from less tail current | 3.08 mW at tt (2.90 mW before the change), fc 7.89 to 7.92 GHz at tt | 2.77 mW, fc 8.00 to 8.01 GHz at tt | power and tx |
+| The three changes above together | the peak PSD missed at the slow and fast corners | model peak PSD -40.74 dBm/MHz at ff_hot and at the fast cold condition, least amplitude 48.1 mVpp, energy spread 1.06 dB | -43.74 at ff_hot and -42.26 at the fast cold condition, 44.2 mVpp, 0.78 dB | model and tx in `signoff run` |
+| Bias and ptat decoupling capacitors 14 to 13 um | the shorter mirror grids brought their Metal5 plates within 0.56 um | own wide-metal spacing check 1 | 0 | rule rows in `signoff run` |
 
 The design notes give the cause and the fix of each change, with the runs that showed them.
 
@@ -256,4 +263,4 @@ The layout picture is made by scripts/plot_layout.py (`make layout-plot`) from t
 
 ## Open items
 
-The peak PSD of the model misses -41.3 dBm/MHz at ss_cold, at ff_hot and at the fast cold condition by up to 0.76 dB, the model reads 0.301 dB below the transistors at the fast cold condition against at most 0.3, and the line PSD rows of the transistors at the fast cold crossing and in mismatch miss as well. These, the own targets that are not met, and the parts of the work still to do are in the open items, which CI prints with their reasons and best figures.
+Every row of the specification is met at the sign-off corners, at the fast cold condition and under the mismatch rows. Our own targets for this design are met except a least amplitude of 42.5 mVpp at the slow corner with bcs passives (41.5 mVpp) and at the rsil-low skew corner (42.3 mVpp). The bias block is a schematic outside the drawn core, the pulses depend on how long the circuit has run (Model), the temperature reference no longer runs at the diode's current density, and the views with wire resistance and with merged fingers are run only outside CI. These and the parts of the work still to do are in the open items, which CI prints with their reasons and best figures.
