@@ -21,7 +21,9 @@ Xload_n vdd outn vss rppd w=2u l=2.8u
 * driver tail, plain and temperature parts like the pair tail, 0.33 mA at tt
 * The port amplitude follows this current. It puts the least amplitude and the
 * highest line PSD estimate about the same distance inside their limits.
-Xtail source bias vss vss sg13_lv_nmos w=36u l=0.5u ng=18
-Xtail_ptat source ptat vss vss sg13_lv_nmos w=34u l=0.5u ng=17
+* 17 plain and 18 reference fingers, the split that keeps each tail's units
+* centred on its mirror grid in the layout.
+Xtail source bias vss vss sg13_lv_nmos w=34u l=0.5u ng=17
+Xtail_ptat source ptat vss vss sg13_lv_nmos w=36u l=0.5u ng=18
 
 .ends scupl_driver

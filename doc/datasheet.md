@@ -10,7 +10,7 @@ In idle the idle switch draws the whole tail current (about 1.2 mA at tt) from t
 
 The tail mirrors sit at vdd less a gate voltage, so left alone their current follows the supply and the process, by about 34% from ss at 1.08 V to ff at 1.32 V. The bias block (scupl_bias) takes a current from the bias input that grows with vdd less a gate voltage, so the core's diode gets less current at high supply and fast process and more at low supply and slow process. It holds the idle pair tail within 1.14 to 1.31 mA over tt, ss_cold, ff_hot and the fast cold condition, against 1.03 to 1.39 mA without it. Half of each tail comes from a plain mirror of the bias diode and half from a reference that rises with temperature. The input current passes a 1 kohm rsil sense resistor before its diode, and a branch sets its current by that drop and a gate-voltage difference over an rppd. The rsil rises by 3100 ppm/K and the rppd by 170 ppm/K, so this current rises by about 2000 ppm/K. The blend holds the pair's growth and the driver's gain over temperature, which the hot rsil loss and the lower gm/ID would otherwise lower.
 
-A capacitive tap (106 fF on about 15 fF of gate, ratio 0.87) feeds a differential common-source driver with 400 ohm rppd loads and a 0.32 mA tail. It isolates the tank from the antenna and gives the port a defined source impedance of about 44 ohm a side. A small bleed of the bias current holds the pair's common source at a fixed voltage in every idle slot, so every pulse starts alike.
+A capacitive tap (106 fF on about 15 fF of gate, ratio 0.87) feeds a differential common-source driver with 400 ohm rppd loads and a 0.33 mA tail. It isolates the tank from the antenna and gives the port a defined source impedance of about 44 ohm a side. A small bleed of the bias current holds the pair's common source at a fixed voltage in every idle slot, so every pulse starts alike.
 
 ## Ports
 
@@ -34,22 +34,22 @@ These figures come from the tx, power and startup benches of a `signoff run sign
 |---|---|---|---|---|
 | bit errors | 0 | 0 | 0 | 0 |
 | fc (GHz) | 8.00 to 8.01 | 7.95 to 7.97 | 7.99 to 8.01 | 7.5 to 8.5 |
-| 10% width (ns) | 0.904 to 0.926 | 1.018 to 1.035 | 0.887 to 0.915 | 0.75 to 1.2 |
-| amplitude (mVpp) | 48.5 to 49.4 | 44.2 to 45.5 | 46.9 to 49.2 | at least 40 |
-| extinction (dB) | 41.9 | 42.9 | 38.3 | at least 30 |
-| ringing at the next onset (dB) | 50.7 to 60.7 | 40.4 to 45.1 | 44.6 to 51.3 | at least 20 |
-| residual at the rising edge (dB) | 9.7 to 10.6 | 3.5 to 3.8 | 15.5 to 17.1 | printed only |
-| pulse energy (dBfJ) | 0.02 to 0.22 | -0.56 to -0.49 | -0.46 to -0.18 | stretch, within 1 dB over corners |
-| line PSD estimate (dBm/MHz) | -43.31 | -43.81 | -43.82 | model row at most -41.3 |
+| 10% width (ns) | 0.903 to 0.924 | 1.016 to 1.034 | 0.886 to 0.914 | 0.75 to 1.2 |
+| amplitude (mVpp) | 49.5 to 50.5 | 45.0 to 46.4 | 47.9 to 50.3 | at least 40 |
+| extinction (dB) | 41.9 | 43.0 | 38.4 | at least 30 |
+| ringing at the next onset (dB) | 50.8 to 60.7 | 40.4 to 45.1 | 44.7 to 51.4 | at least 20 |
+| residual at the rising edge (dB) | 9.8 to 10.7 | 3.5 to 3.8 | 15.6 to 17.2 | printed only |
+| pulse energy (dBfJ) | 0.18 to 0.38 | -0.42 to -0.35 | -0.29 to -0.01 | stretch, within 1 dB over corners |
+| line PSD estimate (dBm/MHz) | -43.16 | -43.68 | -43.66 | model row at most -41.3 |
 | -10 dB band estimate (GHz) | 6.81 to 9.16 | 6.83 to 9.14 | 6.85 to 9.20 | model rows, 6 to 10 |
 | least tail-drain voltage (V) | 0.33 | 0.19 | 0.48 | printed only |
 | start-up margin | 2.79 | 3.14 | 2.55 | at least 1.5 |
 | start-up resonance (GHz) | 8.03 | 7.93 | 8.12 | printed only |
-| power, all ones (mW) | 2.77 | | | at most 3, tt only |
+| power, all ones (mW) | 2.78 | | | at most 3, tt only |
 
-The energy spread over the three corners is 0.78 dB, which meets the stretch row of 1 dB (1.06 dB before the pulse-end change, 3.84 dB for the first design on its schematic). The same run takes the fast corner cold (fast devices, 1.32 V, -40 C, bcs), where the pulses read 47.0 to 51.8 mVpp, 0.936 to 0.974 ns and a line PSD estimate of -42.59 dBm/MHz, and the slow corner hot (slow devices, 1.08 V, 85 C, wcs), where they read 42.0 to 42.6 mVpp, the least amplitude of all, and -44.95 dBm/MHz.
+The energy spread over the three corners is 0.80 dB, which meets the stretch row of 1 dB (1.06 dB before the pulse-end change, 3.84 dB for the first design on its schematic). The same run takes the fast corner cold (fast devices, 1.32 V, -40 C, bcs), where the pulses read 48.0 to 52.8 mVpp, 0.935 to 0.973 ns and a line PSD estimate of -42.43 dBm/MHz, and the slow corner hot (slow devices, 1.08 V, 85 C, wcs), where they read 42.8 to 43.4 mVpp, the least amplitude of all, and -44.81 dBm/MHz.
 
-Under ten fixed-seed mismatch samples in the same run, extinction at tt is 40.8 dB or more. At ff_hot the least amplitude is 43.6 mVpp and the line PSD estimate runs from -44.61 to -43.52 dBm/MHz. At the fast cold condition the least amplitude is 43.6 mVpp and the line PSD estimate runs from -43.41 to -42.19 dBm/MHz. Sample 8 draws the weakest pulse at every corner (45.2 mVpp at tt). The design note Mismatch and the line PSD at the fast cold crossing traced the 0.7 dB spread of the design before this one: the diode of the temperature reference (6 um by 0.5 um) moved the PSD by 0.21 dB per sigma through both tails, the shaper's starved stage by 0.14 dB per sigma through the enable, and the four devices of the reference branch together gave about two thirds of the variance.
+Under ten fixed-seed mismatch samples in the same run, extinction at tt is 41.0 dB or more. At ff_hot the least amplitude is 46.2 mVpp and the line PSD estimate runs from -44.18 to -43.23 dBm/MHz. At the fast cold condition the least amplitude is 46.2 mVpp and the line PSD estimate runs from -42.97 to -41.99 dBm/MHz, 0.19 dB inside the -41.8 dBm/MHz that we set as our own target. No row holds the amplitude under mismatch at the slow corners, where it is least. Ten samples run outside CI (`signoff sim signoff/scupl.toml tx --corner ss_cold --samples 10`, at -40 C and at 85 C) read a least amplitude of 42.4 mVpp at ss_cold and 40.6 mVpp at the slow corner taken to 85 C, 0.14 dB above the specification's 40 mVpp, with the line PSD estimate at -43.21 dBm/MHz or below. The design note Mismatch and the line PSD at the fast cold crossing traced the 0.7 dB spread of the design before this one: the diode of the temperature reference (6 um by 0.5 um) moved the PSD by 0.21 dB per sigma through both tails, the shaper's starved stage by 0.14 dB per sigma through the enable, and the four devices of the reference branch together gave about two thirds of the variance.
 
 The line PSD estimate takes the mean '1' pulse of the run and places OOK lines at multiples of 500 MHz. The binding PSD row belongs to the model, below. The residual at the rising clock edge is large at ss_cold because the pulse is still decaying 1 ns after launch. This is harmless, because only falling edges launch pulses, and at the next launching edge it is 40 dB down.
 
@@ -73,13 +73,13 @@ The model bench runs three block simulations at the corner and fits the eight pa
 
 | Parameter | tt | ss_cold | ff_hot | fast cold condition |
 |---|---|---|---|---|
-| fc (GHz) | 8.007 | 7.953 | 8.004 | 8.022 |
-| kick (mV) | 6.25 | 5.18 | 5.66 | 7.24 |
-| limit (mV) | 30.7 | 25.7 | 52.7 | 44.0 |
-| growth (ps) | 170.0 | 139.7 | 221.6 | 226.8 |
-| enable (ps) | 365 | 352 | 383 | 367 |
-| decay (ps) | 239.8 | 259.4 | 223.2 | 274.2 |
-| leakage (dB) | -49.8 | -51.9 | -47.7 | -48.0 |
+| fc (GHz) | 8.006 | 7.953 | 8.004 | 8.022 |
+| kick (mV) | 6.35 | 5.24 | 5.76 | 7.36 |
+| limit (mV) | 31.4 | 26.2 | 53.8 | 45.3 |
+| growth (ps) | 170.0 | 139.6 | 221.4 | 227.0 |
+| enable (ps) | 364 | 352 | 382 | 366 |
+| decay (ps) | 239.8 | 259.2 | 223.1 | 273.9 |
+| leakage (dB) | -49.9 | -51.9 | -47.7 | -48.1 |
 | launch (ps) | 382.1 | 586.6 | 279.1 | 269.4 |
 
 The fast cold condition is fast devices, 1.32 V, -40 C with bcs passives, the highest-energy condition, run as the ff_hot corner at -40 C.
@@ -88,19 +88,19 @@ The testbench drives one whole period of PRBS15, 32767 bits or 65.5 us, and samp
 
 | Figure | tt | ss_cold | ff_hot | fast cold condition | Limit |
 |---|---|---|---|---|---|
-| peak PSD (dBm/MHz) | -43.18 | -43.86 | -43.74 | -42.26 | at most -41.3 |
+| peak PSD (dBm/MHz) | -43.04 | -43.72 | -43.62 | -42.13 | at most -41.3 |
 | frequency of the peak (GHz) | 8.0 | 8.0 | 8.0 | 8.0 | printed only |
-| lower -10 dB edge (GHz) | 6.802 | 6.745 | 6.810 | 6.915 | at least 6 |
-| upper -10 dB edge (GHz) | 9.200 | 9.146 | 9.197 | 9.112 | at most 10 |
-| energy error against the transistors (dB) | 0.287 | 0.316 | 0.372 | 0.282 | at most 1.5 |
-| envelope integral error (dB) | 0.258 | 0.560 | 0.301 | 0.363 | at most 1.5 |
-| line PSD estimate of the transistors (dBm/MHz) | -43.31 | -43.81 | -43.82 | -42.59 | printed only |
-| model below the line estimate (dB) | -0.132 | 0.047 | -0.082 | -0.325 | at most 0.3 |
-| long-stream run (s) | 3.2 | 4.6 | 2.4 | 3.8 | printed only |
+| lower -10 dB edge (GHz) | 6.800 | 6.744 | 6.808 | 6.913 | at least 6 |
+| upper -10 dB edge (GHz) | 9.202 | 9.146 | 9.198 | 9.114 | at most 10 |
+| energy error against the transistors (dB) | 0.302 | 0.309 | 0.413 | 0.303 | at most 1.5 |
+| envelope integral error (dB) | 0.271 | 0.547 | 0.339 | 0.343 | at most 1.5 |
+| line PSD estimate of the transistors (dBm/MHz) | -43.16 | -43.68 | -43.66 | -42.43 | printed only |
+| model below the line estimate (dB) | -0.119 | 0.036 | -0.044 | -0.305 | at most 0.3 |
+| long-stream run (s) | 3.1 | 5.5 | 3.7 | 3.1 | printed only |
 
-These figures come from the model bench in the same `signoff run signoff/scupl.toml` as the figures above, on the extracted core with the bias block and the shaper as schematics. The tx run beside the block runs took 189 to 201 s on one core, and the runs shared the machine. The line PSD estimate is the tx bench's own, taken from the mean '1' pulse of the tx run that the model bench makes, and the gap is that estimate minus the model's peak PSD, so a positive gap means that the model reads low. The model's PSD rows hold only while the gap stays within 0.3 dB, and the own rows psd_peak_cold_bcs and model_psd_gap_cold_bcs judge the fast cold condition.
+These figures come from the model bench in the same `signoff run signoff/scupl.toml` as the figures above, on the extracted core with the bias block and the shaper as schematics. The tx run beside the block runs took 192 to 296 s on one core, and the runs shared the machine with other runs. The line PSD estimate is the tx bench's own, taken from the mean '1' pulse of the tx run that the model bench makes, and the gap is that estimate minus the model's peak PSD, so a positive gap means that the model reads low. The model's PSD rows hold only while the gap stays within 0.3 dB, and the own rows psd_peak_cold_bcs and model_psd_gap_cold_bcs judge the fast cold condition.
 
-The peak lies on the 8 GHz line, a multiple of the 500 MHz bit rate. The model's peak PSD lies 0.46 dB below the specification's -41.8 dBm/MHz target at the fast cold condition and 1.4 dB or more below it at the sign-off corners. At the fast cold condition the model reads 0.33 dB above the transistors. It is fitted to the first '1' of the short run, which follows the operating point, and at that condition the first pulse after the operating point is the strongest: the tx bench's first pulse reads 51.8 mVpp and its settled pulses about 49.5 mVpp, because the shaper's filtered starve node drifts by about 8 mV as the pulses run (design review, Review of the pulse-end change). A long run of zeros in the PRBS15 stream lets it drift back, so the model, which gives every pulse the first pulse's strength, errs high there. The design note Model pulse shape gives the fit.
+The peak lies on the 8 GHz line, a multiple of the 500 MHz bit rate. The model's peak PSD lies 0.33 dB inside our own -41.8 dBm/MHz target at the fast cold condition and 1.2 dB or more inside it at the sign-off corners. At the fast cold condition the model reads 0.31 dB above the transistors. It is fitted to the first '1' of the short run, which follows the operating point, and at that condition the first pulse after the operating point is the strongest: the tx bench's first pulse reads 52.8 mVpp and its settled pulses about 50 mVpp, because the shaper's filtered starve node drifts by about 8 mV as the pulses run (design review, Review of the pulse-end change). A long run of zeros in the PRBS15 stream lets it drift back, so the model, which gives every pulse the first pulse's strength, errs high there. The design note Model pulse shape gives the fit.
 
 ![Model pulse against the transistors](plots/model_pulse.png)
 
@@ -116,16 +116,16 @@ The first four rows come from the tx, startup and shaper benches run with `signo
 
 | Crossing | amplitude (mVpp) | line PSD estimate (dBm/MHz) | width (ns) | fc (GHz) | extinction (dB) | margin | t_en (ns) |
 |---|---|---|---|---|---|---|---|
-| ss, 1.08 V, 85 C, wcs | 42.0 to 42.6 | -44.95 | 0.935 to 0.943 | 7.92 to 7.94 | 43.6 | 2.45 | 0.29 to 0.30 |
-| ss, 1.32 V, -40 C, wcs | 52.5 to 54.2 | -42.28 | 0.935 to 1.009 | 8.03 to 8.08 | 42.9 | 3.25 | 0.34 to 0.35 |
-| ff, 1.32 V, -40 C, bcs | 47.0 to 51.7 | -42.59 | 0.936 to 0.974 | 8.02 to 8.04 | 38.0 | 3.23 | 0.33 to 0.35 |
-| ff, 1.08 V, 85 C, bcs | 42.7 to 46.7 | -44.32 | 0.894 to 0.896 | 8.10 to 8.14 | 40.7 | 2.57 | 0.29 to 0.30 |
-| ff, 1.32 V, 85 C, wcs | 50.6 to 54.0 | -43.07 | 0.882 to 0.911 | 7.81 to 7.82 | 38.3 | 2.50 | 0.34 to 0.35 |
-| ss, 1.08 V, -40 C, bcs | 41.5 to 43.7 | -44.55 | 1.006 to 1.011 | 8.13 to 8.14 | 43.1 | 3.24 | 0.26 to 0.28 |
-| ff, 1.32 V, -40 C, rsil wcs, rppd bcs | 49.2 to 59.1 | -42.58 | 0.905 to 0.939 | 8.03 to 8.13 | 38.1 | 3.17 | 0.35 to 0.37 |
-| ss, 1.08 V, 85 C, rsil bcs, rppd wcs | 42.3 to 43.2 | -45.19 | 0.944 to 0.952 | 7.93 to 7.94 | 43.9 | 2.51 | 0.26 to 0.27 |
+| ss, 1.08 V, 85 C, wcs | 42.8 to 43.4 | -44.81 | 0.934 to 0.942 | 7.92 to 7.94 | 43.6 | 2.45 | 0.29 to 0.30 |
+| ss, 1.32 V, -40 C, wcs | 53.6 to 55.3 | -42.13 | 0.934 to 1.008 | 8.03 to 8.08 | 42.9 | 3.25 | 0.34 to 0.35 |
+| ff, 1.32 V, -40 C, bcs | 48.0 to 52.8 | -42.43 | 0.935 to 0.973 | 8.02 to 8.04 | 38.0 | 3.23 | 0.33 to 0.35 |
+| ff, 1.08 V, 85 C, bcs | 43.6 to 47.7 | -44.17 | 0.893 to 0.895 | 8.10 to 8.14 | 40.7 | 2.57 | 0.29 to 0.30 |
+| ff, 1.32 V, 85 C, wcs | 51.7 to 55.2 | -42.91 | 0.881 to 0.910 | 7.81 to 7.82 | 38.3 | 2.50 | 0.34 to 0.35 |
+| ss, 1.08 V, -40 C, bcs | 42.2 to 44.5 | -44.41 | 1.005 to 1.009 | 8.13 to 8.14 | 43.1 | 3.24 | 0.26 to 0.28 |
+| ff, 1.32 V, -40 C, rsil wcs, rppd bcs | 50.3 to 60.4 | -42.42 | 0.904 to 0.938 | 8.02 to 8.13 | 38.2 | 3.17 | 0.35 to 0.37 |
+| ss, 1.08 V, 85 C, rsil bcs, rppd wcs | 43.0 to 44.0 | -45.06 | 0.943 to 0.951 | 7.93 to 7.94 | 44.0 | 2.51 | 0.26 to 0.27 |
 
-Every row of the specification holds at every crossing. The weakest pulses are at the slow corner with bcs passives (41.5 mVpp) and the slow hot corner (42.0 mVpp), below the 42.5 mVpp that we set as our own target and inside the specification's 40 mVpp. The highest line PSD estimate is -42.28 dBm/MHz at the slow corner taken to 1.32 V. The first pulse after the operating point is the strongest at the fast cold conditions (59.1 mVpp at the skew corner against 49 to 52 for the settled pulses), as the Model section describes.
+Every row of the specification holds at every crossing. The weakest pulses are at the slow corner with bcs passives (42.2 mVpp), below the 42.5 mVpp that we set as our own target and inside the specification's 40 mVpp. The highest line PSD estimate is -42.13 dBm/MHz at the slow corner taken to 1.32 V. The first pulse after the operating point is the strongest at the fast cold conditions (60.4 mVpp at the skew corner against 50 to 53 for the settled pulses), as the Model section describes.
 
 The kit's corners move the sheet resistances of rsil and rppd together, while its statistical model draws them apart (sigma 4.67% and 3.3%), so the ratio of the rsil sense to the rppd resistor that sets half of each tail has a sigma near 5.7% that no corner shows. The last two rows take each resistor from the opposite corner. A corner parameter overrides the kit's rppd sheet resistance after its corner library, and the resistors bench of `make passives` reads back what each corner gives the two resistors of the tail reference.
 
@@ -136,7 +136,7 @@ The kit's corners move the sheet resistances of rsil and rppd together, while it
 | ff, 1.32 V, -40 C, rsil wcs, rppd bcs | 879.0 | 3509.6 | 0.250 |
 | ss, 1.08 V, 85 C, rsil bcs, rppd wcs | 991.8 | 4352.8 | 0.228 |
 
-Against the fast cold crossing with bcs passives, the high ratio with wcs rsil reads a line PSD estimate 0.01 dB higher, and against the slow hot crossing with wcs passives, the low ratio with bcs rsil reads 0.3 mVpp more. On the design of commit 6cf91cf the high ratio read 0.83 dB higher.
+Against the fast cold crossing with bcs passives, the high ratio with wcs rsil reads the same line PSD estimate within 0.01 dB, and against the slow hot crossing with wcs passives, the low ratio with bcs rsil reads 0.2 to 0.6 mVpp more. On the design of commit 6cf91cf the high ratio read 0.83 dB higher.
 
 ## Tank capacitance
 
@@ -165,25 +165,26 @@ signoff simulates the extracted devices with pre_layout=0, which assumes that th
 
 | View of the extracted core | fc over tt, ss_cold, ff_hot (GHz) | startup margin | least amplitude (mVpp) | worst line PSD estimate (dBm/MHz) | Run |
 |---|---|---|---|---|---|
-| split fingers, pre_layout=0 (sign-off) | 7.95 to 8.01 | 2.55 to 3.14 | 44.2 (ss_cold) | -43.31 (tt) | `signoff run` of this design |
+| split fingers, pre_layout=0 (sign-off) | 7.95 to 8.01 | 2.55 to 3.14 | 45.0 (ss_cold) | -43.16 (tt) | `signoff run` of this design |
 | split fingers, pre_layout=1 | 7.35 to 7.45 | not recorded | 41 | -42.4 or less | extracted-views, the target that merged-view replaced |
-| merged fingers, pre_layout=1 | 8.23 to 8.34 | 2.67 to 3.31 | 44.3 (ss_cold) | -42.86 (tt) | `make merged-view` on this design |
+| merged fingers, pre_layout=1 | 8.23 to 8.34 | 2.67 to 3.31 | 45.1 (ss_cold) | -42.70 (tt) | `make merged-view` on this design |
 
-The merged view reads fc 0.28 to 0.33 GHz above the sign-off view at the three corners, inside 7.5 to 8.5 GHz, with 0 bit errors and widths of 0.863 to 1.036 ns, and no row of the specification that the tx and startup benches print was missed there. The split view at pre_layout=1 counted the fringe twice and is no longer run. The tank stays centred on the sign-off view, and the merged view has not been run at the crossings, where the sign-off view reaches 8.14 GHz (ss, 1.08 V, -40 C, bcs and ff, 1.08 V, 85 C), so the merged view may pass 8.5 GHz there.
+The merged view reads fc 0.28 to 0.33 GHz above the sign-off view at the three corners, inside 7.5 to 8.5 GHz, with 0 bit errors and widths of 0.863 to 1.034 ns, and no row of the specification that the tx and startup benches print was missed there. The split view at pre_layout=1 counted the fringe twice and is no longer run. The tank stays centred on the sign-off view, and the merged view has not been run at the crossings, where the sign-off view reaches 8.14 GHz (ss, 1.08 V, -40 C, bcs and ff, 1.08 V, 85 C), so the merged view may pass 8.5 GHz there.
 
 Each damper is about 4.0 ohm of rsil including the kit's contact ends (6.0 ohm before the pulse-end change). The layout adds 0.62 ohm of Via1 and Via2 pads in series with each damper, and 1.55 ohm of Via4 and TopVia1 in series with the tank and tap capacitor plates. The extraction that the rows of signoff/scupl.toml use holds no resistance. In a scratch run of the previous design's extracted core with each damper longer by those 0.62 ohm, the amplitude fell by 0.2 dB at ff_hot and 0.25 dB at ss_cold. With 4 ohm dampers the same wire resistance is a larger share of the loss.
 
-The core's own configuration runs its start-up row on the extraction with wire resistance ("rc"), where the tank loss reads 1.66 mS at tt, 1.60 mS at ss_cold and 1.69 mS at ff_hot, and the margin 2.25, 2.19 and 2.35 (`signoff run signoff/scupl_core.toml` on the design of commit 6cf91cf, which ended SIGNOFF PASS). The rows of signoff/scupl.toml stay on the capacitance-only extraction, because one tx run on the "rc" view takes about 33 minutes on one core. `make core-rc` runs tx and startup on that view at ss_cold and at the fast cold crossing, and its first run on the design of commit 6cf91cf took 2140 s and 2093 s, each with its extraction, post step and startup run.
+The core's own configuration runs its start-up row on the extraction with wire resistance ("rc"). The rows of signoff/scupl.toml stay on the capacitance-only extraction, because one tx run on the "rc" view takes about 42 minutes on one core. `make core-rc` runs tx and startup on that view at ss_cold and at the fast cold condition. Its run on this design before the driver tail's last finger (0.26 dB less amplitude than the figures above) took 2501 s and 2492 s, each with its extraction, post step and startup run.
 
 | Figure on the extracted core | ss_cold, "rc" | ss_cold, "c" | ff, 1.32 V, -40 C, bcs, "rc" | same, "c" |
 |---|---|---|---|---|
-| amplitude (mVpp) | 43.0 to 43.5 | 48.1 least | 56.5 to 59.9 | 67.5 to 69.3 |
-| width (ns) | 1.070 to 1.082 | 1.156 widest | 0.777 to 0.799 | 0.892 to 0.924 |
-| fc (GHz) | 7.88 to 7.89 | within 7.97 to 8.05 | 7.84 to 7.89 | 8.08 to 8.10 |
-| line PSD estimate (dBm/MHz) | -42.11 | -40.47 | -42.91 | -40.44 |
-| startup margin | 2.19 | 2.43 to 2.49 over the sign-off corners | 2.87 | 3.18 |
+| amplitude (mVpp) | 37.6 to 40.5 | 44.2 to 45.5 | 45.1 to 50.8 | 47.0 to 51.7 |
+| width (ns) | 0.945 to 0.951 | 1.018 to 1.035 | 0.921 to 0.941 | 0.936 to 0.974 |
+| fc (GHz) | 7.92 to 7.93 | 7.95 to 7.97 | 7.99 to 8.06 | 8.02 to 8.04 |
+| line PSD estimate (dBm/MHz) | -45.86 | -43.81 | -44.27 | -42.59 |
+| tank loss at resonance (mS) | 1.39 | 1.14 | 1.37 | 1.13 |
+| startup margin | 2.68 | 3.14 | 2.76 | 3.23 |
 
-The "c" figures are those of `make test` and `make crossings` above. With wire resistance the pulse is 1.0 to 1.5 dB smaller and 0.07 to 0.12 ns shorter, fc is 0.1 to 0.2 GHz lower, and the line PSD estimate is 1.6 to 2.5 dB lower. Both runs hold every row of the specification that tx and startup print, but the fast cold pulse is only 27 ps wider than the 0.75 ns limit. The other corners, crossings and mismatch samples have not been run on this view, and the open items keep it.
+The "c" figures are those of the sign-off run and of the crossings above, on the same design but for the driver's last finger. With wire resistance the tank loss rises by about a fifth, the pulse is 1.2 to 1.5 dB smaller at ss_cold and the line PSD estimate 1.7 to 2.1 dB lower. At ss_cold the amplitude falls below the specification's 40 mVpp on this view. The 4 ohm dampers leave the wire and via resistance a larger share of the loss than the 6 ohm dampers did (1.0 to 1.5 dB between the views on the previous design). The gap is in the open items.
 
 ## Sensitivity
 
@@ -220,7 +221,7 @@ The enable of eb is now shorter at ss_cold than at tt, against 0.06 ns longer be
 
 ## Pulse width, driver load and start-up
 
-The pulse width is set by the shaper and the damping. The enable (eb low) lasts 0.27 to 0.35 ns over the sign-off corners, the end of e and the R C rise of eb return the current to tp over one to two periods, and the tank then decays through the coil's 5.4 ohm, the dampers' 4 ohm and the driver's load, with the model's fitted decay of 0.22 to 0.27 ns. The 10% width runs from 0.887 ns at ff_hot to 1.035 ns at ss_cold, where the decay is slowest.
+The pulse width is set by the shaper and the damping. The enable (eb low) lasts 0.27 to 0.35 ns over the sign-off corners, the end of e and the R C rise of eb return the current to tp over one to two periods, and the tank then decays through the coil's 5.4 ohm, the dampers' 4 ohm and the driver's load, with the model's fitted decay of 0.22 to 0.27 ns. The 10% width runs from 0.886 ns at ff_hot to 1.034 ns at ss_cold, where the decay is slowest.
 
 The driver gives the antenna a defined load. Each output sees 400 ohm of rppd to vdd beside half of the antenna, about 44 ohm, and the tap isolates the tank from the port. In the first design the 105 fF pads moved fc at tt by less than 0.01 GHz.
 
@@ -243,10 +244,10 @@ The tail is sized for start-up margin at every corner. The pair's negative condu
 | Core drawn, wire estimates replaced by its extraction, tank capacitor 42 to 31 fF and taps 73 to 60 fF | the extracted tank resonated 8% low | fc 8.09 to 8.31 GHz on the schematic, 7.61 GHz startup resonance on the extracted core before the trim | fc 7.97 to 8.05 GHz, energy spread 1.06 dB | `make test` |
 | PSD and band judged on the model's PRBS15 stream instead of the mean transistor pulse, circuit unchanged | the line PSD estimate takes one mean pulse and no pattern | line PSD estimate -40.80 dBm/MHz and band 6.98 to 9.43 GHz at ff_hot | model -40.67 dBm/MHz and 6.822 to 9.272 GHz at ff_hot | tx in `make test`, model bench at ff_hot |
 | Held core driven with the shaper's edges at its own corner, the model's enable read from the transistor pulse, circuit unchanged | the model read the PSD low at ss_cold | model -41.44 dBm/MHz against a line estimate of -40.47 at ss_cold, integral error 1.308 dB, and -40.05 dBm/MHz at the fast cold condition | -40.54 dBm/MHz at ss_cold, 0.068 dB below the line estimate, integral error 0.420 dB, and -40.74 dBm/MHz, 0.301 dB below, at the fast cold condition | model bench at ss_cold and at ff_hot, -40 C |
-| A bias block that takes a current from the bias input growing with vdd less a gate voltage, and the core's bias diode halved | the tail mirrors' drains follow the supply, so the tails and the port amplitude followed supply and process | idle pair tail 1.03 to 1.39 mA from ss_cold to the fast cold condition, 48.1 to 69.3 mVpp over the same | 1.14 to 1.31 mA over tt, ss_cold, ff_hot and the fast cold condition, 44.2 to 51.8 mVpp | transient operating point of the core schematic, tx in `signoff run` |
-| Window of e ends one inverter after d, faster NOR pull-down and e fall, R C rise of eb, wider starved stage with a lower sense resistor | the slow pulse held its top while eb rose slowly and e stayed high | at ss_cold t_en 0.53 to 0.54 ns, width 1.144 to 1.156 ns, line PSD estimate -40.47 dBm/MHz | t_en 0.27 to 0.28 ns, width 1.018 to 1.035 ns, -43.81 dBm/MHz | shaper and tx in `signoff run` |
-| Dampers 6 to 4 ohm, pair tail 290 to 248 um, driver tail 96 to 68 um, taps 60 to 106 fF, tank capacitor 31 to 28 fF | the first two changes drew 3.08 mW, and lower tank loss gives the same swing from less tail current | 3.08 mW at tt (2.90 mW before the change), fc 7.89 to 7.92 GHz at tt | 2.77 mW, fc 8.00 to 8.01 GHz at tt | power and tx |
-| The three changes above together | the peak PSD missed at the slow and fast corners | model peak PSD -40.74 dBm/MHz at ff_hot and at the fast cold condition, least amplitude 48.1 mVpp, energy spread 1.06 dB | -43.74 at ff_hot and -42.26 at the fast cold condition, 44.2 mVpp, 0.78 dB | model and tx in `signoff run` |
+| A bias block that takes a current from the bias input growing with vdd less a gate voltage, and the core's bias diode halved | the tail mirrors' drains follow the supply, so the tails and the port amplitude followed supply and process | idle pair tail 1.03 to 1.39 mA from ss_cold to the fast cold condition, 48.1 to 69.3 mVpp over the same | 1.14 to 1.31 mA over tt, ss_cold, ff_hot and the fast cold condition, 45.0 to 52.8 mVpp | transient operating point of the core schematic, tx in `signoff run` |
+| Window of e ends one inverter after d, faster NOR pull-down and e fall, R C rise of eb, wider starved stage with a lower sense resistor | the slow pulse held its top while eb rose slowly and e stayed high | at ss_cold t_en 0.53 to 0.54 ns, width 1.144 to 1.156 ns, line PSD estimate -40.47 dBm/MHz | t_en 0.27 to 0.28 ns, width 1.016 to 1.034 ns, -43.68 dBm/MHz | shaper and tx in `signoff run` |
+| Dampers 6 to 4 ohm, pair tail 290 to 248 um, driver tail 96 to 70 um, taps 60 to 106 fF, tank capacitor 31 to 28 fF | the first two changes drew 3.08 mW, and lower tank loss gives the same swing from less tail current | 3.08 mW at tt (2.90 mW before the change), fc 7.89 to 7.92 GHz at tt | 2.78 mW, fc 8.00 to 8.01 GHz at tt | power and tx |
+| The three changes above together | the peak PSD missed at the slow and fast corners | model peak PSD -40.74 dBm/MHz at ff_hot and at the fast cold condition, least amplitude 48.1 mVpp, energy spread 1.06 dB | -43.62 at ff_hot and -42.13 at the fast cold condition, 45.0 mVpp, 0.80 dB | model and tx in `signoff run` |
 | Bias and ptat decoupling capacitors 14 to 13 um | the shorter mirror grids brought their Metal5 plates within 0.56 um | own wide-metal spacing check 1 | 0 | rule rows in `signoff run` |
 
 The design notes give the cause and the fix of each change, with the runs that showed them.
@@ -263,4 +264,4 @@ The layout picture is made by scripts/plot_layout.py (`make layout-plot`) from t
 
 ## Open items
 
-Every row of the specification is met at the sign-off corners, at the fast cold condition and under the mismatch rows. Our own targets for this design are met except a least amplitude of 42.5 mVpp at the slow corner with bcs passives (41.5 mVpp) and at the rsil-low skew corner (42.3 mVpp). The bias block is a schematic outside the drawn core, the pulses depend on how long the circuit has run (Model), the temperature reference no longer runs at the diode's current density, and the views with wire resistance and with merged fingers are run only outside CI. These and the parts of the work still to do are in the open items, which CI prints with their reasons and best figures.
+Every row of the specification is met at the sign-off corners, at the fast cold condition and under the mismatch rows. Our own targets for this design are met except a least amplitude of 42.5 mVpp at the slow corner with bcs passives (42.2 mVpp). On the extraction with wire resistance, which CI does not run, the amplitude at ss_cold misses the specification's 40 mVpp (Tank capacitance). The bias block is a schematic outside the drawn core, the pulses depend on how long the circuit has run (Model), the temperature reference no longer runs at the diode's current density, and the views with wire resistance and with merged fingers are run only outside CI. These and the parts of the work still to do are in the open items, which CI prints with their reasons and best figures.

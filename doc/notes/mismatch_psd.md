@@ -1,6 +1,6 @@
 # Mismatch and the line PSD at the fast cold crossing
 
-Under the kit's mismatch the tx bench's line PSD estimate spreads by about 0.7 dB at fast, 1.32 V, -40 C, bcs. Most of that spread comes from two places. The reference branch of the tail (the small devices of the temperature reference in the pair block) moves both tail currents together, so amplitude and PSD move as one. The shaper's enable time moves the PSD with little change of amplitude. The pair, the driver pair, the large mirror devices and the bleed matter much less.
+On the design of commit 6cf91cf, before the pulse-end change, the tx bench's line PSD estimate spread by about 0.7 dB under the kit's mismatch at fast, 1.32 V, -40 C, bcs. Most of that spread comes from two places. The reference branch of the tail (the small devices of the temperature reference in the pair block) moves both tail currents together, so amplitude and PSD move as one. The shaper's enable time moves the PSD with little change of amplitude. The pair, the driver pair, the large mirror devices and the bleed matter much less.
 
 ## Ten samples
 

@@ -46,3 +46,9 @@ Each step below was run on the extracted core of commit 6cf91cf with the shaper 
 Each of the first two steps alone moved the worst corner without widening the window. The supply compensation brought the amplitudes within 1.4 dB, which left the slow pulse's width as the limit, and the shorter window cut the slow pulse, which left the amplitude spread as the limit. Together they gained 2.4 dB. That design drew 3.08 mW at tt in the power bench, over the specification's 3 mW, because the larger steal mirror raised both tails and the faster shaper gates draw about 36 uA more. Lower tank loss, which gives the same swing from less tail current, and lighter tails brought it to 2.84 mW.
 
 These were tried on the way and not kept: a driver gate bias from a two-diode stack, which did not fit under 1.08 V at ss_cold; a replica bias of the driver tail, which cannot hold its drain above its gate; a weak eb pull-up again with the faster e, which narrowed ff_hot to 0.74 ns; more driver current with less pair current, which let the fast cold pulse grow 2.5 dB over the slow one.
+
+## Result
+
+The last step took 5% off the pair tail and added one driver tail finger. `signoff run signoff/scupl.toml` on this design ends SIGNOFF PASS. It reads a least amplitude of 45.0 mVpp at ss_cold (42.8 at the slow corner taken to 85 C), a model peak PSD of -42.13 dBm/MHz and a line PSD estimate of -42.43 at the fast cold condition, -41.99 at worst over its ten mismatch samples, an energy spread of 0.80 dB and 2.78 mW at tt. The crossings and passives corners (SCUPL datasheet, Crossings) hold every row, with 42.2 mVpp least at the slow corner with bcs passives.
+
+Two weak points remain and are in the open items. On the extraction with wire resistance the tank loss at ss_cold rises from 1.14 to 1.39 mS and the amplitude there falls to 37.6 to 40.5 mVpp, because the wire and via resistance is now a larger share of a smaller loss. Under mismatch the slow corner taken to 85 C reads 40.6 mVpp at the least, outside CI.

@@ -58,3 +58,5 @@ Attempt 3 is the design. It holds the energy within 1.7 dB over the sign-off cor
 | energy spread over the sign-off corners at most 2 dB | 3.75 | 1.67 | yes |
 
 The longer stream of `make long` (80 bits with runs of twelve ones and ten zeros, data 0.2 ns after the falling edge, 60 ps edges) at ff, 1.32 V, -40 C, bcs reads -40.28 dBm/MHz, and the pulse after the long run of zeros is 0.63 dB weaker than the last pulse of the run of ones.
+
+The design note Pulse end and supply compensation continues from this design. It narrowed the slow pulse and took the supply out of the tails, and every PSD and amplitude row is now met.
