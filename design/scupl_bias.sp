@@ -12,8 +12,8 @@
 Xsteal_r vdd steal_diode vss rppd w=1u l=228u
 
 * mirror of three, drain on the bias input above the core's sense resistor
-* Long and wide, because its offset moves every tail. One sigma of a 2u/0.5u pair
-* moved the tails by about 3%.
+* Long and wide, because its offset moves every tail. By hand, one sigma of a
+* 2u/0.5u pair would move the tails by about 3%.
 Xsteal_diode steal_diode steal_diode vss vss sg13_lv_nmos w=4u l=3u ng=2
 Xsteal_copy ibias steal_diode vss vss sg13_lv_nmos w=12u l=3u ng=6
 

@@ -33,8 +33,7 @@ Xptat_diode ptat ptat vss vss sg13_lv_nmos w=6u l=0.5u ng=3
 
 * tail, half plain and half from the temperature reference, 1.2 mA idle at tt
 * The half and half blend rises by about 1000 ppm/K, which holds the pair's growth
-* and the driver's gain over temperature (tail current 1.29 mA at -40 C and
-* 1.48 mA at 85 C in an idle operating point at tt).
+* and the driver's gain over temperature.
 Xtail tail bias vss vss sg13_lv_nmos w=128u l=0.5u ng=64
 Xtail_ptat tail ptat vss vss sg13_lv_nmos w=120u l=0.5u ng=60
 

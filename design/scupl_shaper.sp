@@ -20,9 +20,9 @@ Xbias_cap starve vss cap_cmim w=25u l=25u
 * delay chain, d = not c after the enable time
 * The ibias pin sits one rsil sense drop above the core's bias diode, so the
 * starved stage carries the same drop in its source and mirrors the diode plainly,
-* about 75 uA from 22u against the 12u diode at tt. The diode current falls with
+* about 70 uA from 22u against the 12u diode at tt. The diode current falls with
 * the supply (SCUPL bias), so this stage runs slower at high supply, and the
-* enable holds within about 30 ps over the sign-off corners.
+* enable is shorter at ss_cold than at tt (0.27 against 0.31 ns).
 Xchain1_n n1 c vss vss sg13_lv_nmos w=1u l=0.13u
 Xchain1_p n1 c vdd vdd sg13_lv_pmos w=2u l=0.13u
 Xchain2_s n2 starve s2 vss sg13_lv_nmos w=22u l=0.5u ng=11
@@ -33,7 +33,7 @@ Xchain3_n d n2 vss vss sg13_lv_nmos w=2u l=0.13u
 Xchain3_p d n2 vdd vdd sg13_lv_pmos w=4u l=0.13u
 
 * launch delay, cd = c after four gates
-* eb crosses mid-rail 160 to 350 ps after e rises, so the pair source has settled
+* eb crosses mid-rail 180 to 390 ps after e rises, so the pair source has settled
 * from the e edge before the tail current leaves tp.
 Xlaunch1_n l1 c vss vss sg13_lv_nmos w=1u l=0.13u
 Xlaunch1_p l1 c vdd vdd sg13_lv_pmos w=2u l=0.13u
@@ -63,11 +63,10 @@ Xedrive_p e x vdd vdd sg13_lv_pmos w=12u l=0.13u ; 120u run switch gate
 * The tail current leaving tp at the fall of eb is the start kick of each pulse.
 * The 290 ohm source resistor makes that fall an R C edge of 120 to 135 ps (10 to
 * 90%) at every sign-off corner, so a fast corner gets no sharper kick than a slow
-* one. The pull-up is weak on purpose: the current comes back to tp over one to
-* two periods, so the end of the enable adds no kick whose phase would depend on
-* the enable time. The pull-up is an R C edge too, a wide PMOS with 200 ohm of
-* rppd in its source, 120 to 240 ps over the corners against 143 to 297 ps for the
-* plain 4u PMOS before it.
+* one. The pull-up is an R C edge too, a wide PMOS with 200 ohm of rppd in its
+* source, 127 to 185 ps over the corners against 143 to 297 ps for the weak 4u
+* PMOS before it. The current still comes back to tp over one to two periods, so
+* the end of the enable adds no kick whose phase would depend on the enable time.
 Xpulse_c_n h cd vss vss sg13_lv_nmos w=2u l=0.13u
 Xpulse_d_n h d vss vss sg13_lv_nmos w=12u l=0.13u ; fast end, h falls one gate after d
 Xpulse_d_p pulse_upper d vdd vdd sg13_lv_pmos w=16u l=0.13u

@@ -23,35 +23,35 @@ The SCUPL datasheet gives the ports, the operation, the model and the figures ov
 
 ## Results
 
-From `signoff run signoff/scupl.toml` on the extracted core, with the bias block and the shaper as schematics with wire estimates. The model rows come from the model bench, which fits the real-number model to block runs at each corner.
+From `signoff run signoff/scupl.toml` in .ci/run on a clean clone, on the extracted core, with the bias block and the shaper as schematics with wire estimates. The model rows come from the model bench, which fits the real-number model to block runs at each corner.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
 | function_tt, function | 0 bits | 0 | every corner | met |
 | centre_frequency | 7.5 to 8.5 GHz | 7.95 to 8.01 | ss_cold, tt | met |
-| pulse_width | 0.75 to 1.2 ns | 0.886 to 1.034 | ff_hot, ss_cold | met |
-| amplitude | at least 40 mVpp | 45.0 | ss_cold | met |
-| extinction | at least 30 dB | 38.4 | ff_hot | met |
-| extinction_mismatch | at least 30 dB, 10 samples | 41.0 | tt | met |
-| ringing | at least 20 dB | 40.4 | ss_cold | met |
+| pulse_width | 0.75 to 1.2 ns | 0.891 to 1.042 | ff_hot, ss_cold | met |
+| amplitude | at least 40 mVpp | 43.7 | ss_cold | met |
+| extinction | at least 30 dB | 38.2 | ff_hot | met |
+| extinction_mismatch | at least 30 dB, 10 samples | 41.3 | tt | met |
+| ringing | at least 20 dB | 40.2 | ss_cold | met |
 | power | at most 3 mW | 2.78 | tt | met |
 | startup_margin | at least 1.5 | 2.55 | ff_hot | met |
-| psd_peak (model) | at most -41.3 dBm/MHz | -43.04 | tt | met |
-| band_low (model) | at least 6 GHz | 6.744 | ss_cold | met |
-| band_high (model) | at most 10 GHz | 9.202 | tt | met |
-| model_agreement | at most 1.5 dB | 0.413 | ff_hot | met |
-| amplitude_hot_wcs (own row) | at least 40 mVpp | 42.8 | ss, 1.08 V, 85 C | met |
-| line_psd_cold_bcs (own row) | at most -41.3 dBm/MHz | -42.43 | ff, 1.32 V, -40 C | met |
-| model_integral_agreement, model_psd_gap (own rows) | at most 1.5 dB, at most 0.3 dB | 0.547, 0.036 | ss_cold | met |
-| psd_peak_cold_bcs, model_psd_gap_cold_bcs (own rows, model) | at most -41.3 dBm/MHz, at most 0.3 dB | -42.13, -0.305 | ff, 1.32 V, -40 C | met |
-| amplitude_mismatch_ff_hot, amplitude_mismatch_cold_bcs (own rows) | at least 40 mVpp, 10 samples | 46.2, 46.2 | ff_hot, ff at -40 C | met |
-| line_psd_mismatch_ff_hot, line_psd_mismatch_cold_bcs (own rows) | at most -41.3 dBm/MHz, 10 samples | -43.23, -41.99 | ff_hot, ff at -40 C | met |
+| psd_peak (model) | at most -41.3 dBm/MHz | -43.15 | tt | met |
+| band_low (model) | at least 6 GHz | 6.748 | ss_cold | met |
+| band_high (model) | at most 10 GHz | 9.195 | tt | met |
+| model_agreement | at most 1.5 dB | 0.376 | ff_hot | met |
+| amplitude_hot_wcs (own row) | at least 40 mVpp | 41.9 | ss, 1.08 V, 85 C | met |
+| line_psd_cold_bcs (own row) | at most -41.3 dBm/MHz | -42.55 | ff, 1.32 V, -40 C | met |
+| model_integral_agreement, model_psd_gap (own rows) | at most 1.5 dB, at most 0.3 dB | 0.546, 0.026 | ss_cold | met |
+| psd_peak_cold_bcs, model_psd_gap_cold_bcs (own rows, model) | at most -41.3 dBm/MHz, at most 0.3 dB | -42.24, -0.310 | ff, 1.32 V, -40 C | met |
+| amplitude_mismatch_ff_hot, amplitude_mismatch_cold_bcs (own rows) | at least 40 mVpp, 10 samples | 44.9, 44.5 | ff_hot, ff at -40 C | met |
+| line_psd_mismatch_ff_hot, line_psd_mismatch_cold_bcs (own rows) | at most -41.3 dBm/MHz, 10 samples | -43.09, -41.84 | ff_hot, ff at -40 C | met |
 | latchup_violations, wide_spacing_violations (own rows) | at most 0 | 0, 0 | drawn core | met |
-| energy spread (stretch) | within 1 dB | 0.80 dB | over corners | met, gates nothing |
+| energy spread (stretch) | within 1 dB | 0.82 dB | over corners | met, gates nothing |
 
 `signoff run signoff/scupl_core.toml` judges the drawn core alone: no DRC errors, an LVS match, its start-up row on the netlist extracted with wire resistance, and its planted layout fault caught by LVS. Two of the kit's rules are also measured on the drawn core by a script of our own, whose figures are the rows latchup_violations and wide_spacing_violations of signoff/scupl.toml, and `make rules` runs that script alone.
 
-The figures come from `signoff run signoff/scupl.toml` on this design, which ends SIGNOFF PASS with both planted faults caught. Every open item, with its reason and best figure, is in signoff/pending, which CI prints. The weakest points are the amplitude on the extraction with wire resistance, which falls below 40 mVpp at ss_cold outside CI, the amplitude at the slow hot corner under mismatch (40.6 mVpp, outside CI), and the pulse's dependence on how long the circuit has run. The design note Pulse end and supply compensation records the change that met the PSD rows.
+The figures come from `signoff run signoff/scupl.toml` on this design, which ends SIGNOFF PASS with both planted faults caught. Every open item, with its reason and best figure, is in signoff/pending, which CI prints. The weakest points are the amplitude on the extraction with wire resistance, which falls below 40 mVpp at ss_cold outside CI, the amplitude at the slow hot corner under mismatch (40.6 mVpp outside CI, on the design before the driver tail's fingers were split 17 and 18), and the pulse's dependence on how long the circuit has run. The design note Pulse end and supply compensation records the change that met the PSD rows.
 
 ## Use
 

@@ -6,7 +6,7 @@ SCUPL emits one gated LC-tank pulse at about 8 GHz for every '1' bit of a 500 Mb
 
 The shaper forms c = clk AND data with a NAND2 and an inverter. Data may change only while clk is low, so c falls only at a falling clock edge. When c falls, e rises at once and opens a window for the run switch. Four gates later eb falls and takes the idle switch off, and that edge launches the pulse. An odd chain of three inverters, whose middle stage is starved from the bias current, gives d, and eb rises again when d does. e falls one inverter after d, within about 50 ps of eb's mid-rail rise, so the run switch stops feeding the pair as the idle switch takes the tail back.
 
-In idle the idle switch draws the whole tail current (about 1.2 mA at tt) from tank node tp through the p coil half. When eb falls, the current leaves tp and flows into the common source of the cross-coupled pair through the run switch, which e has already turned on. The current that was flowing in the p coil half becomes a differential start of known sign and size, and because e has settled a period earlier, the pair is ready to take the current at that moment. A 290 ohm resistor in the source of the eb pull-down makes the fall an R C edge of 120 to 135 ps at every corner, so the start is alike at fast and slow corners. The pair's negative conductance exceeds the tank loss 2.6 to 3.3 times, and the envelope grows until eb rises. eb rises through a wide PMOS with 200 ohm of rppd in its source, an R C edge of 120 to 240 ps over the corners, so the current returns to tp over one to two carrier periods and the end of the enable adds no kick whose phase would depend on the enable time. The tank then decays through the coil and the two 4 ohm rsil dampers. We never rely on a random start, so no bench uses an initial condition.
+In idle the idle switch draws the whole tail current (about 1.2 mA at tt) from tank node tp through the p coil half. When eb falls, the current leaves tp and flows into the common source of the cross-coupled pair through the run switch, which e has already turned on. The current that was flowing in the p coil half becomes a differential start of known sign and size, and because e has settled a period earlier, the pair is ready to take the current at that moment. A 290 ohm resistor in the source of the eb pull-down makes the fall an R C edge of 120 to 135 ps at every corner, so the start is alike at fast and slow corners. The pair's negative conductance exceeds the tank loss 2.6 to 3.3 times, and the envelope grows until eb rises. eb rises through a wide PMOS with 200 ohm of rppd in its source, an R C edge of 127 to 185 ps over the corners, so the current returns to tp over one to two carrier periods and the end of the enable adds no kick whose phase would depend on the enable time. The tank then decays through the coil and the two 4 ohm rsil dampers. We never rely on a random start, so no bench uses an initial condition.
 
 The tail mirrors sit at vdd less a gate voltage, so left alone their current follows the supply and the process, by about 34% from ss at 1.08 V to ff at 1.32 V. The bias block (scupl_bias) takes a current from the bias input that grows with vdd less a gate voltage, so the core's diode gets less current at high supply and fast process and more at low supply and slow process. It holds the idle pair tail within 1.14 to 1.31 mA over tt, ss_cold, ff_hot and the fast cold condition, against 1.03 to 1.39 mA without it. Half of each tail comes from a plain mirror of the bias diode and half from a reference that rises with temperature. The input current passes a 1 kohm rsil sense resistor before its diode, and a branch sets its current by that drop and a gate-voltage difference over an rppd. The rsil rises by 3100 ppm/K and the rppd by 170 ppm/K, so this current rises by about 2000 ppm/K. The blend holds the pair's growth and the driver's gain over temperature, which the hot rsil loss and the lower gm/ID would otherwise lower.
 
@@ -28,28 +28,28 @@ Every bench loads outp and outn with 105 fF each to ground, for the pad and its 
 
 ## Figures at the sign-off corners
 
-These figures come from the tx, power and startup benches of a `signoff run signoff/scupl.toml` on this design, on the extracted core with the bias block and the shaper as schematics with wire estimates. Each pulse of the pattern 0101011001011010011011101 is judged, and the table gives the range over the 14 pulses.
+These figures come from the tx, power and startup benches of the `signoff run signoff/scupl.toml` that `make test` ran in .ci/run on a clean clone of this design, power and startup benches of a `signoff run signoff/scupl.toml` on this design, on the extracted core with the bias block and the shaper as schematics with wire estimates. Each pulse of the pattern 0101011001011010011011101 is judged, and the table gives the range over the 14 pulses.
 
 | Figure | tt (1.2 V, 27 C) | ss_cold (1.08 V, -40 C, wcs) | ff_hot (1.32 V, 85 C, bcs) | Limit |
 |---|---|---|---|---|
 | bit errors | 0 | 0 | 0 | 0 |
 | fc (GHz) | 8.00 to 8.01 | 7.95 to 7.97 | 7.99 to 8.01 | 7.5 to 8.5 |
-| 10% width (ns) | 0.903 to 0.924 | 1.016 to 1.034 | 0.886 to 0.914 | 0.75 to 1.2 |
-| amplitude (mVpp) | 49.5 to 50.5 | 45.0 to 46.4 | 47.9 to 50.3 | at least 40 |
-| extinction (dB) | 41.9 | 43.0 | 38.4 | at least 30 |
-| ringing at the next onset (dB) | 50.8 to 60.7 | 40.4 to 45.1 | 44.7 to 51.4 | at least 20 |
-| residual at the rising edge (dB) | 9.8 to 10.7 | 3.5 to 3.8 | 15.6 to 17.2 | printed only |
-| pulse energy (dBfJ) | 0.18 to 0.38 | -0.42 to -0.35 | -0.29 to -0.01 | stretch, within 1 dB over corners |
-| line PSD estimate (dBm/MHz) | -43.16 | -43.68 | -43.66 | model row at most -41.3 |
-| -10 dB band estimate (GHz) | 6.81 to 9.16 | 6.83 to 9.14 | 6.85 to 9.20 | model rows, 6 to 10 |
+| 10% width (ns) | 0.907 to 0.928 | 1.025 to 1.042 | 0.891 to 0.918 | 0.75 to 1.2 |
+| amplitude (mVpp) | 48.1 to 49.1 | 43.7 to 45.0 | 46.7 to 49.0 | at least 40 |
+| extinction (dB) | 41.8 | 42.9 | 38.2 | at least 30 |
+| ringing at the next onset (dB) | 50.6 to 60.6 | 40.2 to 44.9 | 44.5 to 51.1 | at least 20 |
+| residual at the rising edge (dB) | 9.6 to 10.5 | 3.5 to 3.8 | 15.4 to 17.0 | printed only |
+| pulse energy (dBfJ) | 0.01 to 0.22 | -0.60 to -0.54 | -0.43 to -0.15 | stretch, within 1 dB over corners |
+| line PSD estimate (dBm/MHz) | -43.30 | -43.84 | -43.77 | model row at most -41.3 |
+| -10 dB band estimate (GHz) | 6.81 to 9.15 | 6.83 to 9.13 | 6.85 to 9.19 | model rows, 6 to 10 |
 | least tail-drain voltage (V) | 0.33 | 0.19 | 0.48 | printed only |
 | start-up margin | 2.79 | 3.14 | 2.55 | at least 1.5 |
 | start-up resonance (GHz) | 8.03 | 7.93 | 8.12 | printed only |
 | power, all ones (mW) | 2.78 | | | at most 3, tt only |
 
-The energy spread over the three corners is 0.80 dB, which meets the stretch row of 1 dB (1.06 dB before the pulse-end change, 3.84 dB for the first design on its schematic). The same run takes the fast corner cold (fast devices, 1.32 V, -40 C, bcs), where the pulses read 48.0 to 52.8 mVpp, 0.935 to 0.973 ns and a line PSD estimate of -42.43 dBm/MHz, and the slow corner hot (slow devices, 1.08 V, 85 C, wcs), where they read 42.8 to 43.4 mVpp, the least amplitude of all, and -44.81 dBm/MHz.
+The energy spread over the three corners is 0.82 dB, which meets the stretch row of 1 dB (1.06 dB before the pulse-end change, 3.84 dB for the first design on its schematic). The same run takes the fast corner cold (fast devices, 1.32 V, -40 C, bcs), where the pulses read 46.6 to 51.3 mVpp, 0.939 to 0.980 ns and a line PSD estimate of -42.55 dBm/MHz, and the slow corner hot (slow devices, 1.08 V, 85 C, wcs), where they read 41.9 to 42.5 mVpp, the least amplitude of all, and -44.93 dBm/MHz.
 
-Under ten fixed-seed mismatch samples in the same run, extinction at tt is 41.0 dB or more. At ff_hot the least amplitude is 46.2 mVpp and the line PSD estimate runs from -44.18 to -43.23 dBm/MHz. At the fast cold condition the least amplitude is 46.2 mVpp and the line PSD estimate runs from -42.97 to -41.99 dBm/MHz, 0.19 dB inside the -41.8 dBm/MHz that we set as our own target. No row holds the amplitude under mismatch at the slow corners, where it is least. Ten samples run outside CI (`signoff sim signoff/scupl.toml tx --corner ss_cold --samples 10`, at -40 C and at 85 C) read a least amplitude of 42.4 mVpp at ss_cold and 40.6 mVpp at the slow corner taken to 85 C, 0.14 dB above the specification's 40 mVpp, with the line PSD estimate at -43.21 dBm/MHz or below. The design note Mismatch and the line PSD at the fast cold crossing traced the 0.7 dB spread of the design before this one: the diode of the temperature reference (6 um by 0.5 um) moved the PSD by 0.21 dB per sigma through both tails, the shaper's starved stage by 0.14 dB per sigma through the enable, and the four devices of the reference branch together gave about two thirds of the variance.
+Under ten fixed-seed mismatch samples in the same run, extinction at tt is 41.3 dB or more. At ff_hot the least amplitude is 44.9 mVpp and the line PSD estimate runs from -44.25 to -43.09 dBm/MHz. At the fast cold condition the least amplitude is 44.5 mVpp and the line PSD estimate runs from -43.03 to -41.84 dBm/MHz, 0.04 dB inside the -41.8 dBm/MHz that we set as our own target. No row holds the amplitude under mismatch at the slow corners, where it is least. Ten samples run outside CI (`signoff sim signoff/scupl.toml tx --corner ss_cold --samples 10`, at -40 C and at 85 C) on this design before its driver tail fingers were split 17 and 18 (18 and 17 there, about 0.25 dB more amplitude at ss_cold in the sign-off run) read a least amplitude of 42.4 mVpp at ss_cold and 40.6 mVpp at the slow corner taken to 85 C, 0.14 dB above the specification's 40 mVpp, with the line PSD estimate at -43.21 dBm/MHz or below. The design note Mismatch and the line PSD at the fast cold crossing traced the 0.7 dB spread of the design before this one: the diode of the temperature reference (6 um by 0.5 um) moved the PSD by 0.21 dB per sigma through both tails, the shaper's starved stage by 0.14 dB per sigma through the enable, and the four devices of the reference branch together gave about two thirds of the variance.
 
 The line PSD estimate takes the mean '1' pulse of the run and places OOK lines at multiples of 500 MHz. The binding PSD row belongs to the model, below. The residual at the rising clock edge is large at ss_cold because the pulse is still decaying 1 ns after launch. This is harmless, because only falling edges launch pulses, and at the next launching edge it is 40 dB down.
 
@@ -73,13 +73,13 @@ The model bench runs three block simulations at the corner and fits the eight pa
 
 | Parameter | tt | ss_cold | ff_hot | fast cold condition |
 |---|---|---|---|---|
-| fc (GHz) | 8.006 | 7.953 | 8.004 | 8.022 |
-| kick (mV) | 6.35 | 5.24 | 5.76 | 7.36 |
-| limit (mV) | 31.4 | 26.2 | 53.8 | 45.3 |
-| growth (ps) | 170.0 | 139.6 | 221.4 | 227.0 |
-| enable (ps) | 364 | 352 | 382 | 366 |
-| decay (ps) | 239.8 | 259.2 | 223.1 | 273.9 |
-| leakage (dB) | -49.9 | -51.9 | -47.7 | -48.1 |
+| fc (GHz) | 8.005 | 7.953 | 8.002 | 8.021 |
+| kick (mV) | 6.31 | 5.17 | 5.79 | 7.40 |
+| limit (mV) | 30.6 | 25.4 | 52.3 | 43.3 |
+| growth (ps) | 171.0 | 139.2 | 225.9 | 230.8 |
+| enable (ps) | 367 | 354 | 385 | 369 |
+| decay (ps) | 239.9 | 259.6 | 223.3 | 274.2 |
+| leakage (dB) | -49.8 | -51.8 | -47.6 | -48.0 |
 | launch (ps) | 382.1 | 586.6 | 279.1 | 269.4 |
 
 The fast cold condition is fast devices, 1.32 V, -40 C with bcs passives, the highest-energy condition, run as the ff_hot corner at -40 C.
@@ -88,19 +88,19 @@ The testbench drives one whole period of PRBS15, 32767 bits or 65.5 us, and samp
 
 | Figure | tt | ss_cold | ff_hot | fast cold condition | Limit |
 |---|---|---|---|---|---|
-| peak PSD (dBm/MHz) | -43.04 | -43.72 | -43.62 | -42.13 | at most -41.3 |
+| peak PSD (dBm/MHz) | -43.15 | -43.87 | -43.71 | -42.24 | at most -41.3 |
 | frequency of the peak (GHz) | 8.0 | 8.0 | 8.0 | 8.0 | printed only |
-| lower -10 dB edge (GHz) | 6.800 | 6.744 | 6.808 | 6.913 | at least 6 |
-| upper -10 dB edge (GHz) | 9.202 | 9.146 | 9.198 | 9.114 | at most 10 |
-| energy error against the transistors (dB) | 0.302 | 0.309 | 0.413 | 0.303 | at most 1.5 |
-| envelope integral error (dB) | 0.271 | 0.547 | 0.339 | 0.343 | at most 1.5 |
-| line PSD estimate of the transistors (dBm/MHz) | -43.16 | -43.68 | -43.66 | -42.43 | printed only |
-| model below the line estimate (dB) | -0.119 | 0.036 | -0.044 | -0.305 | at most 0.3 |
-| long-stream run (s) | 3.1 | 5.5 | 3.7 | 3.1 | printed only |
+| lower -10 dB edge (GHz) | 6.806 | 6.748 | 6.814 | 6.919 | at least 6 |
+| upper -10 dB edge (GHz) | 9.195 | 9.142 | 9.189 | 9.107 | at most 10 |
+| energy error against the transistors (dB) | 0.269 | 0.293 | 0.376 | 0.280 | at most 1.5 |
+| envelope integral error (dB) | 0.247 | 0.546 | 0.315 | 0.347 | at most 1.5 |
+| line PSD estimate of the transistors (dBm/MHz) | -43.30 | -43.84 | -43.77 | -42.55 | printed only |
+| model below the line estimate (dB) | -0.146 | 0.026 | -0.065 | -0.310 | at most 0.3 |
+| long-stream run (s) | 4.4 | 3.1 | 3.7 | 2.8 | printed only |
 
-These figures come from the model bench in the same `signoff run signoff/scupl.toml` as the figures above, on the extracted core with the bias block and the shaper as schematics. The tx run beside the block runs took 192 to 296 s on one core, and the runs shared the machine with other runs. The line PSD estimate is the tx bench's own, taken from the mean '1' pulse of the tx run that the model bench makes, and the gap is that estimate minus the model's peak PSD, so a positive gap means that the model reads low. The model's PSD rows hold only while the gap stays within 0.3 dB, and the own rows psd_peak_cold_bcs and model_psd_gap_cold_bcs judge the fast cold condition.
+These figures come from the model bench in the same sign-off run as the figures above, on the extracted core with the bias block and the shaper as schematics. The line PSD estimate is the tx bench's own, taken from the mean '1' pulse of the tx run that the model bench makes, and the gap is that estimate minus the model's peak PSD, so a positive gap means that the model reads low. The model's PSD rows hold only while the gap stays within 0.3 dB, and the own rows psd_peak_cold_bcs and model_psd_gap_cold_bcs judge the fast cold condition.
 
-The peak lies on the 8 GHz line, a multiple of the 500 MHz bit rate. The model's peak PSD lies 0.33 dB inside our own -41.8 dBm/MHz target at the fast cold condition and 1.2 dB or more inside it at the sign-off corners. At the fast cold condition the model reads 0.31 dB above the transistors. It is fitted to the first '1' of the short run, which follows the operating point, and at that condition the first pulse after the operating point is the strongest: the tx bench's first pulse reads 52.8 mVpp and its settled pulses about 50 mVpp, because the shaper's filtered starve node drifts by about 8 mV as the pulses run (design review, Review of the pulse-end change). A long run of zeros in the PRBS15 stream lets it drift back, so the model, which gives every pulse the first pulse's strength, errs high there. The design note Model pulse shape gives the fit.
+The peak lies on the 8 GHz line, a multiple of the 500 MHz bit rate. The model's peak PSD lies 0.44 dB inside our own -41.8 dBm/MHz target at the fast cold condition and 1.3 dB or more inside it at the sign-off corners. At the fast cold condition the model reads 0.31 dB above the transistors. It is fitted to the first '1' of the short run, which follows the operating point, and at that condition the first pulse after the operating point is the strongest: the tx bench's first pulse reads 51.3 mVpp and its settled pulses about 48.5 mVpp, because the shaper's filtered starve node drifts by about 8 mV as the pulses run (design review, Review of the pulse-end change). A long run of zeros in the PRBS15 stream lets it drift back, so the model, which gives every pulse the first pulse's strength, errs high there. The design note Model pulse shape gives the fit.
 
 ![Model pulse against the transistors](plots/model_pulse.png)
 
@@ -112,7 +112,7 @@ A tank capacitor drawn 1.5 um on a side instead of 4.25 um is the planted fault 
 
 ## Crossings
 
-The first four rows come from the tx, startup and shaper benches run with `signoff sim signoff/scupl.toml tx startup shaper --corner CORNER --at ... --samples 0`, as `make crossings` runs them, and the last four from the same benches and the resistors bench of `signoff sim benches/crossings/passives.toml` at its four corners, as `make passives` runs them, with the passives against the transistors. All run on this design's extracted core.
+The first four rows come from the tx, startup and shaper benches run with `signoff sim signoff/scupl.toml tx startup shaper --corner CORNER --at ... --samples 0`, as `make crossings` runs them, and the last four from the same benches and the resistors bench of `signoff sim benches/crossings/passives.toml` at its four corners, as `make passives` runs them, with the passives against the transistors. All run on the extracted core of this design before its driver tail fingers were split 17 and 18 (18 and 17 there), which read about 0.25 dB more amplitude at ss_cold in the sign-off run.
 
 | Crossing | amplitude (mVpp) | line PSD estimate (dBm/MHz) | width (ns) | fc (GHz) | extinction (dB) | margin | t_en (ns) |
 |---|---|---|---|---|---|---|---|
@@ -165,9 +165,9 @@ signoff simulates the extracted devices with pre_layout=0, which assumes that th
 
 | View of the extracted core | fc over tt, ss_cold, ff_hot (GHz) | startup margin | least amplitude (mVpp) | worst line PSD estimate (dBm/MHz) | Run |
 |---|---|---|---|---|---|
-| split fingers, pre_layout=0 (sign-off) | 7.95 to 8.01 | 2.55 to 3.14 | 45.0 (ss_cold) | -43.16 (tt) | `signoff run` of this design |
+| split fingers, pre_layout=0 (sign-off) | 7.95 to 8.01 | 2.55 to 3.14 | 43.7 (ss_cold) | -43.30 (tt) | sign-off run in CI |
 | split fingers, pre_layout=1 | 7.35 to 7.45 | not recorded | 41 | -42.4 or less | extracted-views, the target that merged-view replaced |
-| merged fingers, pre_layout=1 | 8.23 to 8.34 | 2.67 to 3.31 | 45.1 (ss_cold) | -42.70 (tt) | `make merged-view` on this design |
+| merged fingers, pre_layout=1 | 8.23 to 8.34 | 2.67 to 3.31 | 45.1 (ss_cold) | -42.70 (tt) | `make merged-view` before the finger split |
 
 The merged view reads fc 0.28 to 0.33 GHz above the sign-off view at the three corners, inside 7.5 to 8.5 GHz, with 0 bit errors and widths of 0.863 to 1.034 ns, and no row of the specification that the tx and startup benches print was missed there. The split view at pre_layout=1 counted the fringe twice and is no longer run. The tank stays centred on the sign-off view, and the merged view has not been run at the crossings, where the sign-off view reaches 8.14 GHz (ss, 1.08 V, -40 C, bcs and ff, 1.08 V, 85 C), so the merged view may pass 8.5 GHz there.
 
@@ -184,7 +184,7 @@ The core's own configuration runs its start-up row on the extraction with wire r
 | tank loss at resonance (mS) | 1.39 | 1.14 | 1.37 | 1.13 |
 | startup margin | 2.68 | 3.14 | 2.76 | 3.23 |
 
-The "c" figures are those of the sign-off run and of the crossings above, on the same design but for the driver's last finger. With wire resistance the tank loss rises by about a fifth, the pulse is 1.2 to 1.5 dB smaller at ss_cold and the line PSD estimate 1.7 to 2.1 dB lower. At ss_cold the amplitude falls below the specification's 40 mVpp on this view. The 4 ohm dampers leave the wire and via resistance a larger share of the loss than the 6 ohm dampers did (1.0 to 1.5 dB between the views on the previous design). The gap is in the open items.
+The "c" figures come from the sign-off run and the crossing runs of the same design as the "rc" run, before the driver's last finger. With wire resistance the tank loss rises by about a fifth, the pulse is 1.2 to 1.5 dB smaller at ss_cold and the line PSD estimate 1.7 to 2.1 dB lower. At ss_cold the amplitude falls below the specification's 40 mVpp on this view. The 4 ohm dampers leave the wire and via resistance a larger share of the loss than the 6 ohm dampers did (1.0 to 1.5 dB between the views on the previous design). The gap is in the open items.
 
 ## Sensitivity
 
@@ -221,7 +221,7 @@ The enable of eb is now shorter at ss_cold than at tt, against 0.06 ns longer be
 
 ## Pulse width, driver load and start-up
 
-The pulse width is set by the shaper and the damping. The enable (eb low) lasts 0.27 to 0.35 ns over the sign-off corners, the end of e and the R C rise of eb return the current to tp over one to two periods, and the tank then decays through the coil's 5.4 ohm, the dampers' 4 ohm and the driver's load, with the model's fitted decay of 0.22 to 0.27 ns. The 10% width runs from 0.886 ns at ff_hot to 1.034 ns at ss_cold, where the decay is slowest.
+The pulse width is set by the shaper and the damping. The enable (eb low) lasts 0.27 to 0.35 ns over the sign-off corners, the end of e and the R C rise of eb return the current to tp over one to two periods, and the tank then decays through the coil's 5.4 ohm, the dampers' 4 ohm and the driver's load, with the model's fitted decay of 0.22 to 0.27 ns. The 10% width runs from 0.891 ns at ff_hot to 1.042 ns at ss_cold, where the decay is slowest.
 
 The driver gives the antenna a defined load. Each output sees 400 ohm of rppd to vdd beside half of the antenna, about 44 ohm, and the tap isolates the tank from the port. In the first design the 105 fF pads moved fc at tt by less than 0.01 GHz.
 
@@ -244,10 +244,10 @@ The tail is sized for start-up margin at every corner. The pair's negative condu
 | Core drawn, wire estimates replaced by its extraction, tank capacitor 42 to 31 fF and taps 73 to 60 fF | the extracted tank resonated 8% low | fc 8.09 to 8.31 GHz on the schematic, 7.61 GHz startup resonance on the extracted core before the trim | fc 7.97 to 8.05 GHz, energy spread 1.06 dB | `make test` |
 | PSD and band judged on the model's PRBS15 stream instead of the mean transistor pulse, circuit unchanged | the line PSD estimate takes one mean pulse and no pattern | line PSD estimate -40.80 dBm/MHz and band 6.98 to 9.43 GHz at ff_hot | model -40.67 dBm/MHz and 6.822 to 9.272 GHz at ff_hot | tx in `make test`, model bench at ff_hot |
 | Held core driven with the shaper's edges at its own corner, the model's enable read from the transistor pulse, circuit unchanged | the model read the PSD low at ss_cold | model -41.44 dBm/MHz against a line estimate of -40.47 at ss_cold, integral error 1.308 dB, and -40.05 dBm/MHz at the fast cold condition | -40.54 dBm/MHz at ss_cold, 0.068 dB below the line estimate, integral error 0.420 dB, and -40.74 dBm/MHz, 0.301 dB below, at the fast cold condition | model bench at ss_cold and at ff_hot, -40 C |
-| A bias block that takes a current from the bias input growing with vdd less a gate voltage, and the core's bias diode halved | the tail mirrors' drains follow the supply, so the tails and the port amplitude followed supply and process | idle pair tail 1.03 to 1.39 mA from ss_cold to the fast cold condition, 48.1 to 69.3 mVpp over the same | 1.14 to 1.31 mA over tt, ss_cold, ff_hot and the fast cold condition, 45.0 to 52.8 mVpp | transient operating point of the core schematic, tx in `signoff run` |
-| Window of e ends one inverter after d, faster NOR pull-down and e fall, R C rise of eb, wider starved stage with a lower sense resistor | the slow pulse held its top while eb rose slowly and e stayed high | at ss_cold t_en 0.53 to 0.54 ns, width 1.144 to 1.156 ns, line PSD estimate -40.47 dBm/MHz | t_en 0.27 to 0.28 ns, width 1.016 to 1.034 ns, -43.68 dBm/MHz | shaper and tx in `signoff run` |
+| A bias block that takes a current from the bias input growing with vdd less a gate voltage, and the core's bias diode halved | the tail mirrors' drains follow the supply, so the tails and the port amplitude followed supply and process | idle pair tail 1.03 to 1.39 mA from ss_cold to the fast cold condition, 48.1 to 69.3 mVpp over the same | 1.14 to 1.31 mA over tt, ss_cold, ff_hot and the fast cold condition, 43.7 to 51.3 mVpp | transient operating point of the core schematic, tx in `signoff run` |
+| Window of e ends one inverter after d, faster NOR pull-down and e fall, R C rise of eb, wider starved stage with a lower sense resistor | the slow pulse held its top while eb rose slowly and e stayed high | at ss_cold t_en 0.53 to 0.54 ns, width 1.144 to 1.156 ns, line PSD estimate -40.47 dBm/MHz | t_en 0.27 to 0.28 ns, width 1.025 to 1.042 ns, -43.84 dBm/MHz | shaper and tx in `signoff run` |
 | Dampers 6 to 4 ohm, pair tail 290 to 248 um, driver tail 96 to 70 um, taps 60 to 106 fF, tank capacitor 31 to 28 fF | the first two changes drew 3.08 mW, and lower tank loss gives the same swing from less tail current | 3.08 mW at tt (2.90 mW before the change), fc 7.89 to 7.92 GHz at tt | 2.78 mW, fc 8.00 to 8.01 GHz at tt | power and tx |
-| The three changes above together | the peak PSD missed at the slow and fast corners | model peak PSD -40.74 dBm/MHz at ff_hot and at the fast cold condition, least amplitude 48.1 mVpp, energy spread 1.06 dB | -43.62 at ff_hot and -42.13 at the fast cold condition, 45.0 mVpp, 0.80 dB | model and tx in `signoff run` |
+| The three changes above together | the peak PSD missed at the slow and fast corners | model peak PSD -40.74 dBm/MHz at ff_hot and at the fast cold condition, least amplitude 48.1 mVpp, energy spread 1.06 dB | -43.71 at ff_hot and -42.24 at the fast cold condition, 43.7 mVpp, 0.82 dB | model and tx in `signoff run` |
 | Bias and ptat decoupling capacitors 14 to 13 um | the shorter mirror grids brought their Metal5 plates within 0.56 um | own wide-metal spacing check 1 | 0 | rule rows in `signoff run` |
 
 The design notes give the cause and the fix of each change, with the runs that showed them.

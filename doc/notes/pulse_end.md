@@ -49,6 +49,6 @@ These were tried on the way and not kept: a driver gate bias from a two-diode st
 
 ## Result
 
-The last step took 5% off the pair tail and added one driver tail finger. `signoff run signoff/scupl.toml` on this design ends SIGNOFF PASS. It reads a least amplitude of 45.0 mVpp at ss_cold (42.8 at the slow corner taken to 85 C), a model peak PSD of -42.13 dBm/MHz and a line PSD estimate of -42.43 at the fast cold condition, -41.99 at worst over its ten mismatch samples, an energy spread of 0.80 dB and 2.78 mW at tt. The crossings and passives corners (SCUPL datasheet, Crossings) hold every row, with 42.2 mVpp least at the slow corner with bcs passives.
+The last steps took 5% off the pair tail and added one driver tail finger. `signoff run signoff/scupl.toml` in .ci/run on a clean clone ends SIGNOFF PASS. It reads a least amplitude of 43.7 mVpp at ss_cold (41.9 at the slow corner taken to 85 C), a model peak PSD of -42.24 dBm/MHz and a line PSD estimate of -42.55 at the fast cold condition, -41.84 at worst over its ten mismatch samples, an energy spread of 0.82 dB and 2.78 mW at tt. The crossings and passives corners (SCUPL datasheet, Crossings) hold every row, with 42.2 mVpp least at the slow corner with bcs passives, run before the driver tail's fingers were split 17 and 18.
 
 Two weak points remain and are in the open items. On the extraction with wire resistance the tank loss at ss_cold rises from 1.14 to 1.39 mS and the amplitude there falls to 37.6 to 40.5 mVpp, because the wire and via resistance is now a larger share of a smaller loss. Under mismatch the slow corner taken to 85 C reads 40.6 mVpp at the least, outside CI.
