@@ -24,8 +24,9 @@ VIAS = {"M1": "V1", "M2": "V2", "M3": "V3", "M4": "V4", "M5": "TV1"}
 VIA_RULES = {"V1": (0.19, 0.29, 0.05), "V2": (0.19, 0.29, 0.05), "V3": (0.19, 0.29, 0.05),
              "V4": (0.19, 0.29, 0.05), "TV1": (0.42, 0.42, 0.42), "Cont": (0.16, 0.18, 0.07)}
 
-# Via1 to Via4 are 9 ohm each, TopVia1 2.2 ohm, in the kit's typical ITF
+# typical via and sheet resistances of the kit's Magic extraction deck (ohm, ohm a square)
 VIA_OHM = {"V1": 9.0, "V2": 9.0, "V3": 9.0, "V4": 9.0, "TV1": 2.2}
+SHEET_OHM = {"M1": 0.110, "M2": 0.088, "M3": 0.088, "M4": 0.088, "M5": 0.088, "TM1": 0.018}
 
 GRID = 0.005
 SPACE = 0.4         # between tracks of one side

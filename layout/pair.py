@@ -131,11 +131,12 @@ def mirror_pattern(devices, rows=MIRROR_ROWS, row_pitch=9.0):
 def rows(plan):
     # The tank tracks stay narrow (0.6 um) because they carry only the pair's
     # current. The idle current reaches the idle switch through its own 1.5 um track.
-    riser, riser_low, column_x = plan.riser, plan.riser_low, plan.column_x
+    reach = plan.stack_inner + 2.0
+    column_x = plan.column_x
     found = {"pair": Row("pair", *pair_pattern("pair_p", "pair_n"), 2.0, TRANSISTORS["pair_p"][1], "source",
                          drain_side={"tp": "top", "tn": "bottom"}, gate_side={"tp": "top", "tn": "bottom"},
                          widths={"tp": 0.6, "tn": 0.6},
-                         reach={"tp": (-riser - riser_low / 2, None), "tn": (None, riser + riser_low / 2)},
+                         reach={"tp": (-reach, None), "tn": (None, reach)},
                          strap=0.4, drain_reach=0.5, bus=False)}
 
     # mirror grids, the ptat grid below the bias grid

@@ -4,12 +4,13 @@ from layout.sizes import CAPACITORS, TRANSISTORS
 
 
 def rows(plan):
-    riser, riser_low, column_x = plan.riser, plan.riser_low, plan.column_x
+    reach = plan.stack_inner + 2.0
+    column_x = plan.column_x
     switch = Row("switch", *side_pattern("idle", "run", "dummy"), 2.0, TRANSISTORS["run"][1], "tail",
                  drain_side={"tp": "top", "source": "top", "tn": "top"},
                  gate_side={"eb": "bottom", "e": "bottom", "vss": "bottom"},
                  widths={"source": 1.2, "tp": 1.5, "tn": 1.5},
-                 reach={"tp": (-riser - riser_low / 2, None), "tn": (None, riser + riser_low / 2),
+                 reach={"tp": (-reach, None), "tn": (None, reach),
                         "source": (-column_x["source"] - 0.6, None),
                         "eb": (-plan.port_x, None), "e": (-plan.port_x, None), "vss": (None, plan.ladder[1])},
                  order=["source", "tp", "tn", "eb", "e", "vss"], strap=0.5, drain_reach=0.5)

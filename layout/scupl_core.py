@@ -22,9 +22,8 @@ def floorplan():
     switch_half = (0.3 + switch_fingers * (TRANSISTORS["run"][1] + 0.38)) / 2
     plan.mirror_length = TRANSISTORS["diode"][1]
 
-    # tank risers and their widths
-    plan.riser = snap(plan.pair_half + 0.6 + dummy_size(TRANSISTORS["pair_p"][1]) + 2.0)
-    plan.riser_low, plan.riser_high = 2.0, 1.2
+    # inner edges of the tank node stacks, 1 um beyond the pair's end dummies
+    plan.stack_inner = snap(plan.pair_half + 0.6 + dummy_size(TRANSISTORS["pair_p"][1]) + 1.0)
     plan.bias_inner = 1.2
     plan.bias_outer = plan.bias_inner + 0.86 + RESISTORS["bias_p"][2]
     plan.half = snap(max(plan.bias_outer + 2.2, switch_half + 0.6 + dummy_size(0.13) + 6.0))

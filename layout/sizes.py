@@ -20,7 +20,7 @@ SIZES = {
     "ratio_copy": ("pmos", 4, 0.5, 2),
     "drive_p": ("nmos", 12, 0.13, 6),
     "drive_n": ("nmos", 12, 0.13, 6),
-    "tank": ("cmim", 4.25, 4.25),          # the trim of fc
+    "tank": ("cmim", 3.76, 3.76),          # the trim of fc
     "tap_p": ("cmim", 8.4, 8.4),
     "tap_n": ("cmim", 8.4, 8.4),
     "hold": ("cmim", 12, 12),

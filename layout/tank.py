@@ -1,83 +1,157 @@
-# Tank: risers, dampers with their pads, tank capacitor and the driver taps
-from layout.common import VIA_OHM, capacitor, resistor, snap
+# Tank: node stacks, dampers and their port pads, tank capacitor and the driver taps
+from layout.common import METALS, SHEET_OHM, VIA_OHM, VIAS, capacitor, resistor, snap
 from layout.sizes import CAPACITORS, RESISTORS
+
+STACK_WIDTH = 6.0       # node stack across the core
+PLANE_HEIGHT = 11.0     # tp plane to the tank capacitor
+STACK_HEIGHT = 6.0      # node stacks above the pair row
+PAD_WIDTH = 8.0         # lp and ln pads
+PAD_HEIGHT = 9.7
+TM1_SPACE = 1.7         # TopMetal1 between tp and tn, the kit's 1.64 um and a margin
+PLATE_GAP = 1.1         # tap bottom plates over the node stacks and the tank capacitor
+
+
+# series resistance of the tank wiring
+
+def via_array(via, count):
+    if count < 1:
+        raise ValueError(f"no {via} in the array")
+    return VIA_OHM[via] / count
+
+
+def strip(metal, length, width):
+    """A strip that carries the current along its length."""
+    if length < 0 or width <= 0:
+        raise ValueError(f"{metal} strip of {length} by {width} um")
+    return SHEET_OHM[metal] * length / width
+
+
+def fed_plate(metal, length, width):
+    """A plate that takes the current in at one edge and hands it on through a via
+    array spread evenly over it, a third of its squares along the flow."""
+    if length < 0 or width <= 0:
+        raise ValueError(f"{metal} plate of {length} by {width} um")
+    return SHEET_OHM[metal] * length / (3 * width)
+
+
+def side_total(parts, branches):
+    """Shared parts plus the worse of the branches to the plates."""
+    shared = sum(ohms for _, ohms in parts)
+    return shared + max(sum(ohms for _, ohms in branch) for branch in branches.values())
+
+
+def report(net, parts, branches):
+    text = ", ".join(f"{name} {ohms:.3f}" for name, ohms in parts)
+    for plate, branch in branches.items():
+        text += f"; to the {plate} " + ", ".join(f"{name} {ohms:.3f}" for name, ohms in branch)
+        text += f" ({sum(ohms for _, ohms in parts) + sum(ohms for _, ohms in branch):.3f})"
+    return f"tank wiring {net}: {text}; {side_total(parts, branches):.3f} ohm in series"
+
+
+def array(drawing, via, box):
+    return drawing.vias(via, *box)
 
 
 def draw(core):
     drawing, pcells, plan = core.drawing, core.pcells, core.plan
     pair, switch = core.rows["pair"], core.rows["switch"]
-    riser, riser_low, riser_high = plan.riser, plan.riser_low, plan.riser_high
+    inner_x = plan.stack_inner
+    outer_x = inner_x + STACK_WIDTH
 
-    # tank risers, from the switch drain tracks up past the pair row
-    tank_y = snap(pair.top + 1.6)
-    strip_low, strip_high = tank_y + 1.9, tank_y + 3.9       # TopMetal1 strips to the plates
+    # Each tank node is one stack of Metal1 to TopMetal1 between the pair's end and
+    # its damper. It takes the switch drain track, the pair track and the damper's
+    # inner head on its lower metals and the plates on Metal5 and TopMetal1.
     damper_width = RESISTORS["damper_p"][1]
-    damper_length = RESISTORS["damper_p"][2]
     damper_y = snap(pair.y0 + pair.width / 2 - damper_width / 2)
-    for sign, net in ((-1, "tp"), (1, "tn")):
-        x = sign * riser
-        track = switch.tracks[net][0]
-        # wide from the damper down to the switch, where the idle current flows
-        drawing.rect("M4", x - riser_low / 2, track[1], x + riser_low / 2, damper_y + damper_width + 1.0)
-        drawing.vias("V3", x - riser_low / 2, track[1], x + riser_low / 2, track[3])
-        drawing.rect("M4", x - riser_high / 2, damper_y, x + riser_high / 2, strip_high)
-        top_vias = drawing.stack("M4", "TM1", x - riser_high / 2 - 0.7, strip_low, x + riser_high / 2 + 0.7, strip_high)
+    stack_low = switch.tracks["tp"][0][1]
+    assert abs(stack_low - switch.tracks["tn"][0][1]) < 1e-6
+    via_low = snap(switch.tracks["tp"][0][3] + 0.3)
+    plane_low = snap(pair.top + 0.6)
 
-    # Dampers sit level with the pair row with their inner heads close to the
-    # risers, so the pads on the tank nodes stay small. The outer pads on lp and
-    # ln are wider for more vias.
-    pad = 3.0
-    inner_gap = 0.8
-    dampers = {
-        "p": resistor(drawing, pcells, "damper_p", -riser - riser_low / 2 - inner_gap - damper_length, damper_y, True),
-        "n": resistor(drawing, pcells, "damper_n", riser + riser_low / 2 + inner_gap, damper_y, True),
-    }
-    heads = []
-    core.pads = {}
-    for sign, key in ((-1, "p"), (1, "n")):
-        low_head, high_head = dampers[key]
-        outer, inner = (low_head, high_head) if sign < 0 else (high_head, low_head)
-        y_low, y_high = inner[1] - 0.3, inner[3] + 0.3
-        x = sign * riser
-        if sign < 0:
-            inner_pad = (inner[0], y_low, x + riser_low / 2, y_high)
-            outer_pad = (outer[0] - pad, y_low, outer[2], y_high)
-        else:
-            inner_pad = (x - riser_low / 2, y_low, inner[2], y_high)
-            outer_pad = (outer[0], y_low, outer[2] + pad, y_high)
-        # The inner pad covers the pair's track where it meets the riser, so its vias join both.
-        pair_track = pair.tracks["tp" if sign < 0 else "tn"][0]
-        assert y_low < pair_track[1] and pair_track[3] < y_high, "damper pad misses the pair track"
-        inner_counts = drawing.stack("M1", "M3", *inner_pad)
-        inner_counts.append(drawing.vias("V3", x - riser_low / 2, y_low, x + riser_low / 2, y_high))
-        heads.append(dict(zip(("V1", "V2", "V3"), inner_counts)))
-        heads.append(dict(zip(("V1", "V2"), drawing.stack("M1", "M3", *outer_pad))))
-        core.pads[key] = outer_pad
-    # Via1 and Via2 of both pads are in series with each damper, Via3 only with the risers.
-    series = max(sum(VIA_OHM[via] / heads[index][via] for via in ("V1", "V2"))
-                 + sum(VIA_OHM[via] / heads[index + 1][via] for via in ("V1", "V2")) for index in (0, 2))
-    print("damper pads: inner " + ", ".join(f"{via} {count}" for via, count in heads[0].items())
-          + "; outer " + ", ".join(f"{via} {count}" for via, count in heads[1].items())
-          + f"; {series:.3f} ohm of vias in series with each damper")
-
-    print("riser tops: " + ", ".join(f"{via} {count}" for via, count in zip(("V4", "TV1"), top_vias))
-          + f"; {sum(VIA_OHM[via] / count for via, count in zip(('V4', 'TV1'), top_vias)):.3f} ohm to the plates")
-
-    # tank capacitor between the taps, top plate to tp and bottom plate to tn
+    # tank capacitor against the tn stack, bottom plate to tn, top plate to tp
     tank_size = CAPACITORS["tank"][0]
+    tank_plate, tank_bottom = capacitor(drawing, pcells, "tank", inner_x - 0.6 - tank_size, plane_low + 0.6)
+    stack_top = snap(max(tank_bottom[3], plane_low + STACK_HEIGHT))
+    drawing.rect("M5", tank_bottom[2] - 0.3, tank_bottom[1], inner_x + 0.3, tank_bottom[3])
+
+    # taps over the node stacks, their top plates on the stacks' TopMetal1
     tap_size = CAPACITORS["tap_p"][0]
-    tank_plate, tank_bottom = capacitor(drawing, pcells, "tank", -tank_size / 2, tank_y + 0.6)
-    # taps 1.2 um clear of the tn strip to the tank's bottom plate
-    tap_y = snap(tank_bottom[1] + 1.0 + 1.2 + 0.6)
-    tap_x = snap(riser - riser_high / 2 - 0.7 - 0.6 - 0.4 - tap_size)
+    tap_x = snap((inner_x + outer_x) / 2 - tap_size / 2)
+    tap_y = snap(stack_top + PLATE_GAP + 0.6)
     core.tap_p = capacitor(drawing, pcells, "tap_p", -tap_x - tap_size, tap_y)
     core.tap_n = capacitor(drawing, pcells, "tap_n", tap_x, tap_y)
-    assert core.tap_n[1][0] > tank_bottom[2] + 1.0, "tap and tank capacitor overlap"
-    # tp reaches both top plates on one strip of TopMetal1
-    drawing.rect("TM1", -riser - riser_high / 2 - 0.7, strip_low, tank_plate[2], strip_high)
-    # tn reaches the tap's top plate on TopMetal1 and the tank's bottom plate on Metal5
-    drawing.rect("TM1", core.tap_n[0][0], strip_low, riser + riser_high / 2 + 0.7, strip_high)
-    drawing.rect("M5", tank_bottom[2] - 0.5, tank_bottom[1], riser + riser_high / 2, tank_bottom[1] + 1.0)
-    drawing.rect("M5", riser - riser_high / 2, tank_bottom[1], riser + riser_high / 2, strip_high)
-    drawing.vias("V4", riser - riser_high / 2, tank_bottom[1], riser + riser_high / 2, tank_bottom[1] + 1.0)
-    core.tank_band_top = max(core.tap_p[1][3], tank_bottom[3])
+    core.tank_band_top = max(core.tap_p[1][3], core.tap_n[1][3])
+
+    # dampers level with the pair row, inner heads on the stacks
+    dampers = {
+        "p": resistor(drawing, pcells, "damper_p", -outer_x - 1.07, damper_y, True),
+        "n": resistor(drawing, pcells, "damper_n", outer_x + 0.07, damper_y, True),
+    }
+    pad_low = snap(switch.tracks["tp"][0][3] + 0.6)
+    core.pads = {}
+    reports = {}
+    for sign, key, net in ((-1, "p", "tp"), (1, "n", "tn")):
+        low_head, high_head = dampers[key]
+        outer, inner = (low_head, high_head) if sign < 0 else (high_head, low_head)
+        assert min(abs(inner[0]), abs(inner[2])) >= inner_x and max(abs(inner[0]), abs(inner[2])) <= outer_x + 1e-6, \
+            "damper head off its stack"
+
+        def box(x0, y0, x1, y1):
+            return (min(sign * x0, sign * x1), y0, max(sign * x0, sign * x1), y1)
+
+        # port pad, Metal1 to Metal3 over the outer head
+        head_x = abs(outer[2] if sign < 0 else outer[0])
+        pad = box(head_x, pad_low, head_x + PAD_WIDTH, pad_low + PAD_HEIGHT)
+        pad_vias = drawing.stack("M1", "M3", *pad)
+        core.pads[key] = pad
+
+        # node stack, Metal1 to Metal3 as far as the damper, Metal4 up to the tank band
+        # Metal1 and Metal2 start above the switch track, whose stubs carry Via2 of their own.
+        lower = box(inner_x, via_low, outer_x, stack_top)
+        upper = box(inner_x, stack_low, outer_x, stack_top)
+        lower_vias = drawing.stack("M1", "M2", *lower)
+        lower_vias.append(array(drawing, "V2", lower))
+        drawing.rect("M3", *upper)
+        lower_vias.append(array(drawing, "V3", upper))
+        drawing.rect("M4", *upper)
+        drawing.rect("M5", *upper)
+        v4 = array(drawing, "V4", upper)
+        # TopMetal1 of the tn stack keeps its space to the tank capacitor's top plate.
+        top_inner = inner_x if sign < 0 else max(inner_x, snap(tank_plate[2] + TM1_SPACE))
+        top = box(top_inner, stack_low, outer_x, stack_top)
+        drawing.rect("TM1", *top)
+        tv1 = array(drawing, "TV1", top)
+
+        parts = [("pad V1", via_array("V1", pad_vias[0])), ("pad V2", via_array("V2", pad_vias[1])),
+                 ("pad Metal1", fed_plate("M1", PAD_WIDTH, PAD_HEIGHT)),
+                 ("stack Metal1", fed_plate("M1", STACK_WIDTH, stack_top - via_low)),
+                 ("V1", via_array("V1", lower_vias[0])), ("V2", via_array("V2", lower_vias[1])),
+                 ("V3", via_array("V3", lower_vias[2])), ("V4", via_array("V4", v4))]
+        tap_plate = (core.tap_p if sign < 0 else core.tap_n)[0]
+        # TopMetal1 up the stack to its tap's top plate
+        drawing.rect("TM1", *box(top_inner, stack_top - 0.5, outer_x, tap_plate[3]))
+        width = outer_x - top_inner
+        to_tap = [("TopVia1", via_array("TV1", tv1)), ("stack TopMetal1", fed_plate("TM1", stack_top - stack_low, width)),
+                  ("TopMetal1", strip("TM1", tap_plate[1] - stack_top, width))]
+        if sign < 0:
+            # tp plane from the stack across the pair's end to the tank capacitor's top plate
+            plane_top = plane_low + PLANE_HEIGHT
+            plane_right = snap(core.tap_n[0][0] - TM1_SPACE)
+            assert plane_right > tank_plate[0] + 1.0, "tank capacitor out of the tp plane's reach"
+            drawing.rect("TM1", -inner_x - 0.5, plane_low, plane_right, plane_top)
+            branches = {
+                "tap": to_tap,
+                "tank capacitor": [("TopVia1", via_array("TV1", tv1)),
+                                   ("stack TopMetal1", fed_plate("TM1", STACK_WIDTH, stack_top - stack_low)),
+                                   ("TopMetal1", strip("TM1", tank_plate[0] + inner_x, plane_top - plane_low))],
+            }
+        else:
+            # The tank capacitor's bottom plate joins the stack's Metal5.
+            branches = {
+                "tap": to_tap,
+                "tank capacitor": [("stack Metal5", fed_plate("M5", STACK_WIDTH, stack_top - stack_low)),
+                                   ("Metal5", strip("M5", inner_x - tank_bottom[2], tank_bottom[3] - tank_bottom[1]))],
+            }
+        reports[net] = (parts, branches)
+        print(report(net, parts, branches))
+    core.tank_wiring = {net: side_total(*value) for net, value in reports.items()}

@@ -12,7 +12,7 @@ Each drawn block has a file of its own under layout/, and the top script stacks 
 | bias.py | sense resistor, temperature reference with its rppd and the pmos copy |
 | pair.py | the pair row, the tail mirror grids with their columns and decoupling capacitors |
 | quench.py | idle, run and dummy switches and the hold capacitor |
-| tank.py | risers, dampers and their pads, the tank capacitor and the taps |
+| tank.py | node stacks, dampers and their port pads, the tank capacitor, the taps and the tank wiring's series resistance |
 | driver.py | gate bias resistors, the driver row, its loads and the vdd bus | The shaper and the coil are not drawn. `signoff/scupl_core.toml` judges the drawn core alone, with DRC, LVS, extraction, the start-up row on the extracted netlist and a planted layout fault.
 
 ![Core layout](../plots/scupl_core_layout.png)
@@ -21,32 +21,35 @@ The picture is made from the built GDS by `scripts/plot_layout.py` (`make layout
 
 ## Floorplan
 
-From the bottom edge up, the core holds these bands. The tank band and the driver are mirror-symmetric about the vertical centre line, with tp on the left and tn on the right, apart from the tank capacitor's two plates. The pair and switch rows map onto themselves under a half turn with tp and tn exchanged.
+From the bottom edge up, the core holds these bands. The tank band and the driver are mirror-symmetric about the vertical centre line, with tp on the left and tn on the right, apart from the tank capacitor, which sits against the tn stack, and the TopMetal1 plane that takes tp to it. The pair and switch rows map onto themselves under a half turn with tp and tn exchanged.
 
 | Band | Contents |
 |---|---|
 | bias branch | the 71 um rsil sense resistor along the bottom edge, then the rppd, the ratio row and the pmos copy in its NWell |
 | mirrors | the ptat grid and above it the bias grid, two rows each, with the ptat, hold and bias capacitors over them |
 | switches | idle switch on the left, run switch in the middle, dummy switch on the right, gates e, eb and vss below |
-| pair | cross-coupled pair, tp track above it, tn track below it, dampers level with it at both sides |
-| tank | tap_p, tank capacitor and tap_n in a line, over the pair |
+| pair | cross-coupled pair, tp track above it, tn track below it, a node stack at each end, then the dampers and the lp and ln pads |
+| tank | the tp plane over the pair, the tank capacitor against the tn stack, tap_p and tap_n over the stacks |
 | driver | the two gate bias resistors laid flat, the driver row, its loads and the vdd bus along the top edge |
 
 The driver source runs down the left edge on Metal4 to the mirror grids, and vdd runs down the right edge on Metal5 to the pmos copy. Both pass inside the outer heads of the gate bias resistors, which set the core's width.
 
 ## Tank nodes
 
-We kept tp and tn short, narrow and away from other nets, because every femtofarad on them moves fc. Each node is one net of these pieces:
+Each tank node is a stack of Metal1 to TopMetal1 6 um wide between the pair's end dummies and its damper, with every via layer filled. The stack takes the coil current from the damper's inner head on Metal1, the idle switch's drains through the switch track on Metal3, the pair's drains through the pair track on Metal3 and the capacitor plates on Metal5 and TopMetal1. We drew it this way to hold the series resistance of the tank wiring under 0.3 ohm a side (see Tank wiring resistance), which costs capacitance, so the stacks stay as narrow as that allows.
 
 | Piece | Drawn as |
 |---|---|
-| pair drains and gates | Metal2 stubs to a 0.6 um Metal3 track on its own side of the pair row |
-| idle or dummy switch drains | Metal2 stubs to a 1.5 um Metal3 track above the switch row |
-| riser | Metal4, 2 um wide from the switch track up to the damper, where the idle current flows, then 1.2 um wide up to the capacitors |
-| damper pad | Metal1 to Metal3 over the inner head, reaching the riser and the pair track |
-| capacitor plates | a 2 um TopMetal1 strip from the tp riser over tap_p's top plate to the tank capacitor's top plate, and on the tn side a TopMetal1 strip to tap_n's top plate and a Metal5 strip to the tank capacitor's bottom plate |
+| pair drains and gates | Metal2 stubs to a 0.6 um Metal3 track on its own side of the pair row, which runs 2 um into its stack |
+| idle or dummy switch drains | Metal2 stubs to a 1.5 um Metal3 track above the switch row, which the stack's Metal3 to TopMetal1 covers |
+| node stack | Metal1 and Metal2 from 0.3 um above the switch track, Metal3 to TopMetal1 from the switch track, up to 6 um above the pair row |
+| lp and ln pads | Metal1 to Metal3, 8 um by 9.7 um, over the damper's outer head, the port label on Metal3 |
+| tap plates | tap_p and tap_n over their stacks, top plates joined to the stacks' TopMetal1 |
+| tank capacitor | bottom plate joined to the tn stack's Metal5, top plate reached from the tp stack by a TopMetal1 plane 11 um tall over the pair |
 
-No vss stripe runs beside the pair row. Its end dummies tie to small stripes of their own, and the stripe below the switch row keeps the pair within reach of a tie. The pair's gates have no Metal1 bus along the row. Each group of two to four gates has its own contact patch and Metal2 stub up to the track, at a strip that has no stub on that side. The pair source reaches the run switch on four Metal4 columns that cross the tn track, which is why tn couples a little more to the source than tp does. Trial extractions of variants of this layout, made while drawing it and not kept, showed the row-long Metal1 gate bus costing about 2.7 fF on each tank node (1.2 fF of it between tp and tn) and the first, larger damper pads about 2.6 fF each.
+The tn stack's TopMetal1 keeps 1.7 um from the tank capacitor's top plate, and the tp plane 1.7 um from tap_n's top plate, for the kit's 1.64 um TopMetal1 space.
+
+No vss stripe runs beside the pair row. Its end dummies tie to small stripes of their own, and the stripe below the switch row keeps the pair within reach of a tie. The pair's gates have no Metal1 bus along the row. Each group of two to four gates has its own contact patch and Metal2 stub up to the track, at a strip that has no stub on that side. The pair source reaches the run switch on four Metal4 columns that cross the tn track, which is why tn couples a little more to the source than tp does. Trial extractions of variants of an earlier form of this layout, made while drawing it and not kept, showed the row-long Metal1 gate bus costing about 2.7 fF on each tank node (1.2 fF of it between tp and tn).
 
 Most of what stays on tp and tn belongs to the devices. Each drain strip of the kit's PCell faces two source strips along its whole 2 um, 0.42 fF a strip in a Magic extraction of one unit of two fingers made while drawing (not kept), so the pair's 12.5 drain strips on each node give about 5 fF to the source and the idle switch's 15 strips about 6.3 fF to the tail.
 
@@ -84,19 +87,40 @@ A ptap1 stripe crosses the whole core below and above every mirror row, below th
 
 Internal nets carry no labels. The extracted netlist takes the schematic's names from the LVS match.
 
-## Damper and via resistance
+## Tank wiring resistance
 
-Each damper is an rsil PCell 4 um wide and 2.16 um long, turned so that its current flows across the core. The figures below use the kit's rsil model (7.0 ohm a square, 4.5 ohm um at each end) and the via resistances of the kit's typical ITF (9 ohm for each Via1 to Via4, 2.2 ohm for a TopVia1). `make layout` prints the via counts.
+Each side of the tank carries at most 0.3 ohm of wiring and vias in series, from the lp or ln pad through the damper into the node stack and on to the tap's and the tank capacitor's plates. `make layout` computes it on the drawn geometry and prints each side's parts and total, and `tests/test_tank_wiring.py` runs the script and holds both totals to 0.3 ohm. The sheet and via resistances are the typical values of the kit's Magic extraction deck:
 
-| Part | Resistance |
+| Layer | Resistance |
 |---|---|
-| rsil body, 0.54 squares | 3.77 ohm |
-| end terms of the kit's model, which cover the contact bars, two of 1.125 ohm | 2.25 ohm |
-| inner pad, 54 Via1 and 54 Via2 | 0.33 ohm |
-| outer pad, 63 Via1 and 63 Via2 | 0.29 ohm |
-| riser top to the capacitor plates, 20 Via4 and 2 TopVia1, in series with the tap and tank capacitors only | 1.55 ohm |
+| Metal1 | 0.110 ohm a square |
+| Metal2 to Metal5 | 0.088 ohm a square |
+| TopMetal1 | 0.018 ohm a square |
+| Via1 to Via4 | 9 ohm each |
+| TopVia1 | 2.2 ohm each |
 
-The first two rows are the schematic's 6 ohm. The two pads add about 0.62 ohm in series with each damper, counting every via of a pad as parallel, which is optimistic where current must spread through the pad's metal. The extracted netlist of the sign-off holds no resistance, so it sees none of these.
+A via array counts as all its vias in parallel. A plate that takes the current in at one edge and hands it on through a via array spread over it counts a third of its squares along the flow, and a strip counts all its squares. Both are optimistic where the current crowds at the edge of an array. The damper itself, with the contact ends of the kit's rsil model, is the schematic's 4 ohm and is not counted.
+
+| Part, from `make layout` | tp (ohm) | tn (ohm) |
+|---|---|---|
+| pad Via1 and Via2 | 0.052 | 0.052 |
+| pad Metal1 | 0.030 | 0.030 |
+| stack Metal1 | 0.018 | 0.018 |
+| stack Via1 to Via4 | 0.108 | 0.108 |
+| to the tap, TopVia1 and TopMetal1 | 0.043 | 0.054 |
+| to the tank capacitor | 0.071 (TopVia1, stack TopMetal1 and the tp plane) | 0.012 (the stack's Metal5) |
+| side total, the worse branch | 0.278 | 0.261 |
+
+The layout before this one carried 0.62 ohm of Via1 and Via2 in its damper pads and 1.55 ohm of Via4 and TopVia1 at its riser tops, with 2 um TopMetal1 and 1 um Metal5 strips to the plates on top of that. The lower resistance costs capacitance on the tank nodes and on lp and ln, which the tank capacitor gave back (Trim of the tank).
+
+| Net | before (fF) | after (fF) |
+|---|---|---|
+| tp | 32.1 | 43.3 |
+| tn | 33.4 | 39.7 |
+| lp, ln | 2.7 | 8.2 |
+| driver gates | 5.9, 6.1 | 6.9, 6.8 |
+
+These are the sums of the extracted wiring capacitors on each net from `signoff extract signoff/scupl.toml scupl_core`, on the layout before the change and on this one with the tank capacitor at 3.76 um. The tp plane accounts for most of the difference between tp and tn. The extraction that the rows of signoff/scupl.toml use holds no resistance.
 
 ## Results
 
@@ -131,12 +155,20 @@ The tank capacitor's size is the entry tank of the table SIZES in layout/sizes.p
 
     1 / f^2 = 0.012624 + 1.662e-4 * s^2      (f in GHz, s the side in um)
 
-within 0.1%. The side was then chosen on the tx bench of the extracted core: 4.1 um gave fc 8.10 to 8.21 GHz over the sign-off corners, and 4.5 um, with the taps cut from 7 to 6.3 um, 7.97 to 8.05 GHz. The extracted core is trimmed at 4.5 um, which leaves the passives-against-transistors crossings at 7.79 and 8.22 GHz.
+within 0.1%. Those runs belong to an earlier form of the tank. The side is chosen on the tx bench of the extracted core at tt. The node stacks and the tp plane of the present layout, with the tank capacitor still at 4.25 um, took fc from 8.000 to 8.013 GHz down to 7.833 to 7.855 GHz. The fit above, with its constant moved to that run, put the side at 3.76 um (22 fF), where fc reads 7.997 to 8.011 GHz.
+
+| Tank wiring at tt, extracted core | fc (GHz) | amplitude (mVpp) | width (ns) | line PSD estimate (dBm/MHz) |
+|---|---|---|---|---|
+| risers and strips, tank capacitor 4.25 um | 8.000 to 8.013 | 48.1 to 49.1 | 0.907 to 0.928 | -43.30 |
+| node stacks, tank capacitor 4.25 um | 7.833 to 7.855 | 47.1 to 48.0 | 0.936 to 0.951 | -43.47 |
+| node stacks, tank capacitor 3.76 um | 7.997 to 8.011 | 50.2 to 51.1 | 0.904 to 0.926 | -43.19 |
+
+The smaller tank capacitor raises the amplitude by about 0.35 dB, since the start of each pulse goes as the tail current times the root of L over C.
 
 ## Changing sizes
 
-All sizes sit in the table SIZES in layout/sizes.py, and placement follows from it. Tracks and bar levels are assigned from the finger patterns, and the risers, capacitors, columns and ports move with the rows. A new transistor needs its nets in DRAIN and GATE, and a new mirror device its place in MIRRORS, after its diode. The run switch must keep an even finger count, because it sits between the idle and dummy switches. `tests/test_layout.py` checks the finger patterns for every size in the table.
+All sizes sit in the table SIZES in layout/sizes.py, and placement follows from it. Tracks and bar levels are assigned from the finger patterns, and the node stacks, capacitors, columns and ports move with the rows. A new transistor needs its nets in DRAIN and GATE, and a new mirror device its place in MIRRORS, after its diode. The run switch must keep an even finger count, because it sits between the idle and dummy switches. `tests/test_layout.py` checks the finger patterns for every size in the table.
 
 ## Not run
 
-Only capacitance is extracted. No run with parasitics "rc" has been made on this layout, so the wiring resistance of the tank, the pad vias and the gate contacts is in no sign-off figure. A scratch run of the extracted core with each damper 0.36 um longer, which adds the pads' 0.62 ohm, gave 62.0 to 63.1 mVpp at ff_hot (63.6 to 64.7 without) and 46.8 to 47.0 mVpp at ss_cold (48.1 to 48.4), and improved the line PSD estimate by 0.3 to 0.4 dB. Magic's extraction was the only one run.
+The rows of signoff/scupl.toml run on the capacitance-only extraction, and only the start-up row of signoff/scupl_core.toml runs with wire resistance. The tx bench has not been run on the extraction with wire resistance since the node stacks were drawn, so the gain from the lower tank wiring resistance is not measured yet. Magic's extraction was the only one run.
