@@ -36,7 +36,6 @@ Reb eb_source eb 100
 Ibias supply ibias 100u
 Rbias supply ibias 100k
 
-Xbias vdd 0 ibias scupl_bias
 Xcore vdd 0 e eb ibias lp ln outp outn scupl_core
 Xcoil vdd lp ln scupl_coil
 

@@ -1,7 +1,6 @@
 SCUPL core start-up margin, AC with the pair on and off
 
 .include $ROOT/design/scupl_coil.sp
-.include $ROOT/design/scupl_bias.sp
 
 Vsupply vdd 0 {vdd}
 
@@ -16,7 +15,6 @@ Ibias_on vdd ibias_on 100u
 Rbias_on vdd ibias_on 100k
 Xon vdd 0 e_on eb_on ibias_on lp_on ln_on outp_on outn_on scupl_core
 Xcoil_on vdd lp_on ln_on scupl_coil
-Xbias_on vdd 0 ibias_on scupl_bias
 Xfeed_lp_on lp_on 0 cparasitic c=10f
 Xfeed_ln_on ln_on 0 cparasitic c=10f
 Rantenna_on outp_on outn_on 100
@@ -32,7 +30,6 @@ Ibias_off vdd ibias_off 100u
 Rbias_off vdd ibias_off 100k
 Xoff vdd 0 e_off eb_off ibias_off lp_off ln_off outp_off outn_off scupl_core
 Xcoil_off vdd lp_off ln_off scupl_coil
-Xbias_off vdd 0 ibias_off scupl_bias
 Xfeed_lp_off lp_off 0 cparasitic c=10f
 Xfeed_ln_off ln_off 0 cparasitic c=10f
 Rantenna_off outp_off outn_off 100

@@ -1,9 +1,8 @@
 * SCUPL top level, shaper, core and coil
 
 * The top is not a signoff cell. Decks include it and the coil, and signoff
-* supplies scupl_bias, scupl_shaper and scupl_core.
+* supplies scupl_shaper and scupl_core.
 .subckt scupl vdd vss clk data ibias outp outn
-Xbias vdd vss ibias scupl_bias
 Xshaper vdd vss ibias clk data e eb scupl_shaper
 Xcore vdd vss e eb ibias lp ln outp outn scupl_core
 Xcoil vdd lp ln scupl_coil

@@ -9,6 +9,8 @@
 .subckt scupl_bias vdd vss ibias
 
 * 59 kohm, a third of the steal, which the copy multiplies by three
+* The core draws it as four 57 um segments in series, which LVS merges into
+* this one, since 228 um is longer than the core is wide.
 Xsteal_r vdd steal_diode vss rppd w=1u l=228u
 
 * mirror of three, drain on the bias input above the core's sense resistor
@@ -16,8 +18,4 @@ Xsteal_r vdd steal_diode vss rppd w=1u l=228u
 * 2u/0.5u pair would move the tails by about 3%.
 Xsteal_diode steal_diode steal_diode vss vss sg13_lv_nmos w=4u l=3u ng=2
 Xsteal_copy ibias steal_diode vss vss sg13_lv_nmos w=12u l=3u ng=6
-
-* wire estimates
-Xwire_steal steal_diode vss cparasitic c=2f
-Xwire_ibias ibias vss cparasitic c=4f
 .ends scupl_bias

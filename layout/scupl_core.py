@@ -11,7 +11,7 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 from layout import bias, driver, pair, quench, tank  # noqa: E402
 from layout.common import BUILD, ROOT, Columns, Drawing, dummy_name, dummy_size, generate_pcells, snap, tie_name, um  # noqa: E402
-from layout.sizes import CAPACITORS, RESISTORS, TRANSISTORS  # noqa: E402
+from layout.sizes import CAPACITORS, RESISTORS, SEGMENTS, TRANSISTORS  # noqa: E402
 
 
 def floorplan():
@@ -68,7 +68,7 @@ def main(path):
     for name, (w, l) in CAPACITORS.items():
         requests[name] = ["cmim", {"w": um(w), "l": um(l)}]
     for name, (kind, w, l) in RESISTORS.items():
-        requests[name] = [kind, {"w": um(w), "l": um(l)}]
+        requests[name] = [kind, {"w": um(w), "l": um(l / SEGMENTS.get(name, 1))}]
     pcells = generate_pcells(requests)
 
     library = gdstk.Library("scupl_core", unit=1e-6, precision=1e-9)

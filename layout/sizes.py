@@ -18,6 +18,8 @@ SIZES = {
     "ratio": ("nmos", 6, 0.5, 3),
     "ratio_load": ("pmos", 4, 0.5, 2),
     "ratio_copy": ("pmos", 4, 0.5, 2),
+    "steal_diode": ("nmos", 4, 3, 2),
+    "steal_copy": ("nmos", 12, 3, 6),
     "drive_p": ("nmos", 12, 0.13, 6),
     "drive_n": ("nmos", 12, 0.13, 6),
     "tank": ("cmim", 3.76, 3.76),          # the trim of fc
@@ -32,6 +34,7 @@ SIZES = {
     "ratio_r": ("rppd", 1, 15),
     "bias_p": ("rppd", 0.5, 38),
     "bias_n": ("rppd", 0.5, 38),
+    "steal_r": ("rppd", 1, 228),
     "load_p": ("rppd", 2, 2.8),
     "load_n": ("rppd", 2, 2.8),
 }
@@ -42,6 +45,7 @@ DRAIN = {
     "diode": "bias", "tail": "tail", "driver_tail": "dsource", "bleed": "source",
     "ptat_diode": "ptat", "tail_ptat": "tail", "driver_tail_ptat": "dsource",
     "ratio": "ratio_drain", "ratio_load": "ratio_drain", "ratio_copy": "ptat",
+    "steal_diode": "steal_diode", "steal_copy": "ibias",
     "drive_p": "outn", "drive_n": "outp",
 }
 GATE = {
@@ -49,6 +53,7 @@ GATE = {
     "diode": "bias", "tail": "bias", "driver_tail": "bias", "bleed": "bias",
     "ptat_diode": "ptat", "tail_ptat": "ptat", "driver_tail_ptat": "ptat",
     "ratio": "ibias", "ratio_load": "ratio_drain", "ratio_copy": "ratio_drain",
+    "steal_diode": "steal_diode", "steal_copy": "steal_diode",
     "drive_p": "gate_p", "drive_n": "gate_n",
 }
 
@@ -58,6 +63,10 @@ MIRRORS = {
     "ptat": ["ptat_diode", "tail_ptat", "driver_tail_ptat"],
 }
 MIRROR_ROWS = 2
+
+# Resistors drawn as equal PCell segments in series, which LVS merges into the
+# schematic's one device. The 228 um steal resistor is longer than the core is wide.
+SEGMENTS = {"steal_r": 4}
 
 
 def split_sizes():

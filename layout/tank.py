@@ -137,13 +137,18 @@ def draw(core):
             # tp plane from the stack across the pair's end to the tank capacitor's top plate
             plane_top = plane_low + PLANE_HEIGHT
             plane_right = snap(core.tap_n[0][0] - TM1_SPACE)
-            assert plane_right > tank_plate[0] + 1.0, "tank capacitor out of the tp plane's reach"
             drawing.rect("TM1", -inner_x - 0.5, plane_low, plane_right, plane_top)
+            plane = strip("TM1", min(tank_plate[0], plane_right) + inner_x, plane_top - plane_low)
+            # A small tank capacitor lies beyond the plane, which reaches it at its own height.
+            if tank_plate[0] + 0.5 > plane_right - 0.5:
+                assert tank_plate[3] < core.tap_n[0][1] - TM1_SPACE, "tp bridge too close to tap_n"
+                drawing.rect("TM1", plane_right - 0.5, tank_plate[1], tank_plate[0] + 0.5, tank_plate[3])
+                plane += strip("TM1", max(0.0, tank_plate[0] - plane_right), tank_plate[3] - tank_plate[1])
             branches = {
                 "tap": to_tap,
                 "tank capacitor": [("TopVia1", via_array("TV1", tv1)),
                                    ("stack TopMetal1", fed_plate("TM1", STACK_WIDTH, stack_top - stack_low)),
-                                   ("TopMetal1", strip("TM1", tank_plate[0] + inner_x, plane_top - plane_low))],
+                                   ("TopMetal1", plane)],
             }
         else:
             # The tank capacitor's bottom plate joins the stack's Metal5.

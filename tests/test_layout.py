@@ -5,7 +5,7 @@ import pytest
 
 from layout import bias, common, pair, sizes
 
-ROWS = ["pair", "switch", "driver", "ratio", "copy"] + [f"{group}_{r}" for group in sizes.MIRRORS
+ROWS = ["pair", "switch", "driver", "ratio", "copy", "steal"] + [f"{group}_{r}" for group in sizes.MIRRORS
                                                        for r in range(sizes.MIRROR_ROWS)]
 
 
@@ -14,7 +14,8 @@ def all_rows():
             "switch": common.side_pattern("idle", "run", "dummy"),
             "driver": common.side_pattern("drive_p", None, "drive_n"),
             "ratio": bias.alone_pattern("ratio"),
-            "copy": bias.end_pattern("ratio_load", "ratio_copy")}
+            "copy": bias.end_pattern("ratio_load", "ratio_copy"),
+            "steal": bias.centred_pattern("steal_diode", "steal_copy")}
     for group, devices in sizes.MIRRORS.items():
         for r, pattern in enumerate(pair.mirror_pattern(devices)):
             rows[f"{group}_{r}"] = pattern
@@ -66,6 +67,30 @@ def test_idle_switch_and_dummy_are_mirror_images():
     swap = {"idle": "dummy", "dummy": "idle", "run": "run", "tp": "tn", "tn": "tp", "source": "source", "S": "S"}
     assert [swap[d] for d in reversed(fingers)] == fingers
     assert [swap[s] for s in reversed(strips)] == strips
+
+
+def test_steal_copy_sits_on_both_sides_of_its_diode():
+    fingers, strips = bias.centred_pattern("steal_diode", "steal_copy")
+    assert fingers == list(reversed(fingers))
+    assert strips == list(reversed(strips))
+    diode = [index for index, device in enumerate(fingers) if device == "steal_diode"]
+    assert diode == list(range(diode[0], diode[0] + len(diode)))
+    assert abs((diode[0] + diode[-1]) / 2 - (len(fingers) - 1) / 2) < 1e-9
+
+
+@pytest.mark.parametrize("copy_fingers", [4, 5, 7, 8])
+def test_steal_pattern_holds_other_finger_counts(copy_fingers):
+    saved = dict(sizes.TRANSISTORS)
+    try:
+        sizes.TRANSISTORS["steal_copy"] = (2.0 * copy_fingers, 3, copy_fingers)
+        fingers, strips = bias.centred_pattern("steal_diode", "steal_copy")
+        assert fingers.count("steal_copy") == copy_fingers
+        left = fingers.index("steal_diode")
+        right = len(fingers) - 1 - max(index for index, device in enumerate(fingers) if device == "steal_diode")
+        assert abs(left - right) <= 1
+    finally:
+        sizes.TRANSISTORS.clear()
+        sizes.TRANSISTORS.update(saved)
 
 
 def test_pmos_copy_has_its_load_at_both_ends():
