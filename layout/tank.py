@@ -139,11 +139,12 @@ def draw(core):
             plane_right = snap(core.tap_n[0][0] - TM1_SPACE)
             drawing.rect("TM1", -inner_x - 0.5, plane_low, plane_right, plane_top)
             plane = strip("TM1", min(tank_plate[0], plane_right) + inner_x, plane_top - plane_low)
-            # A small tank capacitor lies beyond the plane, which reaches it at its own height.
+            # A small tank capacitor lies beyond the plane, which reaches over its whole
+            # plate, since TopMetal1 beside a MIM keeps 0.6 um from it.
             if tank_plate[0] + 0.5 > plane_right - 0.5:
-                assert tank_plate[3] < core.tap_n[0][1] - TM1_SPACE, "tp bridge too close to tap_n"
-                drawing.rect("TM1", plane_right - 0.5, tank_plate[1], tank_plate[0] + 0.5, tank_plate[3])
-                plane += strip("TM1", max(0.0, tank_plate[0] - plane_right), tank_plate[3] - tank_plate[1])
+                assert tank_bottom[3] < core.tap_n[0][1] - TM1_SPACE, "tp bridge too close to tap_n"
+                drawing.rect("TM1", plane_right - 0.5, plane_low, tank_plate[2], tank_bottom[3])
+                plane += strip("TM1", max(0.0, tank_plate[0] - plane_right), tank_bottom[3] - plane_low)
             branches = {
                 "tap": to_tap,
                 "tank capacitor": [("TopVia1", via_array("TV1", tv1)),
