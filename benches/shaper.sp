@@ -1,5 +1,7 @@
 SCUPL shaper, enable time, launch delay and steering window
 
+.include $ROOT/design/scupl_bias.sp
+
 * steering switch gates of the core, run switch on e and idle switch on eb,
 * with 40 um of wire each
 .subckt switch_load e eb vss

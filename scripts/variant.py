@@ -16,7 +16,7 @@ CONFIG = "signoff/scupl.toml"
 
 # the core and the block files that it must include
 CORE = "design/scupl_core.sp"
-BLOCKS = ["scupl_quench.sp", "scupl_pair.sp", "scupl_tank.sp", "scupl_driver.sp"]
+BLOCKS = ["scupl_quench.sp", "scupl_pair.sp", "scupl_tank.sp", "scupl_driver.sp", "scupl_bias.sp"]
 DEVICES = {"sg13_lv_nmos", "sg13_lv_pmos"}
 
 # wire estimates doubled in the wires variant, by file and net
