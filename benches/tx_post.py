@@ -1,4 +1,4 @@
-"""Pulse figures of the tx bench from the port voltage in port.txt."""
+"""Pulse figures of a tx deck from the port voltage in port.txt."""
 
 import os
 import sys
@@ -9,22 +9,30 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from scupl import measure  # noqa: E402
 from scupl.waveform import WaveformError, read_wrdata  # noqa: E402
 
-PATTERN = "0101011001011010011011101"
+# bits of each deck, named by its bench
+PATTERNS = {
+    "tx": "0101011001011010011011101",
+    "tx_short": "0101011001",
+}
 BIT_PERIOD = 2e-9
 COLUMNS = ("v(outp)", "v(outn)", "v(clk)", "v(data)")
 
 
-def figures(path):
-    """Lines of 'name = number' for one tx run, in print order."""
+def figures(path, pattern=PATTERNS["tx"]):
+    """Lines of 'name = number' for one run of a deck with the given bits, in print order."""
     waveform = read_wrdata(path, COLUMNS)
     time = waveform.time
+    # a deck of more bits than the pattern would pass the bit check on its first slots
+    if time[-1] > (len(pattern) + 1) * BIT_PERIOD * (1 + 1e-6):
+        raise measure.MeasureError(
+            f"record runs to {time[-1] * 1e9:.3f} ns, past the {len(pattern)} bits of the pattern {pattern}")
     port = measure.port_voltage(waveform)
     readings = measure.read_slots(time, port, waveform["v(clk)"], waveform["v(data)"],
-                                  len(PATTERN), BIT_PERIOD)
+                                  len(pattern), BIT_PERIOD)
 
     bits = "".join(str(reading.slot.bit) for reading in readings)
-    if bits != PATTERN:
-        raise measure.MeasureError(f"data reads {bits}, the pattern is {PATTERN}")
+    if bits != pattern:
+        raise measure.MeasureError(f"data reads {bits}, the pattern is {pattern}")
     pulses = [reading for reading in readings if reading.slot.bit and reading.pulse]
     if not pulses:
         raise measure.MeasureError("no pulse found in any '1' slot")
@@ -60,13 +68,17 @@ def figures(path):
     return lines
 
 
-def main():
+def main(argv):
+    if len(argv) > 1 or (argv and argv[0] not in PATTERNS):
+        print(f"tx_post: give one deck of {', '.join(PATTERNS)} or none for tx", file=sys.stderr)
+        return 2
+    pattern = PATTERNS[argv[0] if argv else "tx"]
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
         print("tx_post: SIGNOFF_DIR is not set", file=sys.stderr)
         return 2
     try:
-        lines = figures(Path(folder) / "port.txt")
+        lines = figures(Path(folder) / "port.txt", pattern)
     except (WaveformError, measure.MeasureError) as error:
         print(f"tx_post: {error}", file=sys.stderr)
         return 1
@@ -75,4 +87,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))

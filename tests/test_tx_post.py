@@ -15,12 +15,12 @@ FIGURE = re.compile(r"^(\w+) = (-?\d+(\.\d+)?(e[-+]?\d+)?)$")
 FINE = 0.01e-12
 
 
-def run_post(folder):
+def run_post(folder, *arguments):
     environment = dict(os.environ)
     environment.pop("SIGNOFF_DIR", None)
     if folder is not None:
         environment["SIGNOFF_DIR"] = str(folder)
-    return subprocess.run([sys.executable, str(POST)], cwd=ROOT, env=environment,
+    return subprocess.run([sys.executable, str(POST), *arguments], cwd=ROOT, env=environment,
                           capture_output=True, text=True, timeout=120)
 
 
@@ -210,3 +210,96 @@ def test_no_pulse_fails(tmp_path):
 def test_wrong_pattern_fails(tmp_path):
     Record(pattern=PATTERN[::-1]).write(tmp_path / "port.txt")
     failure(run_post(tmp_path), "the pattern is")
+
+
+# the short deck: the tx pattern's first ten bits, read by the same code
+SHORT = "0101011001"
+SHORT_END = 22e-9
+
+
+def test_short_pattern_is_the_start_of_the_tx_pattern():
+    sys.path.insert(0, str(ROOT / "benches"))
+    import tx_post
+    assert tx_post.PATTERNS["tx_short"] == SHORT
+    assert tx_post.PATTERNS["tx"] == PATTERN
+    assert PATTERN.startswith(SHORT)
+    deck = (ROOT / "benches" / "tx_short.sp").read_text()
+    assert ".tran 1p 22n 0 2p" in deck
+
+
+@pytest.fixture(scope="module")
+def known_short(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("short")
+    Record(pattern=SHORT, end=SHORT_END).write(folder / "port.txt")
+    return figures(run_post(folder, "tx_short")), expected_figures(Pulse())
+
+
+def test_short_pattern_counts(known_short):
+    values, _ = known_short
+    assert values["bit_errors"] == [0]
+    for name in ("fc_ghz", "width_ns", "vpp_mv", "energy_dbfj", "ringing_db", "rising_residual_db"):
+        assert len(values[name]) == SHORT.count("1") == 5
+
+
+@pytest.mark.parametrize("name", ["fc_ghz", "width_ns", "vpp_mv", "energy_dbfj", "rising_residual_db"])
+def test_short_pulse_figures(known_short, name):
+    values, expected = known_short
+    measured = [values[name][index] for index in isolated_ones(SHORT)]
+    assert len(measured) >= 2
+    assert measured == pytest.approx([expected[name]] * len(measured), abs=TOLERANCE[name])
+
+
+@pytest.mark.parametrize("name", ["extinction_db", "line_psd_dbm_mhz",
+                                  "band_low_ghz_estimate", "band_high_ghz_estimate"])
+def test_short_pattern_figures(known_short, name):
+    values, expected = known_short
+    assert values[name][0] == pytest.approx(expected[name], abs=TOLERANCE[name])
+
+
+def test_short_reads_its_weakest_pulse(tmp_path):
+    Record(pattern=SHORT, end=SHORT_END, pulses={6: Pulse(amplitude=15e-3)}).write(tmp_path / "port.txt")
+    values = figures(run_post(tmp_path, "tx_short"))
+    vpp = values["vpp_mv"]
+    assert min(vpp) == pytest.approx(vpp[0] / 2, rel=0.01)
+    assert vpp.index(min(vpp)) == SHORT[:7].count("1") - 1
+
+
+def test_short_psd_follows_the_mean_pulse(tmp_path, known_short):
+    # every pulse at half amplitude lowers the lines by 6.02 dB
+    Record(pattern=SHORT, end=SHORT_END,
+           pulses={index: Pulse(amplitude=15e-3) for index, bit in enumerate(SHORT) if bit == "1"}
+           ).write(tmp_path / "port.txt")
+    values = figures(run_post(tmp_path, "tx_short"))
+    assert values["line_psd_dbm_mhz"][0] - known_short[0]["line_psd_dbm_mhz"][0] == pytest.approx(
+        -6.02, abs=0.02)
+
+
+def test_full_record_read_as_short_fails(tmp_path):
+    Record().write(tmp_path / "port.txt")
+    failure(run_post(tmp_path, "tx_short"), "past the 10 bits")
+
+
+def test_short_record_read_as_full_fails(tmp_path):
+    Record(pattern=SHORT, end=SHORT_END).write(tmp_path / "port.txt")
+    failure(run_post(tmp_path), "truncated")
+
+
+def test_short_record_with_other_bits_fails(tmp_path):
+    Record(pattern="0101101001", end=SHORT_END).write(tmp_path / "port.txt")
+    failure(run_post(tmp_path, "tx_short"), "the pattern is 0101011001")
+
+
+def test_truncated_short_record_fails(tmp_path):
+    Record(pattern=SHORT, end=20.5e-9).write(tmp_path / "port.txt")
+    failure(run_post(tmp_path, "tx_short"), "truncated")
+
+
+@pytest.mark.parametrize("arguments", [("short",), ("tx_short", "tx"), ("",)])
+def test_unknown_deck_fails(tmp_path, arguments):
+    Record(pattern=SHORT, end=SHORT_END).write(tmp_path / "port.txt")
+    failure(run_post(tmp_path, *arguments), "give one deck of tx, tx_short")
+
+
+def test_named_tx_deck_reads_as_default(tmp_path):
+    Record().write(tmp_path / "port.txt")
+    assert figures(run_post(tmp_path, "tx")) == figures(run_post(tmp_path))
