@@ -4,6 +4,8 @@ import argparse
 import sys
 from pathlib import Path
 
+import numpy as np
+
 # Nets absent here fall in "others". "all" keeps every wire resistor and
 # "none" shorts every one.
 GROUPS = {
@@ -131,18 +133,91 @@ def variant(text, name):
     return "\n".join(output) + "\n", kept_count, shorted_count, dropped
 
 
+def terminals(text, spec):
+    """Nodes of the device terminals that spec names, "MODEL" or "MODEL:INDEX,INDEX" with 0 the first node."""
+    model, _, indices = spec.partition(":")
+    try:
+        wanted = {int(index) for index in indices.split(",")} if indices else None
+    except ValueError:
+        raise NetlistError(f"unread terminal list in {spec!r}") from None
+    nodes = set()
+    for line in text.splitlines():
+        words = line.split()
+        if not words or words[0][0].lower() != "x":
+            continue
+        start, end = node_span(words)
+        if words[end] != model:
+            continue
+        nodes.update(node for index, node in enumerate(words[start:end]) if wanted is None or index in wanted)
+    return nodes
+
+
+def resistance(text, name, first, second):
+    """Wire resistance of net name between two sets of its device terminals, each set joined."""
+    pieces = []
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0].lower().startswith(WIRE) and net(words[1]) == name:
+            pieces.append((words[1], words[2], float(words[3])))
+    if not pieces:
+        raise NetlistError(f"net {name} has no wire resistor")
+    own = {node for a, b, _ in pieces for node in (a, b)}
+    ends = [terminals(text, spec) & own for spec in (first, second)]
+    for spec, found in zip((first, second), ends):
+        if not found:
+            raise NetlistError(f"no {spec} terminal on a piece of {name}")
+    if ends[0] & ends[1]:
+        raise NetlistError(f"{first} and {second} share a piece of {name}")
+
+    label = {node: ("first" if node in ends[0] else "second" if node in ends[1] else node) for node in own}
+    order = {node: index for index, node in enumerate(sorted(set(label.values())))}
+    conductance = np.zeros((len(order), len(order)))
+    for a, b, value in pieces:
+        i, j = order[label[a]], order[label[b]]
+        if i != j:
+            conductance[[i, j], [i, j]] += 1 / value
+            conductance[i, j] -= 1 / value
+            conductance[j, i] -= 1 / value
+    # the second set is the reference node
+    inner = [index for index in range(len(order)) if index != order["second"]]
+    try:
+        impedance = np.linalg.inv(conductance[np.ix_(inner, inner)])
+    except np.linalg.LinAlgError:
+        raise NetlistError(f"{first} and {second} are not joined through {name}") from None
+    result = impedance[inner.index(order["first"]), inner.index(order["first"])]
+    if not np.isfinite(result) or result <= 0:
+        raise NetlistError(f"{first} and {second} are not joined through {name}")
+    return result
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("netlist", type=Path, help="core extracted with parasitics rc")
-    parser.add_argument("folder", type=Path, help="where each variant's netlist and configuration go")
+    parser.add_argument("folder", type=Path, nargs="?", help="where each variant's netlist and configuration go")
     parser.add_argument("--variant", action="append", choices=VARIANTS,
                         help="variants to write, every one if none is given")
+    parser.add_argument("--between", nargs=3, action="append", metavar=("NET", "FROM", "TO"),
+                        help="print the wire resistance of NET between two sets of device terminals, "
+                             "each MODEL or MODEL:INDEX,INDEX")
     arguments = parser.parse_args(argv)
     try:
         text = arguments.netlist.read_text()
     except OSError as error:
         print(f"rc_groups: cannot read {arguments.netlist}: {error.strerror}", file=sys.stderr)
         return 2
+
+    for name, first, second in arguments.between or []:
+        try:
+            value = resistance(text, name, first, second)
+        except NetlistError as error:
+            print(f"rc_groups: {arguments.netlist}: {error}", file=sys.stderr)
+            return 1
+        print(f"{name} from {first} to {second}: {value:.3f} ohm")
+    if arguments.folder is None:
+        if not arguments.between:
+            print("rc_groups: give a folder for the variants or a --between", file=sys.stderr)
+            return 2
+        return 0
 
     arguments.folder.mkdir(parents=True, exist_ok=True)
     for name in arguments.variant or VARIANTS:

@@ -123,3 +123,56 @@ def test_main_fails_on_missing_or_bad_input(tmp_path, capsys):
     bad.write_text(NETLIST.replace("Rw3 tail__a_2t3 tail", "Rw3 tail__a_2t3 tp"))
     assert rc_groups.main([str(bad), str(tmp_path / "out")]) == 1
     assert "joins" in capsys.readouterr().err
+
+
+# tp: damper at tp__1, a capacitor plate at tp__3, drains at tp__4 and tp__5
+PATHS = """\
+.subckt scupl_core tp vss
+X0 tp__4 g vss vss sg13_lv_nmos w=2u l=0.13u
+X1 tp__5 g vss vss sg13_lv_nmos w=2u l=0.13u
+X2 lp tp__1 vss rsil l=1u w=4u
+X3 tp__3 tn cap_cmim l=4u w=4u
+Rw0 tp__1 tp__2 1.0
+Rw1 tp__2 tp__3 2.0
+Rw2 tp__2 tp__4 4.0
+Rw3 tp__2 tp__5 4.0
+Rw4 g g__1 7.0
+.ends scupl_core
+"""
+
+
+def test_series_resistance():
+    assert rc_groups.resistance(PATHS, "tp", "rsil", "cap_cmim") == pytest.approx(3.0, rel=1e-9)
+    assert rc_groups.resistance(PATHS, "tp", "cap_cmim", "rsil") == pytest.approx(3.0, rel=1e-9)
+
+
+def test_parallel_drains_join():
+    # 1 ohm, then 4 ohm to each of two drains joined: 1 + 2
+    assert rc_groups.resistance(PATHS, "tp", "rsil", "sg13_lv_nmos:0") == pytest.approx(3.0, rel=1e-9)
+    # the plate through 2 ohm, then the drains through 2 ohm
+    assert rc_groups.resistance(PATHS, "tp", "cap_cmim", "sg13_lv_nmos:0,2") == pytest.approx(4.0, rel=1e-9)
+
+
+@pytest.mark.parametrize("net, first, second, message", [
+    ("tp", "rsil", "sg13_lv_nmos:1", "no sg13_lv_nmos:1 terminal"),
+    ("tn", "rsil", "cap_cmim", "no wire resistor"),
+    ("tp", "rsil", "sg13_lv_nmos:x", "unread terminal list"),
+    ("tp", "rsil", "rsil:1", "share a piece"),
+])
+def test_bad_paths_fail(net, first, second, message):
+    with pytest.raises(rc_groups.NetlistError, match=message):
+        rc_groups.resistance(PATHS, net, first, second)
+
+
+def test_path_not_joined_fails():
+    apart = PATHS.replace("Rw1 tp__2 tp__3 2.0", "Rw1 tp__6 tp__3 2.0")
+    with pytest.raises(rc_groups.NetlistError, match="not joined"):
+        rc_groups.resistance(apart, "tp", "rsil", "cap_cmim")
+
+
+def test_main_prints_a_path(tmp_path, capsys):
+    source = tmp_path / "scupl_core.spice"
+    source.write_text(PATHS)
+    assert rc_groups.main([str(source), "--between", "tp", "rsil", "cap_cmim"]) == 0
+    assert capsys.readouterr().out == "tp from rsil to cap_cmim: 3.000 ohm\n"
+    assert rc_groups.main([str(source)]) == 2
