@@ -1,8 +1,8 @@
 SCUPL transmitter, short pattern 0101011001 at 500 Mb/s
 
 * The tx deck's first ten bits, so each pulse here is its pulse there. The
-* pulses drift over the first 20 ns after the operating point, and ten bits
-* reach the settled amplitude at the slow corner taken hot.
+* pulses keep drifting after these ten bits, so this deck does not see the
+* full pattern's weakest pulse at the slow corners.
 
 .include $ROOT/design/scupl.sp
 .include $ROOT/design/scupl_coil.sp
