@@ -18,12 +18,11 @@ Xdrive_n outp gate_n source vss sg13_lv_nmos w=12u l=0.13u ng=6
 Xload_p vdd outp vss rppd w=2u l=2.8u
 Xload_n vdd outn vss rppd w=2u l=2.8u
 
-* driver tail, plain and temperature parts like the pair tail, 0.33 mA at tt
-* The port amplitude follows this current. It puts the least amplitude and the
-* highest line PSD estimate about the same distance inside their limits.
-* 17 plain and 18 reference fingers, the split that keeps each tail's units
-* centred on its mirror grid in the layout.
-Xtail source bias vss vss sg13_lv_nmos w=34u l=0.5u ng=17
-Xtail_ptat source ptat vss vss sg13_lv_nmos w=36u l=0.5u ng=18
+* driver tail, plain and temperature parts like the pair tail, 0.43 mA at tt
+* The port amplitude follows this current. It takes a larger share of the tail
+* current than before, because the driver lifts the slow hot amplitude more than
+* the fast cold spectral line, while the pair lifts both alike.
+Xtail source bias vss vss sg13_lv_nmos w=32u l=0.5u ng=16
+Xtail_ptat source ptat vss vss sg13_lv_nmos w=40u l=1.5u ng=20
 
 .ends scupl_driver

@@ -17,15 +17,15 @@ SIZES = {
     "idle": ("nmos", 60, 0.13, 30),
     "dummy": ("nmos", 60, 0.13, 30),
     "diode": ("nmos", 12, 0.5, 6),
-    "tail": ("nmos", 128, 0.5, 64),
-    "driver_tail": ("nmos", 34, 0.5, 17),
+    "tail": ("nmos", 92, 0.5, 46),
+    "driver_tail": ("nmos", 32, 0.5, 16),
     "bleed": ("nmos", 2, 0.5, 1),
-    "ptat_diode": ("nmos", 6, 0.5, 3),
-    "tail_ptat": ("nmos", 120, 0.5, 60),
-    "driver_tail_ptat": ("nmos", 36, 0.5, 18),
+    "ptat_diode": ("nmos", 6, 1.5, 3),
+    "tail_ptat": ("nmos", 112, 1.5, 56),
+    "driver_tail_ptat": ("nmos", 40, 1.5, 20),
     "ratio": ("nmos", 6, 0.5, 3),
-    "ratio_load": ("pmos", 4, 0.5, 2),
-    "ratio_copy": ("pmos", 4, 0.5, 2),
+    "ratio_load": ("pmos", 8, 1.0, 2),
+    "ratio_copy": ("pmos", 8, 1.0, 2),
     "drive_p": ("nmos", 12, 0.13, 6),
     "drive_n": ("nmos", 12, 0.13, 6),
     "tank": ("cmim", 4.25, 4.25),          # the trim of fc
@@ -37,7 +37,7 @@ SIZES = {
     "damper_p": ("rsil", 4, 1.0),
     "damper_n": ("rsil", 4, 1.0),
     "sense": ("rsil", 0.5, 71),
-    "ratio_r": ("rppd", 1, 15),
+    "ratio_r": ("rppd", 1, 7.2),
     "bias_p": ("rppd", 0.5, 38),
     "bias_n": ("rppd", 0.5, 38),
     "load_p": ("rppd", 2, 2.8),
@@ -722,7 +722,6 @@ def main(path):
     pair_half = (0.3 + 2 * TRANSISTORS["pair_p"][2] * (TRANSISTORS["pair_p"][1] + 0.38)) / 2
     switch_fingers = sum(TRANSISTORS[d][2] for d in ("idle", "run", "dummy"))
     switch_half = (0.3 + switch_fingers * (TRANSISTORS["run"][1] + 0.38)) / 2
-    mirror_length = TRANSISTORS["diode"][1]
 
     # across the core, from the centre line out
     riser = snap(pair_half + 0.6 + dummy_size(TRANSISTORS["pair_p"][1]) + 2.0)    # tank risers
@@ -789,7 +788,7 @@ def main(path):
                     "tail": (-column_x["tail"] - 1.0, column_x["tail"] + 1.0)}
     grids = {}
     for group in ("ptat", "bias"):
-        grids[group] = [Row(f"{group}_{r}", *pattern, 2.0, mirror_length, "mirror_vss",
+        grids[group] = [Row(f"{group}_{r}", *pattern, 2.0, TRANSISTORS[MIRRORS[group][0]][1], "mirror_vss",
                             drain_side={"bias": "top", "ptat": "top", "tail": "top", "dsource": "top", "source": "top"},
                             gate_side={"bias": "bottom", "ptat": "bottom"},
                             reach=mirror_reach,
