@@ -49,4 +49,4 @@ The drawn threshold of every extracted device was printed in each sample's short
 
 ## What this points to
 
-The reference diode is the single device whose mismatch moves the PSD most, and it is the smallest device that sets a tail current. A larger reference branch (more fingers on the diode, the nmos and the pmos mirror) shrinks this term as the square root of its area. The enable time is the second source and needs its own sensitivity runs over the shaper's minimum-size gates. No design change was made or simulated here.
+The reference diode is the single device whose mismatch moves the PSD most, and it is the smallest device that sets a tail current. A larger reference branch (more fingers on the diode, the nmos and the pmos mirror) shrinks this term as the square root of its area. The enable time is the second source and needs its own sensitivity runs over the shaper's minimum-size gates. No design change was made or simulated here. The design note Tail matching records the resizing of the reference branch that followed, on a later design.

@@ -1,0 +1,74 @@
+# Tail matching
+
+The pair tail and the driver tail are each a plain mirror of the bias diode (12 um by 0.5 um) beside a mirror of the temperature reference's diode. The reference sets its current by the rsil sense drop over an rppd, against the difference between the gate voltages of the bias diode and the reference's nmos. On the design of commit d8205e4 the amplitude at the slow corner taken hot (slow devices, 1.08 V, 85 C, wcs) read 41.9 mVpp nominally, and ten fixed-seed samples read 39.89 mVpp at the least with a sigma of 3.5% (design review case 32, not rerun here). This note records which devices set that spread, what was resized and what it gave.
+
+## Which devices set the spread
+
+Each device's threshold was moved by one kit sigma (3.9 mV um for sg13_lv_nmos and 2.2 mV um for sg13_lv_pmos, over the square root of its gate area) with a small offset in series with its gate, in scratch copies of the schematic at ss, 1.08 V, 85 C, wcs. The tails come from the idle operating point. The amplitude comes from a short deck of the bits 01010 on the schematic (least of its two pulses, 44.17 mVpp nominally), run directly for the rows marked so. For the other rows it is taken from the tails, with the amplitude sensitivities of that deck (0.65 per unit of relative pair tail and 0.92 per unit of driver tail, from runs with either tail 5% wider).
+
+| Group | Device | Sigma (mV) | Pair tail (%) | Driver tail (%) | Amplitude (%) |
+|---|---|---|---|---|---|
+| bias diode | 12 um / 0.5 um, 6 fingers | 1.59 | +1.09 | +1.06 | +1.47, direct |
+| reference diode | 6 um / 0.5 um, 3 fingers | 2.25 | +0.91 | +0.98 | +1.27, direct |
+| reference nmos | 6 um / 0.5 um, 3 fingers | 2.25 | -0.34 | -0.36 | -0.55 |
+| reference pmos load | 4 um / 0.5 um, 2 fingers | 1.56 | +0.32 | +0.34 | +0.52 |
+| reference pmos copy | 4 um / 0.5 um, 2 fingers | 1.56 | -0.34 | -0.36 | -0.55 |
+| driver tail, plain part | 34 um / 0.5 um | 0.95 | 0 | -0.52 | -0.48 |
+| driver tail, reference part | 36 um / 0.5 um | 0.92 | 0 | -0.42 | -0.39 |
+| pair tail, plain part | 128 um / 0.5 um | 0.49 | -0.28 | 0 | -0.18 |
+| pair tail, reference part | 120 um / 0.5 um | 0.50 | -0.21 | 0 | -0.14 |
+| steal diode (SCUPL bias) | 4 um / 3 um | 1.13 | -0.21 | -0.21 | -0.33 |
+| steal copy (SCUPL bias) | 12 um / 3 um | 0.65 | +0.15 | +0.15 | +0.24 |
+| shaper, chain2_n, chain3_p, bdrive_n, bdrive_r | minimum gates, 2 by 2 um rppd | 7.6, 3.1, 1.7, 0.75% | | | -0.10, -0.12, -0.06, -0.09, direct |
+| pair device, driver device, drain load, damper, tap | | | | | 0.04 or less, direct |
+
+Adding the mobility and length terms of the kit's statistics (0.5% um for the nmos current factor, 2 nm of length a finger) gives a tail sigma of 1.63% for the pair and 1.77% for the driver at the slow corner taken hot, 2.28% and 2.48% at ss_cold, and 2.48% and 2.67% at the fast corner taken cold. Thirty samples of the tails bench on the extracted core read 1.53% and 1.77%, 2.14% and 2.47%, and 2.33% and 2.65% at those conditions. The list accounts for about 2.3% of amplitude sigma at the slow corner taken hot. The rest of the 3.5% was not traced. Ten samples hold about a quarter of uncertainty on a sigma, and the shaper's gates were not all run.
+
+The two diodes drive every tail finger of their mirror, so each moves both tails together, and the amplitude follows both. The reference's nmos ran at 7.7 uA a finger against 11.5 uA in the bias diode at tt, so 13 to 30 mV of gate-voltage difference stood in the reference's current.
+
+## Changes
+
+| Device | Before | After | Reason |
+|---|---|---|---|
+| reference nmos | 6 um / 0.5 um, 23 uA at tt | 6 um / 0.5 um, 33 uA at tt | the bias diode's current per finger, so the two gate voltages cancel (within 3 mV at tt) |
+| reference rppd | 1 um by 15 um | 1 um by 7.2 um, about 1.9 kohm | sets the 33 uA |
+| reference pmos mirror | 4 um / 0.5 um | 8 um / 1 um | four times the area at the same current density, 0.78 mV |
+| reference diode and the reference parts of both tails | l = 0.5 um | l = 1.5 um, 3, 56 and 20 fingers | 1.30 mV on the diode, and a copy ratio that follows the drain voltage less |
+| pair tail, plain part | 64 fingers | 46 fingers | blend and power |
+| driver tail, plain part | 17 fingers | 16 fingers | blend |
+| bias diode, sense resistor, steal mirror | | unchanged | |
+
+The bias diode keeps its size, because its gate voltage also starves the shaper's delay stage. A scratch run with every mirror at l = 1 um, the diode too, left the tails at the slow corner taken hot where they were but narrowed the pulse from 0.95 to 0.91 ns and cost 4% of amplitude there, because the diode's higher gate voltage sped up the starved stage. Its offset is now the largest term. It gives 1.0% on both tails at the slow corner taken hot and 1.5 to 1.6% at the cold corners, through the plain mirror and through the reference's gate.
+
+At l = 0.5 um the reference mirror's copy ratio followed its drain voltage, from 19.9 at the slow corner taken hot to 25.5 at the fast corner taken cold, so the tails rose with the supply more than the steal of the bias block took back. At 1.5 um the ratio runs from 18.0 to 20.7. The driver's idle tail also grew from 0.37 to 0.43 mA at tt on the tails bench and the pair's fell from 1.31 to 1.21 mA, since the driver raises the slow hot amplitude a little more than the fast cold line (0.39 dB against 0.37 dB for 5% more current, 0.28 against 0.32 dB for the pair), and for less current. Together these lift the slow hot amplitude by 0.86 dB on the short deck while the fast cold line estimate falls by 0.04 dB, a tilt that no common gain gives. Both ends then had room for a common gain within the power target. Each mirror grid in the layout script is drawn at its own diode's length, which needed one line outside the size table.
+
+By the same sums the tail sigma is now 1.35% for the pair and 1.40% for the driver at the slow corner taken hot, 1.93% and 2.01% at ss_cold, and 2.16% and 2.23% at the fast corner taken cold.
+
+## Results
+
+The before column is the design of commit d8205e4, the after column this design, both on the extracted core with the bias block and the shaper as schematics. `make layout` and `signoff run signoff/scupl_core.toml -j 2` on this design end SIGNOFF PASS (no DRC error, an LVS match, start-up margins of 2.20 to 2.63 on the resistive extraction, the layout fault caught).
+
+| Figure | Before | After | Command |
+|---|---|---|---|
+| pair tail sigma, slow corner taken hot, 10 samples | 1.60% | 1.12% | `signoff sim signoff/scupl.toml tails --corner ss_cold --at temp=85 --samples 10 -j 1` |
+| driver tail sigma, slow corner taken hot, 10 samples | 2.09% | 1.09% | same run |
+| pair tail sigma, fast corner taken cold, 10 samples | 2.35% | 1.63% | `signoff sim signoff/scupl.toml tails --corner ff_hot --at temp=-40 --samples 10 -j 1` |
+| driver tail sigma, fast corner taken cold, 10 samples | 3.04% | 1.57% | same run |
+| amplitude, slow corner taken hot, nominal | 41.9 mVpp | 46.41 mVpp | `signoff sim signoff/scupl.toml tx --corner ss_cold --at temp=85 --samples 10 -j 2` |
+| amplitude, slow corner taken hot, least of 10 samples | 39.89 mVpp | 45.25 mVpp | same run |
+| amplitude sigma over the 10 samples (sample means) | 1.48 mV, 3.5% | 1.41 mV, 3.0% | same run |
+| amplitude, ss_cold | 43.7 mVpp | 49.51 mVpp (width 0.997 to 1.016 ns, line PSD estimate -43.02 dBm/MHz) | `signoff sim signoff/scupl.toml tx --corner ss_cold --samples 0 -j 1` |
+| line PSD estimate, fast corner taken cold, nominal | -42.55 dBm/MHz | -42.55 dBm/MHz | `signoff sim signoff/scupl.toml tx --corner ff_hot --at temp=-40 --samples 10 -j 2` |
+| line PSD estimate, fast corner taken cold, worst of 10 | -41.84 dBm/MHz | -41.62 dBm/MHz, sample 8 | same run |
+| model peak PSD, fast corner taken cold | -42.24 dBm/MHz | not run | |
+| width and fc, slow corner taken hot | not recorded | 0.925 to 0.932 ns, 7.90 to 7.93 GHz | tx run above |
+| power, tt | 2.78 mW | 2.76 mW | `signoff sim signoff/scupl.toml power --corner tt --samples 0 -j 1` |
+| start-up margin, ss_cold | 3.14 | 3.08 | `signoff sim signoff/scupl.toml startup --corner ss_cold --samples 0 -j 1` |
+
+The before figures of the amplitude, the line PSD estimate, the model's peak PSD, power and start-up are those of the SCUPL datasheet and of design review case 32, and were not rerun here. The before tail figures ran on a copy of the landed design with the tails bench added.
+
+## Open
+
+The line PSD estimate at the fast corner taken cold reads -42.55 dBm/MHz nominally, as before, but its worst sample of ten now reads -41.62 dBm/MHz (-41.82 the next), above our own -41.8 dBm/MHz target and inside the specification's -41.3. Its samples spread by 0.44 dB (standard deviation) and the amplitude there by 4.6%, so the tails, now 1.6% there, are not what spreads that line. The slow hot amplitude has 0.54 dB above its 42.5 mVpp target at the least sample, so about 3% less tail current (for example 45 and 54 pair fingers, 16 and 19 driver fingers) would trade about 0.3 dB of it for about 0.35 dB of line PSD. That change was not simulated. The model bench at that condition was not run on this design.
+
+The tail sigma misses 1.5% at the fast corner taken cold (rows pair_tail_sigma_cold_bcs and driver_tail_sigma_cold_bcs), and by the sums above also at ss_cold, which has no row. The bias diode alone gives 1.5 to 1.6% there. A larger bias diode at the same gate voltage needs its own plain mirror at a longer length and a shaper bias that no longer reads the diode's gate, which was not tried. The amplitude sigma at the slow corner taken hot fell only from 3.5% to 3.0%, while the tails account for about 1.7% of it, so another source remains. The shaper's enable is the likely one (design note Mismatch and the line PSD at the fast cold crossing), and its gates were not run one by one here.
