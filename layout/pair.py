@@ -147,7 +147,7 @@ def rows(plan):
                     "tail": (-column_x["tail"] - 1.0, column_x["tail"] + 1.0)}
     for group in ("ptat", "bias"):
         for r, pattern in enumerate(mirror_pattern(MIRRORS[group])):
-            found[f"{group}_{r}"] = Row(f"{group}_{r}", *pattern, 2.0, plan.mirror_length, "mirror_vss",
+            found[f"{group}_{r}"] = Row(f"{group}_{r}", *pattern, 2.0, TRANSISTORS[MIRRORS[group][0]][1], "mirror_vss",
                                         drain_side={"bias": "top", "ptat": "top", "tail": "top", "dsource": "top",
                                                     "source": "top"},
                                         gate_side={"bias": "bottom", "ptat": "bottom"},

@@ -20,7 +20,6 @@ def floorplan():
     plan.pair_half = (0.3 + 2 * TRANSISTORS["pair_p"][2] * (TRANSISTORS["pair_p"][1] + 0.38)) / 2
     switch_fingers = sum(TRANSISTORS[d][2] for d in ("idle", "run", "dummy"))
     switch_half = (0.3 + switch_fingers * (TRANSISTORS["run"][1] + 0.38)) / 2
-    plan.mirror_length = TRANSISTORS["diode"][1]
 
     # inner edges of the tank node stacks, 1 um beyond the pair's end dummies
     plan.stack_inner = snap(plan.pair_half + 0.6 + dummy_size(TRANSISTORS["pair_p"][1]) + 1.0)
