@@ -114,40 +114,22 @@ merged-view: $(STAMP) layout
 	  --column tt --column ss_cold --column ff_hot -- \
 	  $(SIGNOFF) sim benches/crossings/merged.toml tx startup --corner tt,ss_cold,ff_hot --samples 0 -j 2 --out build/merged
 
-# tx and startup on the core extracted with wire resistance, outside CI
-# The slow cold corner and the fast cold crossing run one after the other, each
-# tx run on one core for up to the bench's own time-out.
+# short tx deck and startup on the core extracted with wire resistance, outside CI
+# One short run on that view takes about 17 minutes on one core, more than CI
+# has room for, so the three conditions run side by side here.
+RC_CONDITIONS := ss_cold:temp=-40 ss_cold:temp=85 ff_hot:temp=-40
+
 core-rc: $(STAMP) layout
-	status=0; \
-	$(PYTHON) scripts/sim_table.py --log build/core_rc/ss_cold.log --table build/core_rc/ss_cold.md \
-	  --title "Core with wire resistance, ss_cold" --benches tx,startup --column ss_cold -- \
-	  $(SIGNOFF) sim benches/crossings/core_rc.toml tx startup --corner ss_cold --samples 0 -j 1 \
-	  --out build/core_rc/ss_cold || status=1; \
-	$(PYTHON) scripts/sim_table.py --log build/core_rc/ff_cold.log --table build/core_rc/ff_cold.md \
-	  --title "Core with wire resistance, ff_hot at -40 C" --benches tx,startup --column "ff_hot temp=-40" -- \
-	  $(SIGNOFF) sim benches/crossings/core_rc.toml tx startup --corner ff_hot --at temp=-40 --samples 0 -j 1 \
-	  --out build/core_rc/ff_cold || status=1; \
-	exit $$status
-
-# the short deck on the core extracted with wire resistance, with the resistance
-# of one group of nets kept at a time and every other net's shorted, outside CI
-# Each run's figures are in build/rc_groups/VARIANT.CONDITION.log.
-RC_VARIANTS := all none tank gates tail mirror supply others
-
-rc-groups: $(STAMP) layout
-	$(SIGNOFF) extract $(CORE_CONFIG) scupl_core
-	$(PYTHON) scripts/rc_groups.py build/extracted/scupl_core.spice build/rc_groups
-	status=0; \
-	for variant in $(RC_VARIANTS); do \
-	  for condition in ss_cold ss_cold_hot; do \
-	    case $$condition in ss_cold) at="";; *) at="--at temp=85";; esac; \
-	    log=build/rc_groups/$$variant.$$condition.log; \
-	    $(SIGNOFF) sim build/rc_groups/$$variant.toml tx_short --corner ss_cold $$at --samples 0 \
-	      --out build/rc_groups/$$variant.$$condition > $$log 2>&1 \
-	      || { status=1; echo "FAILED $$variant $$condition, see $$log"; }; \
-	    echo "$$variant $$condition: $$(grep -o 'vpp_mv=[^,]*' $$log || echo 'no vpp_mv')"; \
-	  done; \
+	mkdir -p build/core_rc
+	status=0; pids=""; \
+	for condition in $(RC_CONDITIONS); do \
+	  corner=$${condition%%:*}; at=$${condition#*:}; name=$$corner.$${at#temp=}; \
+	  $(PYTHON) scripts/sim_table.py --log build/core_rc/$$name.log --table build/core_rc/$$name.md \
+	    --title "Core with wire resistance, $$corner $$at" --benches tx_short,startup --column "$$corner $$at" -- \
+	    $(SIGNOFF) sim benches/crossings/core_rc.toml tx_short startup --corner $$corner --at $$at --samples 0 -j 1 \
+	    --out build/core_rc/$$name & pids="$$pids $$!"; \
 	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
 	exit $$status
 
 # real-number model of the port under Verilator, into build/model

@@ -10,7 +10,7 @@ SIZES = {
     "dummy": ("nmos", 60, 0.13, 30),
     "diode": ("nmos", 12, 0.5, 6),
     "tail": ("nmos", 92, 0.5, 46),
-    "driver_tail": ("nmos", 30, 0.5, 15),
+    "driver_tail": ("nmos", 32, 0.5, 16),
     "bleed": ("nmos", 2, 0.5, 1),
     "ptat_diode": ("nmos", 6, 1.5, 3),
     "tail_ptat": ("nmos", 112, 1.5, 56),

@@ -11,6 +11,8 @@ from pathlib import Path
 FIGURES = {
     "tx": ["bit_errors", "vpp_mv", "width_ns", "fc_ghz", "energy_dbfj", "extinction_db",
            "line_psd_dbm_mhz", "band_low_ghz_estimate", "band_high_ghz_estimate"],
+    "tx_short": ["bit_errors", "vpp_mv", "width_ns", "fc_ghz", "energy_dbfj", "extinction_db",
+                 "line_psd_dbm_mhz"],
     "startup": ["margin"],
     "shaper": ["t_en_ns"],
     "resistors": ["rsil_ohm", "rppd_ohm", "rsil_over_rppd"],

@@ -4,17 +4,16 @@ SCUPL is a 6 to 10 GHz impulse-radio UWB pulse generator for IHP SG13G2. For eve
 
 ```
   clk, data -> scupl_shaper -> e, eb -> scupl_core -> outp, outn (100 ohm antenna)
-                   |                      |  quench switches, pair and tail,
-  ibias --+------->+--------------------->|  tank (cap_cmim, rsil), driver
-          |                               +--> lp, ln -> scupl_coil (lumped, 2 x 1.2854 nH)
-          +-- scupl_bias (supply compensation of the bias input)
+                   |                      |  supply compensation of the bias input,
+  ibias -----------+--------------------->|  quench switches, pair and tail,
+                                          |  tank (cap_cmim, rsil), driver
+                                          +--> lp, ln -> scupl_coil (lumped, 2 x 1.2854 nH)
 ```
 
 | Block | File | Contents |
 |---|---|---|
-| scupl_bias | design/scupl_bias.sp | a steal from the bias input that grows with the supply, so the tail currents hold over supply and process |
 | scupl_shaper | design/scupl_shaper.sp | static CMOS AND, starved odd inverter chain, NOR pulse on eb inside a window on e that ends with it |
-| scupl_core | design/scupl_core.sp | quench, pair with its bias, tank and driver, one file each, drawn by layout/scupl_core.py |
+| scupl_core | design/scupl_core.sp | supply compensation of the bias input (scupl_bias), quench, pair with its bias and tail references, tank and driver, one file each, drawn by layout/scupl_core.py with one layout file a block |
 | scupl_coil | design/scupl_coil.sp | lumped coil model, Q of 12 at 8 GHz, outside the core |
 | scupl | design/scupl.sp | top level with routing loads and supply decoupling |
 | scupl_pulse | model/scupl_pulse.sv | real-number model of the port voltage, with its PRBS15 testbench |
