@@ -385,3 +385,64 @@ sign-off.
        run.
      - this landing's documents
 
+
+Review of the landed pulse-end design
+-------------------------------------
+
+These cases come from runs made on the landed pulse-end design, outside the
+project, and are the plan's cases 32 to 34. Each was worked through the design
+as it stood, and the fix was then simulated on the extracted core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Case 32. Ten fixed-seed samples of the tx bench at slow devices,
+       1.08 V, 85 C, wcs read a least amplitude of 39.89 mVpp (mean 42.0,
+       sigma 3.5%), below the specification's 40 mVpp, and no row held it.
+       Half of each tail came from a reference whose 6u/0.5u devices ran
+       at a lower current density than the bias diode.
+     - high
+     - The reference nmos runs at the bias diode's current per finger, its
+       pmos mirror has four times the area, and the reference diode and
+       the reference parts of both tails are 1.5 um long. The driver takes
+       a larger share of the tail current, which lifts the slow hot
+       amplitude more than the fast cold line. Sensitivities per device
+       and the figures before and after are in the design note Tail
+       matching. The tail sigma still misses 1.5% at the fast cold
+       condition, where the bias diode alone gives 1.5 to 1.6%.
+     - amplitude_mismatch_slow_hot (ten samples on the short deck), the
+       tails bench's sigma rows at the slow hot and fast cold conditions
+       (the cold ones in the open items), line_psd_mismatch_cold_bcs
+   * - Case 33. The bits 01010 on the core extracted with wire resistance
+       read 37.1 to 37.7 mVpp at ss_cold and 39.5 to 39.6 at the slow
+       corner taken hot, against 44.7 to 45.0 and 42.2 to 42.3 on the
+       capacitance-only view. The layout printed 0.62 ohm of vias beside
+       each damper and 1.55 ohm from the risers to the plates.
+     - high
+     - Runs that keep the wire resistance of one group of nets at a time put
+       the loss in the tank's wiring (1.6 dB at ss_cold, 2.0 dB hot), with
+       the switch gates, the pair source and the tails at 0.1 dB or less.
+       The extraction with resistance also drops the kit's resistor head
+       resistance, which explains why the views differed less when hot.
+       Each tank node is now a via stack beside the pair with the taps over
+       it, at most 0.3 ohm of wiring a side by the layout's own count, and
+       the tank capacitor was re-centred from 4.25 to 3.76 um.
+     - the printed tank wiring and its pytest case, make core-rc with its
+       amplitude row at ss_cold, at the slow corner taken hot and at the
+       fast cold condition, core_wire_resistance in the open items
+   * - Case 34. A clean clone took 27 min 50 s, of which 30 of the 35 tx
+       runs of the 52 ns pattern were mismatch samples, leaving no room for
+       the trim and BPSK rows.
+     - medium
+     - The own mismatch rows run on a short deck of the pattern's first ten
+       bits, which reads the same pulses as the tx bench. The short deck
+       reads the line PSD 0.13 to 0.18 dB high at the fast corners and the
+       amplitude 0.02 to 0.12 dB high at the slow ones, since the pulses
+       drift over the pattern (start_drift in the open items). The locked
+       extinction mismatch row stays on the tx bench.
+     - the clean-clone run time in the datasheet, What changed and why

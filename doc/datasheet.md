@@ -8,7 +8,7 @@ The shaper forms c = clk AND data with a NAND2 and an inverter. Data may change 
 
 In idle the idle switch draws the whole tail current (about 1.2 mA at tt) from tank node tp through the p coil half. When eb falls, the current leaves tp and flows into the common source of the cross-coupled pair through the run switch, which e has already turned on. The current that was flowing in the p coil half becomes a differential start of known sign and size, and because e has settled a period earlier, the pair is ready to take the current at that moment. A 290 ohm resistor in the source of the eb pull-down makes the fall an R C edge of 120 to 135 ps at every corner, so the start is alike at fast and slow corners. The pair's negative conductance exceeds the tank loss 2.6 to 3.3 times, and the envelope grows until eb rises. eb rises through a wide PMOS with 200 ohm of rppd in its source, an R C edge of 127 to 185 ps over the corners, so the current returns to tp over one to two carrier periods and the end of the enable adds no kick whose phase would depend on the enable time. The tank then decays through the coil and the two 4 ohm rsil dampers. We never rely on a random start, so no bench uses an initial condition.
 
-The tail mirrors sit at vdd less a gate voltage, so left alone their current follows the supply and the process, by about 34% from ss at 1.08 V to ff at 1.32 V. The bias block (scupl_bias) takes a current from the bias input that grows with vdd less a gate voltage, so the core's diode gets less current at high supply and fast process and more at low supply and slow process. It holds the idle pair tail within 1.14 to 1.31 mA over tt, ss_cold, ff_hot and the fast cold condition, against 1.03 to 1.39 mA without it. Half of each tail comes from a plain mirror of the bias diode and half from a reference that rises with temperature. The input current passes a 1 kohm rsil sense resistor before its diode, and a branch sets its current by that drop and a gate-voltage difference over an rppd. The rsil rises by 3100 ppm/K and the rppd by 170 ppm/K, so this current rises by about 2000 ppm/K. The blend holds the pair's growth and the driver's gain over temperature, which the hot rsil loss and the lower gm/ID would otherwise lower.
+The tail mirrors sit at vdd less a gate voltage, so left alone their current follows the supply and the process, by about 34% from ss at 1.08 V to ff at 1.32 V. The bias block (scupl_bias, drawn inside the core beside the bias input) takes a current from the bias input that grows with vdd less a gate voltage, so the core's diode gets less current at high supply and fast process and more at low supply and slow process. Part of each tail comes from a plain mirror of the bias diode and part from a reference that rises with temperature. The input current passes a 1 kohm rsil sense resistor before its diode, and a branch sets its current by that drop over a 1.9 kohm rppd. Its nmos runs at the bias diode's current per finger, so the two gate voltages cancel and the reference's current is the sense drop over the rppd. The rsil rises by 3100 ppm/K and the rppd by 170 ppm/K, so this current rises with temperature. A pmos mirror of 8 um by 1 um copies it to a reference diode, which the reference parts of both tails mirror at a length of 1.5 um. The long mirror matches better and holds its copy ratio over the supply (18.0 to 20.7 from the slow hot to the fast cold condition, against 19.9 to 25.5 at 0.5 um). The blend holds the pair's growth and the driver's gain over temperature, which the hot rsil loss and the lower gm/ID would otherwise lower. The design note Tail matching gives the sizes against the mismatch of each device.
 
 A capacitive tap (106 fF on about 15 fF of gate, ratio 0.87) feeds a differential common-source driver with 400 ohm rppd loads and a 0.33 mA tail. It isolates the tank from the antenna and gives the port a defined source impedance of about 44 ohm a side. A small bleed of the bias current holds the pair's common source at a fixed voltage in every idle slot, so every pulse starts alike.
 
@@ -108,24 +108,20 @@ The peak lies on the 8 GHz line, a multiple of the 500 MHz bit rate. The model's
 
 Both plots come from the tt, ss_cold and ff_hot model bench runs of the same sign-off run and were drawn by scripts/plot_model.py (`make plots`). The model's carrier starts at zero phase at the launch, so the two pulses differ in phase. Their energies are compared in the table above.
 
-A tank capacitor drawn 1.5 um on a side instead of 4.25 um is the planted fault of the model. The model bench at ff_hot then fits fc at 8.84 GHz, and the upper -10 dB edge moves from 9.20 to 10.22 GHz, past the band (scratch run of `signoff sim` on a patched copy of this design before the last 5% came off the pair tail). `signoff run` plants it in a copy of the project and requires the band_high row to fail.
+A tank capacitor drawn 7.5 um on a side instead of 3.76 um, four times its area, is the planted fault of the model. The model bench at ss_cold then fits fc at 6.50 GHz, and the lower -10 dB edge falls to 5.37 GHz, below the band (`signoff sim signoff/scupl.toml model --corner ss_cold --samples 0` on a patched copy of this design before the tail references were resized). `signoff run` plants it in a copy of the project and requires the band_low row to fail. The fault of the earlier designs, the capacitor drawn 1.5 um on a side, now moves the upper edge at ff_hot only from 9.20 to 9.87 GHz, since the re-centred capacitor is smaller (same kind of run at ff_hot), so it would no longer be caught.
 
 ## Crossings
 
-The first four rows come from the tx, startup and shaper benches run with `signoff sim signoff/scupl.toml tx startup shaper --corner CORNER --at ... --samples 0`, as `make crossings` runs them, and the last four from the same benches and the resistors bench of `signoff sim benches/crossings/passives.toml` at its four corners, as `make passives` runs them, with the passives against the transistors. All run on the extracted core of this design before its driver tail fingers were split 17 and 18 (18 and 17 there), which read about 0.25 dB more amplitude at ss_cold in the sign-off run.
+The four rows with passives against the transistors come from the tx, startup and shaper benches and the resistors bench of `signoff sim benches/crossings/passives.toml` at its four corners, as `make passives` runs them (856 s with two jobs), on this design. The slow corner taken hot and the fast corner taken cold are in the sign-off run above. The other crossings of `make crossings` (the slow corner at 1.32 V and the fast corner at 1.08 V) were last run on the design before the tail references were resized, and read there at least 53.6 and 43.6 mVpp and at most -42.13 dBm/MHz.
 
 | Crossing | amplitude (mVpp) | line PSD estimate (dBm/MHz) | width (ns) | fc (GHz) | extinction (dB) | margin | t_en (ns) |
 |---|---|---|---|---|---|---|---|
-| ss, 1.08 V, 85 C, wcs | 42.8 to 43.4 | -44.81 | 0.934 to 0.942 | 7.92 to 7.94 | 43.6 | 2.45 | 0.29 to 0.30 |
-| ss, 1.32 V, -40 C, wcs | 53.6 to 55.3 | -42.13 | 0.934 to 1.008 | 8.03 to 8.08 | 42.9 | 3.25 | 0.34 to 0.35 |
-| ff, 1.32 V, -40 C, bcs | 48.0 to 52.8 | -42.43 | 0.935 to 0.973 | 8.02 to 8.04 | 38.0 | 3.23 | 0.33 to 0.35 |
-| ff, 1.08 V, 85 C, bcs | 43.6 to 47.7 | -44.17 | 0.893 to 0.895 | 8.10 to 8.14 | 40.7 | 2.57 | 0.29 to 0.30 |
-| ff, 1.32 V, 85 C, wcs | 51.7 to 55.2 | -42.91 | 0.881 to 0.910 | 7.81 to 7.82 | 38.3 | 2.50 | 0.34 to 0.35 |
-| ss, 1.08 V, -40 C, bcs | 42.2 to 44.5 | -44.41 | 1.005 to 1.009 | 8.13 to 8.14 | 43.1 | 3.24 | 0.26 to 0.28 |
-| ff, 1.32 V, -40 C, rsil wcs, rppd bcs | 50.3 to 60.4 | -42.42 | 0.904 to 0.938 | 8.02 to 8.13 | 38.2 | 3.17 | 0.35 to 0.37 |
-| ss, 1.08 V, 85 C, rsil bcs, rppd wcs | 43.0 to 44.0 | -45.06 | 0.943 to 0.951 | 7.93 to 7.94 | 44.0 | 2.51 | 0.26 to 0.27 |
+| ff, 1.32 V, 85 C, wcs | 53.0 to 56.3 | -43.44 | 0.867 to 0.896 | 7.80 to 7.81 | 37.9 | 2.38 | 0.34 to 0.35 |
+| ss, 1.08 V, -40 C, bcs | 44.7 to 46.8 | -44.14 | 0.990 to 0.998 | 8.09 to 8.10 | 42.9 | 3.14 | 0.26 to 0.28 |
+| ff, 1.32 V, -40 C, rsil wcs, rppd bcs | 52.6 to 61.8 | -42.58 | 0.893 to 0.941 | 7.98 to 8.09 | 38.0 | 3.01 | 0.35 to 0.37 |
+| ss, 1.08 V, 85 C, rsil bcs, rppd wcs | 44.0 to 44.9 | -45.20 | 0.934 to 0.940 | 7.93 to 7.94 | 43.6 | 2.43 | 0.26 to 0.27 |
 
-Every row of the specification holds at every crossing. The weakest pulses are at the slow corner with bcs passives (42.2 mVpp), below the 42.5 mVpp that we set as our own target and inside the specification's 40 mVpp. The highest line PSD estimate is -42.13 dBm/MHz at the slow corner taken to 1.32 V. The first pulse after the operating point is the strongest at the fast cold conditions (60.4 mVpp at the skew corner against 50 to 53 for the settled pulses), as the Model section describes.
+Every row of the specification holds at every crossing, and so do our own targets of 42.5 mVpp and -41.8 dBm/MHz. The weakest pulses are at the slow hot skew corner (44.0 mVpp, 0.3 dB above 42.5), and the highest line PSD estimate is at the fast cold skew corner (-42.58 dBm/MHz). The first pulse after the operating point is the strongest at the fast cold conditions (61.8 mVpp at the skew corner against 52.6 to 55 for the settled pulses), as the Model section describes.
 
 The kit's corners move the sheet resistances of rsil and rppd together, while its statistical model draws them apart (sigma 4.67% and 3.3%), so the ratio of the rsil sense to the rppd resistor that sets half of each tail has a sigma near 5.7% that no corner shows. The last two rows take each resistor from the opposite corner. A corner parameter overrides the kit's rppd sheet resistance after its corner library, and the resistors bench of `make passives` reads back what each corner gives the two resistors of the tail reference.
 
