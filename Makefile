@@ -132,6 +132,27 @@ core-rc: $(STAMP) layout
 	for pid in $$pids; do wait $$pid || status=1; done; \
 	exit $$status
 
+# the short deck on the core extracted with wire resistance, with the resistance
+# of one group of nets kept at a time and every other net's shorted, outside CI
+# Each run's figures are in build/rc_groups/VARIANT.CONDITION.log.
+RC_VARIANTS := all none tank gates tail mirror supply others
+
+rc-groups: $(STAMP) layout
+	$(SIGNOFF) extract $(CORE_CONFIG) scupl_core
+	$(PYTHON) scripts/rc_groups.py build/extracted/scupl_core.spice build/rc_groups
+	status=0; \
+	for variant in $(RC_VARIANTS); do \
+	  for condition in ss_cold ss_cold_hot; do \
+	    case $$condition in ss_cold) at="";; *) at="--at temp=85";; esac; \
+	    log=build/rc_groups/$$variant.$$condition.log; \
+	    $(SIGNOFF) sim build/rc_groups/$$variant.toml tx_short --corner ss_cold $$at --samples 0 \
+	      --out build/rc_groups/$$variant.$$condition > $$log 2>&1 \
+	      || { status=1; echo "FAILED $$variant $$condition, see $$log"; }; \
+	    echo "$$variant $$condition: $$(grep -o 'vpp_mv=[^,]*' $$log || echo 'no vpp_mv')"; \
+	  done; \
+	done; \
+	exit $$status
+
 # real-number model of the port under Verilator, into build/model
 model: $(STAMP)
 	$(PYTHON) -m scupl.model build/model

@@ -22,35 +22,38 @@ The SCUPL datasheet gives the ports, the operation, the model and the figures ov
 
 ## Results
 
-From `signoff run signoff/scupl.toml` in .ci/run on a clean clone, on the extracted core, with the bias block and the shaper as schematics with wire estimates. The model rows come from the model bench, which fits the real-number model to block runs at each corner.
+From `signoff run signoff/scupl.toml` in .ci/run on a clean clone, on the extracted core, with the bias block drawn inside the core and the shaper as a schematic with wire estimates. The model rows come from the model bench, which fits the real-number model to block runs at each corner.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
 | function_tt, function | 0 bits | 0 | every corner | met |
-| centre_frequency | 7.5 to 8.5 GHz | 7.95 to 8.01 | ss_cold, tt | met |
-| pulse_width | 0.75 to 1.2 ns | 0.891 to 1.042 | ff_hot, ss_cold | met |
-| amplitude | at least 40 mVpp | 43.7 | ss_cold | met |
-| extinction | at least 30 dB | 38.2 | ff_hot | met |
-| extinction_mismatch | at least 30 dB, 10 samples | 41.3 | tt | met |
-| ringing | at least 20 dB | 40.2 | ss_cold | met |
-| power | at most 3 mW | 2.78 | tt | met |
-| startup_margin | at least 1.5 | 2.55 | ff_hot | met |
-| psd_peak (model) | at most -41.3 dBm/MHz | -43.15 | tt | met |
-| band_low (model) | at least 6 GHz | 6.748 | ss_cold | met |
-| band_high (model) | at most 10 GHz | 9.195 | tt | met |
-| model_agreement | at most 1.5 dB | 0.376 | ff_hot | met |
-| amplitude_hot_wcs (own row) | at least 40 mVpp | 41.9 | ss, 1.08 V, 85 C | met |
-| line_psd_cold_bcs (own row) | at most -41.3 dBm/MHz | -42.55 | ff, 1.32 V, -40 C | met |
-| model_integral_agreement, model_psd_gap (own rows) | at most 1.5 dB, at most 0.3 dB | 0.546, 0.026 | ss_cold | met |
-| psd_peak_cold_bcs, model_psd_gap_cold_bcs (own rows, model) | at most -41.3 dBm/MHz, at most 0.3 dB | -42.24, -0.310 | ff, 1.32 V, -40 C | met |
-| amplitude_mismatch_ff_hot, amplitude_mismatch_cold_bcs (own rows) | at least 40 mVpp, 10 samples | 44.9, 44.5 | ff_hot, ff at -40 C | met |
-| line_psd_mismatch_ff_hot, line_psd_mismatch_cold_bcs (own rows) | at most -41.3 dBm/MHz, 10 samples | -43.09, -41.84 | ff_hot, ff at -40 C | met |
+| centre_frequency | 7.5 to 8.5 GHz | 7.94 to 7.99 | ff_hot, tt | met |
+| pulse_width | 0.75 to 1.2 ns | 0.886 to 1.006 | ff_hot, ss_cold | met |
+| amplitude | at least 40 mVpp | 45.2 | ff_hot | met |
+| extinction | at least 30 dB | 37.4 | ff_hot | met |
+| extinction_mismatch | at least 30 dB, 10 samples | 41.1 | tt | met |
+| ringing | at least 20 dB | 40.6 | ss_cold | met |
+| power | at most 3 mW | 2.74 | tt | met |
+| startup_margin | at least 1.5 | 2.38 | ff_hot | met |
+| psd_peak (model) | at most -41.3 dBm/MHz | -43.24 | tt | met |
+| band_low (model) | at least 6 GHz | 6.743 | ss_cold | met |
+| band_high (model) | at most 10 GHz | 9.181 | tt | met |
+| model_agreement | at most 1.5 dB | 0.647 | ff_hot | met |
+| amplitude_hot_wcs (own row) | at least 40 mVpp | 45.9 | ss, 1.08 V, 85 C | met |
+| line_psd_cold_bcs (own row) | at most -41.3 dBm/MHz | -42.74 | ff, 1.32 V, -40 C | met |
+| model_integral_agreement, model_psd_gap (own rows) | at most 1.5 dB, at most 0.3 dB | 0.579, 0.104 | ss_cold | met |
+| psd_peak_cold_bcs, model_psd_gap_cold_bcs (own rows, model) | at most -41.3 dBm/MHz, at most 0.3 dB | -42.42, -0.321 | ff, 1.32 V, -40 C | met |
+| amplitude_mismatch_ff_hot, amplitude_mismatch_cold_bcs (own rows, short deck) | at least 40 mVpp, 10 samples | 43.2, 47.0 | ff_hot, ff at -40 C | met |
+| line_psd_mismatch_ff_hot, line_psd_mismatch_cold_bcs (own rows, short deck) | at most -41.3 dBm/MHz, 10 samples | -44.20, -41.87 | ff_hot, ff at -40 C | met |
+| amplitude_mismatch_slow_hot (own row, short deck) | at least 40 mVpp, 10 samples | 43.26 | ss, 1.08 V, 85 C | met |
+| pair_tail_sigma_hot_wcs, driver_tail_sigma_hot_wcs (own rows, tails bench) | at most 1.5%, 10 samples | 1.28%, 1.17% | ss, 1.08 V, 85 C | met |
+| pair_tail_sigma_cold_bcs, driver_tail_sigma_cold_bcs (own rows, tails bench) | at most 1.5%, 10 samples | 1.93%, 1.70% | ff, 1.32 V, -40 C | missed, in signoff/pending |
 | latchup_violations, wide_spacing_violations (own rows) | at most 0 | 0, 0 | drawn core | met |
-| energy spread (stretch) | within 1 dB | 0.82 dB | over corners | met, gates nothing |
+| energy spread (stretch) | within 1 dB | 1.79 dB | over corners | missed, gates nothing |
 
 `signoff run signoff/scupl_core.toml` judges the drawn core alone: no DRC errors, an LVS match, its start-up row on the netlist extracted with wire resistance, and its planted layout fault caught by LVS. Two of the kit's rules are also measured on the drawn core by a script of our own, whose figures are the rows latchup_violations and wide_spacing_violations of signoff/scupl.toml, and `make rules` runs that script alone.
 
-The figures come from `signoff run signoff/scupl.toml` on this design, which ends SIGNOFF PASS with both planted faults caught. Every open item, with its reason and best figure, is in signoff/pending, which CI prints. The weakest points are the amplitude on the extraction with wire resistance, which falls below 40 mVpp at ss_cold outside CI, the amplitude at the slow hot corner under mismatch (40.6 mVpp outside CI, on the design before the driver tail's fingers were split 17 and 18), and the pulse's dependence on how long the circuit has run. The design note Pulse end and supply compensation records the change that met the PSD rows.
+The figures come from `signoff run signoff/scupl.toml` on this design in .ci/run on a clean clone, which ends SIGNOFF OPEN with both planted faults caught, because the two tail sigma rows at the fast cold condition are missed and stand on the pending list. Every open item, with its reason and best figure, is in signoff/pending, which CI prints. The weakest points are the line PSD at the fast cold condition under mismatch (0.07 dB inside our own -41.8 dBm/MHz), the amplitude at the slow corner taken hot under mismatch (0.16 dB above our own 42.5 mVpp), the 0.72 dB between the views with and without wire resistance at ss_cold, and the pulse's dependence on how long the circuit has run. The design note Tail matching records the change that set the tails, and the note Wire resistance and the pulse amplitude the tank wiring.
 
 ## Use
 
@@ -64,4 +67,4 @@ The tests run the measurement code's pytest cases and then the whole sign-off:
 
 Both install the Python packages in requirements.txt. The project needs ngspice 45, KLayout (run in batch to generate the kit's PCells), Verilator 5 with make and g++ for the model, the IHP SG13G2 kit in $PDK_ROOT and `signoff`, the project's sign-off tool, on PATH. `make test` builds the core layout and runs `signoff` on both configurations in signoff/. Only a run that ends in SIGNOFF PASS is signed off. `make test` also runs `make rules`. `make model` builds the model's executable into build/model. The design has no synthesized logic, so there is no OpenROAD flow and no logic fault. `make crossings` runs the tx, startup and shaper benches at four crossings outside CI, `make tables` rebuilds the gm/ID and delay tables, and `make layout-plot` redraws the picture of the core layout.
 
-Six more targets run outside CI, print a table of figures and write it under build. `make passives` runs the tx, startup and shaper benches with fast devices against wcs passives and slow devices against bcs passives, and with rsil and rppd taken from opposite corners at the fast cold and slow hot conditions, from benches/crossings/passives.toml, where a resistors bench reads back both resistors of the tail reference at each corner. `make sensitivity-prelayout` and `make sensitivity-wires` rerun tx and startup at the sign-off corners and the two crossing rows on a copy of the design in build/variants, one with the post-layout gate model (pre_layout=0) on every core transistor of the schematic, the other with doubled wire estimates on e and eb. `make long` runs an 80-bit stream with a run of twelve ones and one of ten zeros at the highest-energy crossing. `make merged-view` merges the extracted core's one-finger devices back into multi-finger devices at pre_layout=1, the form that the kit's gate model was characterised for, and runs tx and startup on it at the sign-off corners. `make core-rc` runs tx and startup on the core extracted with wire resistance at ss_cold and at ff_hot taken to -40 C, one run after the other with a time-out of four hours each. Each target fails when a run fails, a figure is missing or a row is missed.
+Seven more targets run outside CI, print a table of figures and write it under build. `make passives` runs the tx, startup and shaper benches with fast devices against wcs passives and slow devices against bcs passives, and with rsil and rppd taken from opposite corners at the fast cold and slow hot conditions, from benches/crossings/passives.toml, where a resistors bench reads back both resistors of the tail reference at each corner. `make sensitivity-prelayout` and `make sensitivity-wires` rerun tx and startup at the sign-off corners and the two crossing rows on a copy of the design in build/variants, one with the post-layout gate model (pre_layout=0) on every core transistor of the schematic, the other with doubled wire estimates on e and eb. `make long` runs an 80-bit stream with a run of twelve ones and one of ten zeros at the highest-energy crossing. `make merged-view` merges the extracted core's one-finger devices back into multi-finger devices at pre_layout=1, the form that the kit's gate model was characterised for, and runs tx and startup on it at the sign-off corners. `make core-rc` runs the short deck and startup on the core extracted with wire resistance at ss_cold, at the slow corner taken to 85 C and at ff_hot taken to -40 C, side by side, with the specification's amplitude as a row. `make rc-groups` keeps the wire resistance of one group of core nets at a time on that extraction and runs the short deck on each variant. Each target fails when a run fails, a figure is missing or a row is missed.

@@ -28,28 +28,28 @@ Every bench loads outp and outn with 105 fF each to ground, for the pad and its 
 
 ## Figures at the sign-off corners
 
-These figures come from the tx, power and startup benches of the `signoff run signoff/scupl.toml` that `make test` ran in .ci/run on a clean clone of this design, power and startup benches of a `signoff run signoff/scupl.toml` on this design, on the extracted core with the bias block and the shaper as schematics with wire estimates. Each pulse of the pattern 0101011001011010011011101 is judged, and the table gives the range over the 14 pulses.
+These figures come from the tx, power and startup benches of the `signoff run signoff/scupl.toml` that `make test` ran in .ci/run on a clean clone of this design, on the extracted core (with the bias block drawn inside it) and the shaper as a schematic with wire estimates. Each pulse of the pattern 0101011001011010011011101 is judged, and the table gives the range over the 14 pulses.
 
 | Figure | tt (1.2 V, 27 C) | ss_cold (1.08 V, -40 C, wcs) | ff_hot (1.32 V, 85 C, bcs) | Limit |
 |---|---|---|---|---|
 | bit errors | 0 | 0 | 0 | 0 |
-| fc (GHz) | 8.00 to 8.01 | 7.95 to 7.97 | 7.99 to 8.01 | 7.5 to 8.5 |
-| 10% width (ns) | 0.907 to 0.928 | 1.025 to 1.042 | 0.891 to 0.918 | 0.75 to 1.2 |
-| amplitude (mVpp) | 48.1 to 49.1 | 43.7 to 45.0 | 46.7 to 49.0 | at least 40 |
-| extinction (dB) | 41.8 | 42.9 | 38.2 | at least 30 |
-| ringing at the next onset (dB) | 50.6 to 60.6 | 40.2 to 44.9 | 44.5 to 51.1 | at least 20 |
-| residual at the rising edge (dB) | 9.6 to 10.5 | 3.5 to 3.8 | 15.4 to 17.0 | printed only |
-| pulse energy (dBfJ) | 0.01 to 0.22 | -0.60 to -0.54 | -0.43 to -0.15 | stretch, within 1 dB over corners |
-| line PSD estimate (dBm/MHz) | -43.30 | -43.84 | -43.77 | model row at most -41.3 |
-| -10 dB band estimate (GHz) | 6.81 to 9.15 | 6.83 to 9.13 | 6.85 to 9.19 | model rows, 6 to 10 |
-| least tail-drain voltage (V) | 0.33 | 0.19 | 0.48 | printed only |
-| start-up margin | 2.79 | 3.14 | 2.55 | at least 1.5 |
-| start-up resonance (GHz) | 8.03 | 7.93 | 8.12 | printed only |
-| power, all ones (mW) | 2.78 | | | at most 3, tt only |
+| fc (GHz) | 7.97 to 7.99 | 7.95 to 7.97 | 7.94 to 7.97 | 7.5 to 8.5 |
+| 10% width (ns) | 0.891 to 0.915 | 0.987 to 1.006 | 0.886 to 0.916 | 0.75 to 1.2 |
+| amplitude (mVpp) | 51.6 to 52.1 | 49.4 to 50.6 | 45.2 to 47.6 | at least 40 |
+| extinction (dB) | 41.8 | 42.9 | 37.4 | at least 30 |
+| ringing at the next onset (dB) | 51.1 to 58.5 | 40.6 to 45.2 | 44.3 to 50.4 | at least 20 |
+| residual at the rising edge (dB) | 10.2 to 11.3 | 3.1 to 3.4 | 15.7 to 17.5 | printed only |
+| pulse energy (dBfJ) | 0.08 to 0.36 | 0.12 to 0.18 | -1.44 to -1.06 | stretch, within 1 dB over corners |
+| line PSD estimate (dBm/MHz) | -43.35 | -43.23 | -44.85 | model row at most -41.3 |
+| -10 dB band estimate (GHz) | 6.73 to 9.15 | 6.81 to 9.18 | 6.77 to 9.13 | model rows, 6 to 10 |
+| least tail-drain voltage (V) | 0.33 | 0.19 | 0.49 | printed only |
+| start-up margin | 2.68 | 3.10 | 2.38 | at least 1.5 |
+| start-up resonance (GHz) | 8.03 | 7.95 | 8.11 | printed only |
+| power, all ones (mW) | 2.74 | | | at most 3, tt only |
 
-The energy spread over the three corners is 0.82 dB, which meets the stretch row of 1 dB (1.06 dB before the pulse-end change, 3.84 dB for the first design on its schematic). The same run takes the fast corner cold (fast devices, 1.32 V, -40 C, bcs), where the pulses read 46.6 to 51.3 mVpp, 0.939 to 0.980 ns and a line PSD estimate of -42.55 dBm/MHz, and the slow corner hot (slow devices, 1.08 V, 85 C, wcs), where they read 41.9 to 42.5 mVpp, the least amplitude of all, and -44.93 dBm/MHz.
+The energy spread over the three corners is 1.79 dB, which misses the stretch row of 1 dB (0.82 dB before the tail references were resized). The reference now lowers both tails at high supply, which lifted the slow corners and took the fast hot corner down. The same run takes the fast corner cold (fast devices, 1.32 V, -40 C, bcs), where the pulses read 49.5 to 55.3 mVpp, 0.938 to 0.967 ns and a line PSD estimate of -42.74 dBm/MHz, and the slow corner hot (slow devices, 1.08 V, 85 C, wcs), where they read 45.9 to 46.5 mVpp, 0.922 to 0.930 ns and -44.59 dBm/MHz.
 
-Under ten fixed-seed mismatch samples in the same run, extinction at tt is 41.3 dB or more. At ff_hot the least amplitude is 44.9 mVpp and the line PSD estimate runs from -44.25 to -43.09 dBm/MHz. At the fast cold condition the least amplitude is 44.5 mVpp and the line PSD estimate runs from -43.03 to -41.84 dBm/MHz, 0.04 dB inside the -41.8 dBm/MHz that we set as our own target. No row holds the amplitude under mismatch at the slow corners, where it is least. Ten samples run outside CI (`signoff sim signoff/scupl.toml tx --corner ss_cold --samples 10`, at -40 C and at 85 C) on this design before its driver tail fingers were split 17 and 18 (18 and 17 there, about 0.25 dB more amplitude at ss_cold in the sign-off run) read a least amplitude of 42.4 mVpp at ss_cold and 40.6 mVpp at the slow corner taken to 85 C, 0.14 dB above the specification's 40 mVpp, with the line PSD estimate at -43.21 dBm/MHz or below. The design note Mismatch and the line PSD at the fast cold crossing traced the 0.7 dB spread of the design before this one: the diode of the temperature reference (6 um by 0.5 um) moved the PSD by 0.21 dB per sigma through both tails, the shaper's starved stage by 0.14 dB per sigma through the enable, and the four devices of the reference branch together gave about two thirds of the variance.
+Under ten fixed-seed mismatch samples in the same run, extinction at tt is 41.1 dB or more. The own mismatch rows run on the short deck, the tx pattern's first ten bits. At ff_hot its least amplitude is 43.2 mVpp and its line PSD estimate runs from -45.34 to -44.20 dBm/MHz. At the fast cold condition the least amplitude is 47.0 mVpp and the line PSD estimate runs from -43.39 to -41.87 dBm/MHz, 0.07 dB inside the -41.8 dBm/MHz that we set as our own target. At the slow corner taken hot the least amplitude is 43.26 mVpp (sample 6), 0.16 dB above our 42.5 mVpp, against 39.89 mVpp on the tx deck before the tail references were resized. The short deck reads the line PSD 0.13 to 0.18 dB high at the fast corners and the amplitude 0.02 to 0.12 dB high at the slow ones against the whole pattern, because the pulses drift over the pattern. The idle tails vary by 1.28% (pair) and 1.17% (driver) at the slow corner taken hot and by 1.93% and 1.70% at the fast cold condition, where our 1.5% is missed (tails bench, sigma over mean of ten samples). The design note Tail matching gives the devices behind these figures.
 
 The line PSD estimate takes the mean '1' pulse of the run and places OOK lines at multiples of 500 MHz. The binding PSD row belongs to the model, below. The residual at the rising clock edge is large at ss_cold because the pulse is still decaying 1 ns after launch. This is harmless, because only falling edges launch pulses, and at the next launching edge it is 40 dB down.
 
@@ -73,13 +73,13 @@ The model bench runs three block simulations at the corner and fits the eight pa
 
 | Parameter | tt | ss_cold | ff_hot | fast cold condition |
 |---|---|---|---|---|
-| fc (GHz) | 8.005 | 7.953 | 8.002 | 8.021 |
-| kick (mV) | 6.31 | 5.17 | 5.79 | 7.40 |
-| limit (mV) | 30.6 | 25.4 | 52.3 | 43.3 |
-| growth (ps) | 171.0 | 139.2 | 225.9 | 230.8 |
-| enable (ps) | 367 | 354 | 385 | 369 |
-| decay (ps) | 239.9 | 259.6 | 223.3 | 274.2 |
-| leakage (dB) | -49.8 | -51.8 | -47.6 | -48.0 |
+| fc (GHz) | 7.984 | 7.954 | 7.968 | 7.987 |
+| kick (mV) | 5.83 | 5.10 | 5.05 | 6.86 |
+| limit (mV) | 38.6 | 28.8 | 50.2 | 58.7 |
+| growth (ps) | 187.1 | 140.0 | 243.0 | 246.7 |
+| enable (ps) | 361 | 346 | 402 | 377 |
+| decay (ps) | 240.6 | 262.4 | 225.1 | 274.7 |
+| leakage (dB) | -49.7 | -52.0 | -46.6 | -47.9 |
 | launch (ps) | 382.1 | 586.6 | 279.1 | 269.4 |
 
 The fast cold condition is fast devices, 1.32 V, -40 C with bcs passives, the highest-energy condition, run as the ff_hot corner at -40 C.
@@ -88,17 +88,17 @@ The testbench drives one whole period of PRBS15, 32767 bits or 65.5 us, and samp
 
 | Figure | tt | ss_cold | ff_hot | fast cold condition | Limit |
 |---|---|---|---|---|---|
-| peak PSD (dBm/MHz) | -43.15 | -43.87 | -43.71 | -42.24 | at most -41.3 |
+| peak PSD (dBm/MHz) | -43.24 | -43.33 | -44.80 | -42.42 | at most -41.3 |
 | frequency of the peak (GHz) | 8.0 | 8.0 | 8.0 | 8.0 | printed only |
-| lower -10 dB edge (GHz) | 6.806 | 6.748 | 6.814 | 6.919 | at least 6 |
-| upper -10 dB edge (GHz) | 9.195 | 9.142 | 9.189 | 9.107 | at most 10 |
-| energy error against the transistors (dB) | 0.269 | 0.293 | 0.376 | 0.280 | at most 1.5 |
-| envelope integral error (dB) | 0.247 | 0.546 | 0.315 | 0.347 | at most 1.5 |
-| line PSD estimate of the transistors (dBm/MHz) | -43.30 | -43.84 | -43.77 | -42.55 | printed only |
-| model below the line estimate (dB) | -0.146 | 0.026 | -0.065 | -0.310 | at most 0.3 |
-| long-stream run (s) | 4.4 | 3.1 | 3.7 | 2.8 | printed only |
+| lower -10 dB edge (GHz) | 6.778 | 6.743 | 6.810 | 6.902 | at least 6 |
+| upper -10 dB edge (GHz) | 9.181 | 9.153 | 9.126 | 9.062 | at most 10 |
+| energy error against the transistors (dB) | 0.465 | 0.444 | 0.647 | 0.483 | at most 1.5 |
+| envelope integral error (dB) | 0.347 | 0.579 | 0.409 | 0.443 | at most 1.5 |
+| line PSD estimate of the transistors (dBm/MHz) | -43.35 | -43.23 | -44.85 | -42.74 | printed only |
+| model below the line estimate (dB) | -0.113 | 0.104 | -0.048 | -0.321 | at most 0.3 |
+| long-stream run (s) | 5.2 | 8.3 | 7.8 | 7.8 | printed only |
 
-These figures come from the model bench in the same sign-off run as the figures above, on the extracted core with the bias block and the shaper as schematics. The line PSD estimate is the tx bench's own, taken from the mean '1' pulse of the tx run that the model bench makes, and the gap is that estimate minus the model's peak PSD, so a positive gap means that the model reads low. The model's PSD rows hold only while the gap stays within 0.3 dB, and the own rows psd_peak_cold_bcs and model_psd_gap_cold_bcs judge the fast cold condition.
+These figures come from the model bench in the same sign-off run as the figures above, on the extracted core with the shaper as a schematic. The line PSD estimate is the tx bench's own, taken from the mean '1' pulse of the tx run that the model bench makes, and the gap is that estimate minus the model's peak PSD, so a positive gap means that the model reads low. The model's PSD rows hold only while the gap stays within 0.3 dB, and the own rows psd_peak_cold_bcs and model_psd_gap_cold_bcs judge the fast cold condition.
 
 The peak lies on the 8 GHz line, a multiple of the 500 MHz bit rate. The model's peak PSD lies 0.44 dB inside our own -41.8 dBm/MHz target at the fast cold condition and 1.3 dB or more inside it at the sign-off corners. At the fast cold condition the model reads 0.31 dB above the transistors. It is fitted to the first '1' of the short run, which follows the operating point, and at that condition the first pulse after the operating point is the strongest: the tx bench's first pulse reads 51.3 mVpp and its settled pulses about 48.5 mVpp, because the shaper's filtered starve node drifts by about 8 mV as the pulses run (design review, Review of the pulse-end change). A long run of zeros in the PRBS15 stream lets it drift back, so the model, which gives every pulse the first pulse's strength, errs high there. The design note Model pulse shape gives the fit.
 
@@ -155,7 +155,8 @@ The extracted devices themselves hold more capacitance than the schematic's. Mag
 | extracted, 42 fF tank capacitor, 73 fF taps | 7.61 | not run | startup bench of scupl_core.toml |
 | extracted, 31 fF tank capacitor, 60 fF taps | 7.92 | 7.97 to 8.05 | `make test` on commit 6cf91cf |
 | extracted, bias block and new shaper, 6 ohm dampers, 31 fF tank capacitor, 60 fF taps | not run | 7.89 to 7.92 at tt | tx at tt during the pulse-end change |
-| extracted, 4 ohm dampers, 28 fF tank capacitor, 106 fF taps | 8.03 | 7.95 to 8.01 | `signoff run` of this design |
+| extracted, 4 ohm dampers, 28 fF tank capacitor, 106 fF taps | 8.03 | 7.95 to 8.01 | `signoff run` of commit d8205e4 |
+| extracted, via-stack tank nodes, 22 fF tank capacitor | not run | 7.997 to 8.011 at tt | tx at tt before the tail references were resized |
 
 signoff simulates the extracted devices with pre_layout=0, which assumes that the extraction gives back the gate-to-contact capacitance that this model drops. In the kit's model pre_layout moves only the overlap and contact terms, and the outer fringe term does not depend on it. So the one-finger devices that Magic writes count the fringe once for every finger at either setting, and at pre_layout=1 they also keep the overlap and contact terms beside the extracted wiring. In the review of the model landing (case 19 of the design review), one 50 um pair device at tt has 26.5 fF of gate-drain capacitance with its 25 fingers merged at pre_layout=1, 28.1 fF split at pre_layout=0 and 36.3 fF split at pre_layout=1, figures that were not rerun here. The view that the kit was characterised for is the fingers merged at pre_layout=1. `make merged-view` merges the extracted one-finger devices back into multi-finger devices (same terminals and length, ng the count, w the sum, each net keeping its junction areas) and runs that netlist with its extracted wiring. The 434 extracted fingers become the 17 devices of the schematic and three dummy groups.
 
@@ -167,20 +168,18 @@ signoff simulates the extracted devices with pre_layout=0, which assumes that th
 
 The merged view reads fc 0.28 to 0.33 GHz above the sign-off view at the three corners, inside 7.5 to 8.5 GHz, with 0 bit errors and widths of 0.863 to 1.034 ns, and no row of the specification that the tx and startup benches print was missed there. The split view at pre_layout=1 counted the fringe twice and is no longer run. The tank stays centred on the sign-off view, and the merged view has not been run at the crossings, where the sign-off view reaches 8.14 GHz (ss, 1.08 V, -40 C, bcs and ff, 1.08 V, 85 C), so the merged view may pass 8.5 GHz there.
 
-Each damper is about 4.0 ohm of rsil including the kit's contact ends (6.0 ohm before the pulse-end change). The layout adds 0.62 ohm of Via1 and Via2 pads in series with each damper, and 1.55 ohm of Via4 and TopVia1 in series with the tank and tap capacitor plates. The extraction that the rows of signoff/scupl.toml use holds no resistance. In a scratch run of the previous design's extracted core with each damper longer by those 0.62 ohm, the amplitude fell by 0.2 dB at ff_hot and 0.25 dB at ss_cold. With 4 ohm dampers the same wire resistance is a larger share of the loss.
+Each damper is about 4.0 ohm of rsil including the kit's contact ends. Each tank node is a via stack from Metal1 to TopMetal1 between the pair's end and its damper, with the tap over it, so the layout adds at most 0.3 ohm of wiring and vias in series on each side from the coil pad through the damper to the tank and tap capacitor plates. `make layout` prints each side's parts and total, 0.278 ohm on tp and 0.261 ohm on tn, from the kit's sheet and via resistances, and a pytest case holds the figure. The first layout had 0.62 ohm of vias beside each damper and 1.55 ohm from the risers to the plates. The stacks and the TopMetal1 plane add about 11 fF on tp and 6 fF on tn, which the smaller tank capacitor gives back. The count leaves out the pair's own drain and gate wiring along its row.
 
-The core's own configuration runs its start-up row on the extraction with wire resistance ("rc"). The rows of signoff/scupl.toml stay on the capacitance-only extraction, because one tx run on the "rc" view takes about 42 minutes on one core. `make core-rc` runs tx and startup on that view at ss_cold and at the fast cold condition. Its run on this design before the driver tail's last finger (0.26 dB less amplitude than the figures above) took 2501 s and 2492 s, each with its extraction, post step and startup run.
+The rows of signoff/scupl.toml stay on the capacitance-only extraction ("c"), and the core's own configuration runs its start-up row on the extraction with wire resistance ("rc"). One run of the short deck (the tx pattern's first ten bits) takes 17 to 26 minutes on one core on the "rc" view, too long for CI, so `make core-rc` runs it with the startup bench at ss_cold, at the slow corner taken hot and at the fast cold condition, with the specification's amplitude as a row. Runs that keep the wire resistance of one group of nets at a time put the loss of the first layout in the tank's wiring (design note Wire resistance and the pulse amplitude). The "rc" view also drops the kit's resistor heads, which the extraction is meant to carry as wiring.
 
-| Figure on the extracted core | ss_cold, "rc" | ss_cold, "c" | ff, 1.32 V, -40 C, bcs, "rc" | same, "c" |
-|---|---|---|---|---|
-| amplitude (mVpp) | 37.6 to 40.5 | 44.2 to 45.5 | 45.1 to 50.8 | 47.0 to 51.7 |
-| width (ns) | 0.945 to 0.951 | 1.018 to 1.035 | 0.921 to 0.941 | 0.936 to 0.974 |
-| fc (GHz) | 7.92 to 7.93 | 7.95 to 7.97 | 7.99 to 8.06 | 8.02 to 8.04 |
-| line PSD estimate (dBm/MHz) | -45.86 | -43.81 | -44.27 | -42.59 |
-| tank loss at resonance (mS) | 1.39 | 1.14 | 1.37 | 1.13 |
-| startup margin | 2.68 | 3.14 | 2.76 | 3.23 |
+| Short deck, least to greatest of five pulses | ss_cold (mVpp) | ss, 1.08 V, 85 C, wcs (mVpp) | Run |
+|---|---|---|---|
+| first layout, "rc" | 37.13 to 39.12 | 39.20 to 39.74 | per-group study, before the change |
+| via stacks, driver tail of 15 and 18 fingers, "c" | 47.90 to 48.48 | 44.45 to 44.84 | `signoff sim signoff/scupl.toml tx_short` |
+| same design, "rc" | 44.10 to 45.72 | 43.29 to 43.74 | `signoff sim benches/crossings/core_rc.toml tx_short` |
+| this design, "rc" | 45.90 to 47.62 | 44.97 to 45.41 | same |
 
-The "c" figures come from the sign-off run and the crossing runs of the same design as the "rc" run, before the driver's last finger. With wire resistance the tank loss rises by about a fifth, the pulse is 1.2 to 1.5 dB smaller at ss_cold and the line PSD estimate 1.7 to 2.1 dB lower. At ss_cold the amplitude falls below the specification's 40 mVpp on this view. The 4 ohm dampers leave the wire and via resistance a larger share of the loss than the 6 ohm dampers did (1.0 to 1.5 dB between the views on the previous design). The gap is in the open items.
+The views now differ by 0.72 dB at ss_cold and 0.23 dB hot on the least pulse (1.53 and 0.60 dB with the first layout), so the 0.5 dB that we set is missed cold. On the "rc" view this design keeps 0.67 dB above 42.5 mVpp at ss_cold and 0.49 dB at the slow corner taken hot, with widths of 0.943 to 0.947 and 0.913 to 0.916 ns and fc of 7.94 to 7.95 and 7.91 GHz. The fast cold condition was not run on "rc" for this design.
 
 ## Sensitivity
 
@@ -245,6 +244,11 @@ The tail is sized for start-up margin at every corner. The pair's negative condu
 | Dampers 6 to 4 ohm, pair tail 290 to 248 um, driver tail 96 to 70 um, taps 60 to 106 fF, tank capacitor 31 to 28 fF | the first two changes drew 3.08 mW, and lower tank loss gives the same swing from less tail current | 3.08 mW at tt (2.90 mW before the change), fc 7.89 to 7.92 GHz at tt | 2.78 mW, fc 8.00 to 8.01 GHz at tt | power and tx |
 | The three changes above together | the peak PSD missed at the slow and fast corners | model peak PSD -40.74 dBm/MHz at ff_hot and at the fast cold condition, least amplitude 48.1 mVpp, energy spread 1.06 dB | -43.71 at ff_hot and -42.24 at the fast cold condition, 43.7 mVpp, 0.82 dB | model and tx in `signoff run` |
 | Bias and ptat decoupling capacitors 14 to 13 um | the shorter mirror grids brought their Metal5 plates within 0.56 um | own wide-metal spacing check 1 | 0 | rule rows in `signoff run` |
+| Reference nmos at the bias diode's current per finger over a 1.9 kohm rppd, reference pmos mirror 8 um by 1 um, reference diode and the reference parts of both tails at l = 1.5 um, pair tail 248 to 204 um, driver tail 70 to 68 um with a larger reference part | ten mismatch samples at the slow corner taken hot read below 40 mVpp, and the reference's gate voltages did not cancel | idle tail sigma 1.60% (pair) and 2.09% (driver) at the slow corner taken hot, 2.35% and 3.04% at the fast cold condition | 1.28% and 1.17%, 1.93% and 1.70% | tails bench, ten samples, before on a copy of commit d8205e4 with the bench added, after in the clean-clone sign-off run |
+| Tank nodes as via stacks beside the pair with the taps over them, tank capacitor 4.25 to 3.76 um | the wiring and vias of the tank added about 2.2 ohm a side, which the capacitance-only view does not see | 0.62 ohm of damper vias and 1.55 ohm to the plates, fc 7.99 to 8.01 GHz at tt | 0.278 ohm (tp) and 0.261 ohm (tn) in all, fc 7.997 to 8.011 GHz at tt | `make layout`, tx at tt |
+| Bias block drawn inside the core, its 228 um rppd as four segments | the block that sets every tail was a schematic outside the drawn core | core 84.6 by 92.6 um, bias block with wire estimates | 84.6 by 114.6 um, inside the core's LVS and extraction | `make layout`, `signoff run signoff/scupl_core.toml` |
+| Own mismatch rows on the short deck, the tx pattern's first ten bits | the tx runs of the mismatch rows took most of CI | 35 tx runs of the 52 ns pattern in the sign-off run | 15 tx runs and 30 short runs, and a clean clone took about 55 minutes, since one tx run now takes twice as long | clean-clone .ci/run |
+| All of the above, at the conditions of design review case 32 and 33 | the slow corners under mismatch and on the view with wire resistance were below the specification's 40 mVpp | 39.89 mVpp least of ten samples at ss, 1.08 V, 85 C, wcs (tx deck), 37.1 to 37.7 mVpp at ss_cold and 39.5 to 39.6 at the slow corner taken hot on the view with wire resistance (bits 01010), 41.0 mVpp at ss, 1.08 V, -40 C, bcs | 43.26 mVpp (short deck, sample 6), 45.90 to 47.62 and 44.97 to 45.41 mVpp (short deck), 44.7 mVpp | clean-clone sign-off run, `make core-rc` conditions run one at a time, `make passives` |
 
 The design notes give the cause and the fix of each change, with the runs that showed them.
 
@@ -260,4 +264,4 @@ The layout picture is made by scripts/plot_layout.py (`make layout-plot`) from t
 
 ## Open items
 
-Every row of the specification is met at the sign-off corners, at the fast cold condition and under the mismatch rows. Our own targets for this design are met except a least amplitude of 42.5 mVpp at the slow corner with bcs passives (42.2 mVpp). On the extraction with wire resistance, which CI does not run, the amplitude at ss_cold misses the specification's 40 mVpp (Tank capacitance). The bias block is a schematic outside the drawn core, the pulses depend on how long the circuit has run (Model), the temperature reference no longer runs at the diode's current density, and the views with wire resistance and with merged fingers are run only outside CI. These and the parts of the work still to do are in the open items, which CI prints with their reasons and best figures.
+Every row of the specification is met at the sign-off corners, at the fast cold condition, at the slow corner taken hot, under the mismatch rows and at the passives crossings, on the extracted core. Our own targets are met there too, with 0.16 dB at the slow hot mismatch sample and 0.07 dB at the fast cold one. Missed: the energy spread over the corners (1.79 dB against 1 dB, stretch), the tail sigma at the fast cold condition (1.93% and 1.70% against 1.5%), the agreement of the views with and without wire resistance at ss_cold (0.72 dB against 0.5 dB), and CI's time (about 55 minutes against 25). The pulses still depend on how long the circuit has run (Model), and the views with wire resistance and with merged fingers are run only outside CI. These and the parts of the work still to do are in the open items, which CI prints with their reasons and best figures.

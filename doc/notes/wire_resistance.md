@@ -49,3 +49,16 @@ Every run used the short deck, benches/tx_short.sp, through a scratch configurat
 | short deck, one group kept | 142 to 177 s, supply 216 to 269 s |
 | short deck, c view | 156 s |
 | tx deck, c view | 319 to 471 s |
+
+## After the tank wiring change
+
+The tank nodes are now via stacks from Metal1 to TopMetal1 between the pair's ends and the dampers, with the taps over them, the tank capacitor's bottom plate against the tn stack and a TopMetal1 plane from the tp stack to its top plate (note Core layout). The layout script counts at most 0.3 ohm of wiring a side from the coil pads through the dampers to the plates, 0.278 ohm on tp and 0.261 ohm on tn, and a pytest case holds that figure. The count leaves out the pair's drain and gate wiring along its row. The tank capacitor went from 4.25 to 3.76 um to keep fc, because the stacks and the plane add about 11 fF on tp and 6 fF on tn.
+
+| Design | View | ss_cold (mVpp) | ss_cold, 85 C (mVpp) |
+|---|---|---|---|
+| before the change | rc | 37.13 to 39.12 | 39.20 to 39.74 |
+| via stacks, driver tail 15 and 18 fingers | c | 47.90 to 48.48 | 44.45 to 44.84 |
+| via stacks, driver tail 15 and 18 fingers | rc | 44.10 to 45.72 | 43.29 to 43.74 |
+| via stacks, driver tail 16 and 18 fingers (this design) | rc | 45.90 to 47.62 | 44.97 to 45.41 |
+
+The views now differ by 0.72 dB at ss_cold and by 0.23 dB at 85 C on the least pulse, against 1.53 and 0.60 dB before. The cold gap still misses the 0.5 dB that we set, and the amplitude on the rc view keeps 0.49 dB above our 42.5 mVpp target hot and 0.67 dB cold. The per-group runs were not repeated on this layout, so where the remaining 0.7 dB goes is not known. Every figure here is the short deck, `signoff sim signoff/scupl.toml tx_short --corner ss_cold --samples 0` (and `--at temp=85`) for the c view and the same on benches/crossings/core_rc.toml for the rc view, which `make core-rc` runs.
