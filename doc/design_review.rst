@@ -191,8 +191,9 @@ present design.
      - Fixed by the launch change: the band estimate lies within 6.77 to
        9.43 GHz over the corners and crossings on the extracted core, and
        the energy spread over the sign-off corners is 1.06 dB.
-     - band_low and band_high rows of the model bench, the small tank
-       capacitor fault, energy spread printed by signoff
+     - band_low and band_high rows of the model bench, energy spread
+       printed by signoff (the small tank capacitor fault served here until
+       the tank capacitor was re-centred smaller)
    * - One of ten tt mismatch samples at 39.7 mVpp, and a line PSD estimate
        that moved by 1.6 dB over the samples.
      - medium

@@ -108,7 +108,7 @@ The peak lies on the 8 GHz line, a multiple of the 500 MHz bit rate. The model's
 
 Both plots come from the tt, ss_cold and ff_hot model bench runs of the same sign-off run and were drawn by scripts/plot_model.py (`make plots`). The model's carrier starts at zero phase at the launch, so the two pulses differ in phase. Their energies are compared in the table above.
 
-A tank capacitor drawn 7.5 um on a side instead of 3.76 um, four times its area, is the planted fault of the model. The model bench at ss_cold then fits fc at 6.50 GHz, and the lower -10 dB edge falls to 5.37 GHz, below the band (`signoff sim signoff/scupl.toml model --corner ss_cold --samples 0` on a patched copy of this design before the tail references were resized). `signoff run` plants it in a copy of the project and requires the band_low row to fail. The fault of the earlier designs, the capacitor drawn 1.5 um on a side, now moves the upper edge at ff_hot only from 9.20 to 9.87 GHz, since the re-centred capacitor is smaller (same kind of run at ff_hot), so it would no longer be caught.
+The plain part of the driver tail drawn with 32 fingers instead of 16, in the schematic and the layout alike, is the planted fault of the model. It raises the port amplitude and the model's peak PSD, and `signoff run` plants it in a copy of the project and requires the psd_peak row to fail. The earlier fault on the tank capacitor no longer serves. Drawn 1.5 um on a side instead of 3.76 um it moves the upper -10 dB edge at ff_hot only from 9.20 to 9.87 GHz (`signoff sim signoff/scupl.toml model --corner ff_hot` on a patched copy before the tail references were resized), since the re-centred capacitor is small. Drawn 7.5 um on a side it takes the lower edge at ss_cold to 5.37 GHz in the same kind of run, but in the clean-clone run it stopped the pulses at ff_hot, where the model bench then failed, so the faults check could not count it as caught.
 
 ## Crossings
 
@@ -247,7 +247,7 @@ The tail is sized for start-up margin at every corner. The pair's negative condu
 | Reference nmos at the bias diode's current per finger over a 1.9 kohm rppd, reference pmos mirror 8 um by 1 um, reference diode and the reference parts of both tails at l = 1.5 um, pair tail 248 to 204 um, driver tail 70 to 68 um with a larger reference part | ten mismatch samples at the slow corner taken hot read below 40 mVpp, and the reference's gate voltages did not cancel | idle tail sigma 1.60% (pair) and 2.09% (driver) at the slow corner taken hot, 2.35% and 3.04% at the fast cold condition | 1.28% and 1.17%, 1.93% and 1.70% | tails bench, ten samples, before on a copy of commit d8205e4 with the bench added, after in the clean-clone sign-off run |
 | Tank nodes as via stacks beside the pair with the taps over them, tank capacitor 4.25 to 3.76 um | the wiring and vias of the tank added about 2.2 ohm a side, which the capacitance-only view does not see | 0.62 ohm of damper vias and 1.55 ohm to the plates, fc 7.99 to 8.01 GHz at tt | 0.278 ohm (tp) and 0.261 ohm (tn) in all, fc 7.997 to 8.011 GHz at tt | `make layout`, tx at tt |
 | Bias block drawn inside the core, its 228 um rppd as four segments | the block that sets every tail was a schematic outside the drawn core | core 84.6 by 92.6 um, bias block with wire estimates | 84.6 by 114.6 um, inside the core's LVS and extraction | `make layout`, `signoff run signoff/scupl_core.toml` |
-| Own mismatch rows on the short deck, the tx pattern's first ten bits | the tx runs of the mismatch rows took most of CI | 35 tx runs of the 52 ns pattern in the sign-off run | 15 tx runs and 30 short runs, and a clean clone took about 55 minutes, since one tx run now takes twice as long | clean-clone .ci/run |
+| Own mismatch rows on the short deck, the tx pattern's first ten bits | the tx runs of the mismatch rows took most of CI | 35 tx runs of the 52 ns pattern in the sign-off run | 15 tx runs and 30 short runs, and a clean clone took 51 min 40 s, since one tx run now takes twice as long | clean-clone .ci/run |
 | All of the above, at the conditions of design review case 32 and 33 | the slow corners under mismatch and on the view with wire resistance were below the specification's 40 mVpp | 39.89 mVpp least of ten samples at ss, 1.08 V, 85 C, wcs (tx deck), 37.1 to 37.7 mVpp at ss_cold and 39.5 to 39.6 at the slow corner taken hot on the view with wire resistance (bits 01010), 41.0 mVpp at ss, 1.08 V, -40 C, bcs | 43.26 mVpp (short deck, sample 6), 45.90 to 47.62 and 44.97 to 45.41 mVpp (short deck), 44.7 mVpp | clean-clone sign-off run, `make core-rc` conditions run one at a time, `make passives` |
 
 The design notes give the cause and the fix of each change, with the runs that showed them.
@@ -264,4 +264,4 @@ The layout picture is made by scripts/plot_layout.py (`make layout-plot`) from t
 
 ## Open items
 
-Every row of the specification is met at the sign-off corners, at the fast cold condition, at the slow corner taken hot, under the mismatch rows and at the passives crossings, on the extracted core. Our own targets are met there too, with 0.16 dB at the slow hot mismatch sample and 0.07 dB at the fast cold one. Missed: the energy spread over the corners (1.79 dB against 1 dB, stretch), the tail sigma at the fast cold condition (1.93% and 1.70% against 1.5%), the agreement of the views with and without wire resistance at ss_cold (0.72 dB against 0.5 dB), and CI's time (about 55 minutes against 25). The pulses still depend on how long the circuit has run (Model), and the views with wire resistance and with merged fingers are run only outside CI. These and the parts of the work still to do are in the open items, which CI prints with their reasons and best figures.
+Every row of the specification is met at the sign-off corners, at the fast cold condition, at the slow corner taken hot, under the mismatch rows and at the passives crossings, on the extracted core. Our own targets are met there too, with 0.16 dB at the slow hot mismatch sample and 0.07 dB at the fast cold one. Missed: the energy spread over the corners (1.79 dB against 1 dB, stretch), the tail sigma at the fast cold condition (1.93% and 1.70% against 1.5%), the agreement of the views with and without wire resistance at ss_cold (0.72 dB against 0.5 dB), and CI's time (51 min 40 s against 25). The pulses still depend on how long the circuit has run (Model), and the views with wire resistance and with merged fingers are run only outside CI. These and the parts of the work still to do are in the open items, which CI prints with their reasons and best figures.

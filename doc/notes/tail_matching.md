@@ -72,3 +72,20 @@ The before figures of the amplitude, the line PSD estimate, the model's peak PSD
 The line PSD estimate at the fast corner taken cold reads -42.55 dBm/MHz nominally, as before, but its worst sample of ten now reads -41.62 dBm/MHz (-41.82 the next), above our own -41.8 dBm/MHz target and inside the specification's -41.3. Its samples spread by 0.44 dB (standard deviation) and the amplitude there by 4.6%, so the tails, now 1.6% there, are not what spreads that line. The slow hot amplitude has 0.54 dB above its 42.5 mVpp target at the least sample, so about 3% less tail current (for example 45 and 54 pair fingers, 16 and 19 driver fingers) would trade about 0.3 dB of it for about 0.35 dB of line PSD. That change was not simulated. The model bench at that condition was not run on this design.
 
 The tail sigma misses 1.5% at the fast corner taken cold (rows pair_tail_sigma_cold_bcs and driver_tail_sigma_cold_bcs), and by the sums above also at ss_cold, which has no row. The bias diode alone gives 1.5 to 1.6% there. A larger bias diode at the same gate voltage needs its own plain mirror at a longer length and a shaper bias that no longer reads the diode's gate, which was not tried. The amplitude sigma at the slow corner taken hot fell only from 3.5% to 3.0%, while the tails account for about 1.7% of it, so another source remains. The shaper's enable is the likely one (design note Mismatch and the line PSD at the fast cold crossing), and its gates were not run one by one here.
+
+## As built
+
+The tank wiring was redrawn at the same time (design note Wire resistance and the pulse amplitude), and its smaller tank capacitor gave every pulse about 0.4 dB. The driver tail was then set by the two own mismatch rows on the short deck, which move apart by sample. With 15 plain and 18 reference fingers the slow hot sample least read 42.26 mVpp and the fast cold line at most -42.58 dBm/MHz, with 16 and 19 fingers 46.62 mVpp and -41.98 dBm/MHz (`signoff sim signoff/scupl.toml tx_short --corner ss_cold --at temp=85 --samples 10` and the same at ff_hot with `--at temp=-40`). The design keeps 16 and 18 fingers.
+
+| Figure, clean-clone sign-off run of this design | Value |
+|---|---|
+| pair and driver tail sigma, slow corner taken hot | 1.28% and 1.17% |
+| pair and driver tail sigma, fast corner taken cold | 1.93% and 1.70%, missed |
+| amplitude, slow corner taken hot, nominal (tx deck) | 45.9 to 46.5 mVpp |
+| amplitude, slow corner taken hot, least of 10 samples (short deck) | 43.26 mVpp, sample 6 |
+| line PSD estimate, fast corner taken cold, nominal (tx deck) | -42.74 dBm/MHz |
+| line PSD estimate, fast corner taken cold, worst of 10 samples (short deck) | -41.87 dBm/MHz, sample 8 |
+| model peak PSD, fast corner taken cold | -42.42 dBm/MHz |
+| power, tt | 2.74 mW |
+
+The fast cold tail sigma reads higher in this run than in the sizing runs above (1.63% and 1.57%), within what ten samples can tell apart. Both own targets are met with little room, 0.16 dB of amplitude and 0.07 dB of line PSD, because the samples spread by about 1.5 dB of line PSD at the fast cold condition, far more than the tails explain.
