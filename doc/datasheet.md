@@ -157,6 +157,7 @@ The extracted devices themselves hold more capacitance than the schematic's. Mag
 | extracted, bias block and new shaper, 6 ohm dampers, 31 fF tank capacitor, 60 fF taps | not run | 7.89 to 7.92 at tt | tx at tt during the pulse-end change |
 | extracted, 4 ohm dampers, 28 fF tank capacitor, 106 fF taps | 8.03 | 7.95 to 8.01 | `signoff run` of commit d8205e4 |
 | extracted, via-stack tank nodes, 22 fF tank capacitor | not run | 7.997 to 8.011 at tt | tx at tt before the tail references were resized |
+| extracted, via-stack tank nodes, 22 fF tank capacitor, resized tails | 8.03 | 7.94 to 7.99 | clean-clone sign-off run |
 
 signoff simulates the extracted devices with pre_layout=0, which assumes that the extraction gives back the gate-to-contact capacitance that this model drops. In the kit's model pre_layout moves only the overlap and contact terms, and the outer fringe term does not depend on it. So the one-finger devices that Magic writes count the fringe once for every finger at either setting, and at pre_layout=1 they also keep the overlap and contact terms beside the extracted wiring. In the review of the model landing (case 19 of the design review), one 50 um pair device at tt has 26.5 fF of gate-drain capacitance with its 25 fingers merged at pre_layout=1, 28.1 fF split at pre_layout=0 and 36.3 fF split at pre_layout=1, figures that were not rerun here. The view that the kit was characterised for is the fingers merged at pre_layout=1. `make merged-view` merges the extracted one-finger devices back into multi-finger devices (same terminals and length, ng the count, w the sum, each net keeping its junction areas) and runs that netlist with its extracted wiring. The 434 extracted fingers become the 17 devices of the schematic and three dummy groups.
 
