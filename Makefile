@@ -19,7 +19,24 @@ tx: $(STAMP)
 	$(SIGNOFF) sim $(CONFIG) tx --corner tt --samples 0
 	PYTHONPATH=. $(PYTHON) scripts/plot_port.py build/signoff/scupl.sim.tx/spec/tx/tt/port.txt build/tx_port.png
 
-test: pytest built-tables rules signoff
+# pytest and the core's configuration run beside the tables and the main
+# configuration, whose rebuilt check needs the tables first. The rule script
+# reads the GDS that layout built, since a second layout run would rewrite it
+# under the core's checks.
+test: $(STAMP) layout
+	@echo "open items (signoff/pending):"
+	@cat signoff/pending
+	status=0; \
+	$(PYTHON) -m pytest -q tests > build/pytest.log 2>&1 & pytest=$$!; \
+	$(SIGNOFF) run $(CORE_CONFIG) -j 2 > build/signoff_core.log 2>&1 & core=$$!; \
+	$(MAKE) --no-print-directory built-tables || status=1; \
+	$(PYTHON) scripts/rule_gate.py build/gds/scupl_core.gds scupl_core || status=1; \
+	$(SIGNOFF) run $(CONFIG) || status=1; \
+	wait $$core || status=1; \
+	echo "signoff run $(CORE_CONFIG):"; cat build/signoff_core.log; \
+	wait $$pytest || status=1; \
+	echo "pytest:"; cat build/pytest.log; \
+	exit $$status
 
 pytest: $(STAMP)
 	$(PYTHON) -m pytest -q tests

@@ -6,8 +6,8 @@ SCUPL shaper, enable time, launch delay and steering window
 * with 40 um of wire each
 .subckt switch_load e eb vss
 Vchannel channel vss 0.45
-Xswitch_e channel e channel vss sg13_lv_nmos w=120u l=0.13u ng=60
-Xswitch_eb channel eb channel vss sg13_lv_nmos w=60u l=0.13u ng=30
+Xswitch_e channel e channel vss sg13_lv_nmos w=120u l=0.13u ng=24
+Xswitch_eb channel eb channel vss sg13_lv_nmos w=60u l=0.13u ng=12
 Xwire_e e vss cparasitic c=6f
 Xwire_eb eb vss cparasitic c=6f
 .ends switch_load
@@ -19,7 +19,7 @@ Ibias supply ibias 100u
 Rbias supply ibias 100k
 Xcompensation supply vss ibias scupl_bias
 Xsense ibias bias vss rsil w=0.5u l=71u
-Xdiode bias bias vss vss sg13_lv_nmos w=12u l=0.5u ng=6
+Xdiode bias bias vss vss sg13_lv_nmos w=12u l=1.5u ng=4
 .ends bias_standin
 
 .param supply_level={vdd}

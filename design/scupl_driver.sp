@@ -18,13 +18,13 @@ Xdrive_n outp gate_n source vss sg13_lv_nmos w=12u l=0.13u ng=6
 Xload_p vdd outp vss rppd w=2u l=2.8u
 Xload_n vdd outn vss rppd w=2u l=2.8u
 
-* driver tail, plain and temperature parts like the pair tail, 0.41 mA at tt
+* driver tail, plain and temperature parts like the pair tail, 0.40 mA at tt
 * The port amplitude follows this current. It takes a larger share of the tail
 * current than before, because the driver lifts the slow hot amplitude more than
 * the fast cold spectral line, while the pair lifts both alike. The split puts
 * the least mismatch sample at the slow corner taken hot and the highest line of
 * the fast cold one about equally inside their own targets.
-Xtail source bias vss vss sg13_lv_nmos w=32u l=0.5u ng=16
-Xtail_ptat source ptat vss vss sg13_lv_nmos w=36u l=1.5u ng=18
+Xtail source bias vss vss sg13_lv_nmos w=33u l=1.5u ng=11
+Xtail_ptat source ptat vss vss sg13_lv_nmos w=33u l=1.5u ng=11
 
 .ends scupl_driver

@@ -3,13 +3,13 @@
 .subckt scupl_quench tp tn source tail e eb vss
 
 * run switch, 60 mV drop at 1.4 mA, keeps the tail drain above 0.3 V at ss_cold
-Xrun source e tail vss sg13_lv_nmos w=120u l=0.13u ng=60
+Xrun source e tail vss sg13_lv_nmos w=120u l=0.13u ng=24
 
 * idle switch, takes the tail current from tp
-Xidle tp eb tail vss sg13_lv_nmos w=60u l=0.13u ng=30
+Xidle tp eb tail vss sg13_lv_nmos w=60u l=0.13u ng=12
 
 * dummy, matches the idle switch drain on tn
-Xdummy tn vss tail vss sg13_lv_nmos w=60u l=0.13u ng=30
+Xdummy tn vss tail vss sg13_lv_nmos w=60u l=0.13u ng=12
 
 * e rises well before eb falls, so one switch
 * carries the tail current at the start. At the end e falls while eb is still on

@@ -11,16 +11,31 @@ Xgate_data_p a data vdd vdd sg13_lv_pmos w=4u l=0.13u
 Xand_n c a vss vss sg13_lv_nmos w=1u l=0.13u
 Xand_p c a vdd vdd sg13_lv_pmos w=2u l=0.13u
 
+* local bias at l = 0.5 um
+* The core's diode is 1.5 um long for the tail matching. A starved stage of that
+* length kicked its filter through its gate area and stretched the enable from
+* bit to bit, and a short stage off the long diode changed its ratio with
+* temperature (enable 0.42 ns fast cold against 0.21 ns slow hot). A long copy at
+* a quarter of the diode's current feeds a short diode here instead, which the
+* starved stage mirrors at its own length. At half the current the two branches
+* took 62 uA.
+Xlocal_copy local_drain ibias local_source vss sg13_lv_nmos w=3u l=1.5u ; a quarter of the core's diode
+Xlocal_copy_sense local_source vss vss rsil w=0.5u l=284u ; 4 kohm, the diode's sense drop at a quarter
+Xlocal_load local_drain local_drain vdd vdd sg13_lv_pmos w=4u l=1u
+Xlocal_mirror local_bias local_drain vdd vdd sg13_lv_pmos w=4u l=1u
+Xlocal_sense local_bias local_gate vss rsil w=0.5u l=284u
+Xlocal_diode local_gate local_gate vss vss sg13_lv_nmos w=3u l=0.5u ng=2
+
 * starving bias
-* The rppd and cmim filter keep the starved stage's kicks off the core's bias
-* net. About 10 kohm and 0.94 pF hold the ripple on starve near 10 mV.
-Xbias_filter ibias starve vss rppd w=0.5u l=19u
+* The rppd and cmim filter keep the starved stage's kicks off the local diode.
+* About 10 kohm and 0.94 pF hold the ripple on starve near 10 mV.
+Xbias_filter local_bias starve vss rppd w=0.5u l=19u
 Xbias_cap starve vss cap_cmim w=25u l=25u
 
 * delay chain, d = not c after the enable time
-* The ibias pin sits one rsil sense drop above the core's bias diode, so the
-* starved stage carries the same drop in its source and mirrors the diode plainly,
-* about 70 uA from 22u against the 12u diode at tt. The diode current falls with
+* The local bias sits one rsil sense drop above the local diode, so the starved
+* stage carries the same drop in its source and mirrors the diode plainly, about
+* 70 uA from 22u against the 3u diode at tt. The diode current falls with
 * the supply (SCUPL bias), so this stage runs slower at high supply, and the
 * enable is shorter at ss_cold than at tt (0.27 against 0.31 ns).
 Xchain1_n n1 c vss vss sg13_lv_nmos w=1u l=0.13u

@@ -12,6 +12,6 @@
 Xdamper_p lp tp vss rsil w=4u l=1u
 Xdamper_n ln tn vss rsil w=4u l=1u
 
-* tank capacitor, 22 fF differential, the trim of fc on the extracted core
-Xcap tp tn cap_cmim w=3.76u l=3.76u
+* tank capacitor, 25 fF differential, the trim of fc on the extracted core
+Xcap tp tn cap_cmim w=3.98u l=3.98u
 .ends scupl_tank

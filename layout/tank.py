@@ -21,6 +21,7 @@ def via_array(via, count):
 
 def strip(metal, length, width):
     """A strip that carries the current along its length."""
+    length = round(length, 6)
     if length < 0 or width <= 0:
         raise ValueError(f"{metal} strip of {length} by {width} um")
     return SHEET_OHM[metal] * length / width
@@ -29,6 +30,7 @@ def strip(metal, length, width):
 def fed_plate(metal, length, width):
     """A plate that takes the current in at one edge and hands it on through a via
     array spread evenly over it, a third of its squares along the flow."""
+    length = round(length, 6)
     if length < 0 or width <= 0:
         raise ValueError(f"{metal} plate of {length} by {width} um")
     return SHEET_OHM[metal] * length / (3 * width)

@@ -2,6 +2,7 @@
 """Delay table of sg13_lv inverters, plain and starved, for sizing the shaper."""
 
 import argparse
+import concurrent.futures
 import os
 import pathlib
 import re
@@ -32,8 +33,10 @@ STARVED_FANOUTS = [1, 2, 4]
 
 # The shaper's starved stage as built: 100 uA into the bias input, less the
 # supply compensation's steal (59 kohm of rppd into a 4u/3u diode, copied three
-# times), through a 1 kohm rsil sense into a 12u/0.5u diode, as in the core, and
-# the starving nmos (l 0.5u, 2u fingers) gated from the sense's top through the
+# times), through a 1 kohm rsil sense into a 12u/1.5u diode, as in the core. A
+# 3u/1.5u copy with 4 kohm of rsil in its source and a 4u/1u pmos mirror feed a
+# 3u/0.5u local diode under its own 4 kohm sense, as in the shaper, and the
+# starving nmos (l 0.5u, 2u fingers) is gated from that sense's top through the
 # 10 kohm rppd and 0.94 pF filter, with 1.1 kohm of rsil under the switch. Loads
 # are the chain's next inverter (2u/4u).
 STAGE_WIDTHS = [18, 22, 26]
@@ -84,8 +87,14 @@ def stage_cell(tag, starve_width, fanout):
         f"X{tag}_steal_diode {tag}_steal {tag}_steal 0 0 sg13_lv_nmos w=4u l=3u ng=2",
         f"X{tag}_steal_copy {tag}_ibias {tag}_steal 0 0 sg13_lv_nmos w=12u l=3u ng=6",
         f"X{tag}_sense {tag}_ibias {tag}_bias 0 rsil w=0.5u l=71u",
-        f"X{tag}_diode {tag}_bias {tag}_bias 0 0 sg13_lv_nmos w=12u l=0.5u ng=6",
-        f"X{tag}_filter {tag}_ibias {tag}_starve 0 rppd w=0.5u l=19u",
+        f"X{tag}_diode {tag}_bias {tag}_bias 0 0 sg13_lv_nmos w=12u l=1.5u ng=4",
+        f"X{tag}_copy {tag}_copy_drain {tag}_ibias {tag}_copy_source 0 sg13_lv_nmos w=3u l=1.5u",
+        f"X{tag}_copy_sense {tag}_copy_source 0 0 rsil w=0.5u l=284u",
+        f"X{tag}_load {tag}_copy_drain {tag}_copy_drain vdd vdd sg13_lv_pmos w=4u l=1u",
+        f"X{tag}_mirror {tag}_local {tag}_copy_drain vdd vdd sg13_lv_pmos w=4u l=1u",
+        f"X{tag}_local_sense {tag}_local {tag}_local_gate 0 rsil w=0.5u l=284u",
+        f"X{tag}_local_diode {tag}_local_gate {tag}_local_gate 0 0 sg13_lv_nmos w=3u l=0.5u ng=2",
+        f"X{tag}_filter {tag}_local {tag}_starve 0 rppd w=0.5u l=19u",
         f"X{tag}_filter_cap {tag}_starve 0 cap_cmim w=25u l=25u",
         f"X{tag}_starve {tag}_y {tag}_starve {tag}_s 0 sg13_lv_nmos w={starve_width}u l=0.5u ng={starve_width // 2}",
         f"X{tag}_dutn {tag}_s {tag}_a {tag}_switch_source 0 sg13_lv_nmos w=2u l={LENGTH}",
@@ -182,14 +191,18 @@ def run(corner, folder):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--out", default=str(ROOT / "tables/delay_lv.csv"))
+    parser.add_argument("-j", "--jobs", type=int, default=len(CORNERS), help="corners run at once")
     args = parser.parse_args()
 
-    rows = []
+    # one folder and one ngspice run a corner, side by side
     with tempfile.TemporaryDirectory(prefix="delay_table_") as scratch:
-        folder = pathlib.Path(scratch)
-        spiceinit(folder)
-        for corner in CORNERS:
-            rows += run(corner, folder)
+        folders = [pathlib.Path(scratch) / corner[0] for corner in CORNERS]
+        for folder in folders:
+            folder.mkdir()
+            spiceinit(folder)
+        with concurrent.futures.ThreadPoolExecutor(max_workers=args.jobs) as pool:
+            tables = list(pool.map(run, CORNERS, folders))
+    rows = [row for table in tables for row in table]
 
     header = ["corner", "cell", "wn_um", "wp_um", "fanout", "starve_w_um",
               "tphl_ps", "tplh_ps", "fall_ps", "rise_ps"]
@@ -197,7 +210,8 @@ def main():
             "# l = 0.13 um, 40 ps input edge through a like inverter, delays 50% to 50%, edges 10% to 90%",
             "# starved rows: 100 uA bias diode w 10u l 1u, starving nmos l 1u of width starve_w_um, loads are 1u/2u inverters",
             "# shaper_stage rows: the shaper's starved stage as built, 100 uA less the supply compensation's steal "
-            "through 1 kohm of rsil into a 12u/0.5u diode, starving nmos l 0.5u of width starve_w_um behind a 10 kohm "
+            "through 1 kohm of rsil into a 12u/1.5u diode, a quarter copied into a 3u/0.5u local diode under 4 kohm of rsil, "
+            "starving nmos l 0.5u of width starve_w_um behind a 10 kohm "
             "and 0.94 pF filter, 1.1 kohm of rsil under the switch, loads are 2u/4u inverters",
             ",".join(header)]
     text += [",".join(row) for row in rows]

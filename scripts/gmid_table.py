@@ -22,7 +22,7 @@ MODELS = PDK / "models" / "cornerMOSlv.lib"
 CORNERS = [("tt", 27), ("ss", -40), ("ff", 85)]
 LENGTHS_UM = [0.13, 0.26, 0.5, 1.0]
 
-# 2 um fingers, as the core devices are drawn
+# 2 um fingers, as the core's first devices were drawn
 WIDTH_UM = 10.0
 FINGERS = 5
 VDS = 0.6

@@ -8,9 +8,9 @@ The shaper forms c = clk AND data with a NAND2 and an inverter. Data may change 
 
 In idle the idle switch draws the whole tail current (about 1.2 mA at tt) from tank node tp through the p coil half. When eb falls, the current leaves tp and flows into the common source of the cross-coupled pair through the run switch, which e has already turned on. The current that was flowing in the p coil half becomes a differential start of known sign and size, and because e has settled a period earlier, the pair is ready to take the current at that moment. A 290 ohm resistor in the source of the eb pull-down makes the fall an R C edge of 120 to 135 ps at every corner, so the start is alike at fast and slow corners. The pair's negative conductance exceeds the tank loss 2.6 to 3.3 times, and the envelope grows until eb rises. eb rises through a wide PMOS with 200 ohm of rppd in its source, an R C edge of 127 to 185 ps over the corners, so the current returns to tp over one to two carrier periods and the end of the enable adds no kick whose phase would depend on the enable time. The tank then decays through the coil and the two 4 ohm rsil dampers. We never rely on a random start, so no bench uses an initial condition.
 
-The tail mirrors sit at vdd less a gate voltage, so left alone their current follows the supply and the process, by about 34% from ss at 1.08 V to ff at 1.32 V. The bias block (scupl_bias, drawn inside the core beside the bias input) takes a current from the bias input that grows with vdd less a gate voltage, so the core's diode gets less current at high supply and fast process and more at low supply and slow process. Part of each tail comes from a plain mirror of the bias diode and part from a reference that rises with temperature. The input current passes a 1 kohm rsil sense resistor before its diode, and a branch sets its current by that drop over a 1.9 kohm rppd. Its nmos runs at the bias diode's current per finger, so the two gate voltages cancel and the reference's current is the sense drop over the rppd. The rsil rises by 3100 ppm/K and the rppd by 170 ppm/K, so this current rises with temperature. A pmos mirror of 8 um by 1 um copies it to a reference diode, which the reference parts of both tails mirror at a length of 1.5 um. The long mirror matches better and holds its copy ratio over the supply (18.0 to 20.7 from the slow hot to the fast cold condition, against 19.9 to 25.5 at 0.5 um). The blend holds the pair's growth and the driver's gain over temperature, which the hot rsil loss and the lower gm/ID would otherwise lower. The design note Tail matching gives the sizes against the mismatch of each device.
+The tail mirrors sit at vdd less a gate voltage, so left alone their current follows the supply and the process, by about 34% from ss at 1.08 V to ff at 1.32 V. The bias block (scupl_bias, drawn inside the core beside the bias input) takes a current from the bias input that grows with vdd less a gate voltage, so the core's diode gets less current at high supply and fast process and more at low supply and slow process. Part of each tail comes from a plain mirror of the bias diode and part from a reference that rises with temperature. The input current passes a 1 kohm rsil sense resistor before its diode, and a branch sets its current by that drop over a 3.8 kohm rppd. Its nmos runs at a third of the bias diode's current density, so the difference of the two gate voltages adds to the sense drop. The rsil rises by 3100 ppm/K, the rppd by 170 ppm/K and the gate difference with temperature too, so this current rises with temperature. The bias diode and every tail mirror are 1.5 um long. A pmos mirror of 8 um by 1 um copies it to a reference diode, which the reference parts of both tails mirror at a length of 1.5 um. The long mirror matches better and holds its copy ratio over the supply (18.0 to 20.7 from the slow hot to the fast cold condition, against 19.9 to 25.5 at 0.5 um). The blend holds the pair's growth and the driver's gain over temperature, which the hot rsil loss and the lower gm/ID would otherwise lower. The design note Tail matching gives the sizes against the mismatch of each device.
 
-A capacitive tap (106 fF on about 15 fF of gate, ratio 0.87) feeds a differential common-source driver with 400 ohm rppd loads and a 0.33 mA tail. It isolates the tank from the antenna and gives the port a defined source impedance of about 44 ohm a side. A small bleed of the bias current holds the pair's common source at a fixed voltage in every idle slot, so every pulse starts alike.
+A capacitive tap (106 fF on about 15 fF of gate, ratio 0.87) feeds a differential common-source driver with 400 ohm rppd loads and a 0.40 mA tail. It isolates the tank from the antenna and gives the port a defined source impedance of about 44 ohm a side. A small bleed of the bias current holds the pair's common source at a fixed voltage in every idle slot, so every pulse starts alike.
 
 ## Ports
 
@@ -19,7 +19,7 @@ A capacitive tap (106 fF on about 15 fF of gate, ratio 0.87) feeds a differentia
 | vdd, vss | supply | 1.08 to 1.32 V |
 | clk | input | 500 MHz clock, CMOS levels. The falling edge launches a pulse |
 | data | input | NRZ data, changing only while clk is low |
-| ibias | input | 100 uA bias current into the supply compensation, a 1 kohm rsil sense resistor and a diode-connected NMOS, about 0.48 V at tt |
+| ibias | input | 100 uA bias current into the supply compensation, a 1 kohm rsil sense resistor and a diode-connected NMOS, about 0.52 V at tt |
 | outp, outn | output | antenna port, 100 ohm differential, no DC path in the load |
 
 The core's own ports are vdd, vss, e, eb, ibias, lp, ln, outp and outn. The coil model sits between vdd and lp, ln outside the core. Each coil half is 1.2854 nH with 5.385 ohm in series (Q of 12 at 8 GHz).
@@ -108,7 +108,7 @@ The peak lies on the 8 GHz line, a multiple of the 500 MHz bit rate. The model's
 
 Both plots come from the tt, ss_cold and ff_hot model bench runs of the same sign-off run and were drawn by scripts/plot_model.py (`make plots`). The model's carrier starts at zero phase at the launch, so the two pulses differ in phase. Their energies are compared in the table above.
 
-The plain part of the driver tail drawn with 32 fingers instead of 16, in the schematic and the layout alike, is the planted fault of the model. It raises the port amplitude and the model's peak PSD, and `signoff run` plants it in a copy of the project and requires the psd_peak row to fail. The earlier fault on the tank capacitor no longer serves. Drawn 1.5 um on a side instead of 3.76 um it moves the upper -10 dB edge at ff_hot only from 9.20 to 9.87 GHz (`signoff sim signoff/scupl.toml model --corner ff_hot` on a patched copy before the tail references were resized), since the re-centred capacitor is small. Drawn 7.5 um on a side it takes the lower edge at ss_cold to 5.37 GHz in the same kind of run, but in the clean-clone run it stopped the pulses at ff_hot, where the model bench then failed, so the faults check could not count it as caught.
+The plain part of the driver tail drawn with 22 fingers instead of 11, in the schematic and the layout alike, is the planted fault of the model. It raises the port amplitude and the model's peak PSD, and `signoff run` plants it in a copy of the project and requires the psd_peak row to fail. The earlier fault on the tank capacitor no longer serves. Drawn 1.5 um on a side instead of 3.76 um it moves the upper -10 dB edge at ff_hot only from 9.20 to 9.87 GHz (`signoff sim signoff/scupl.toml model --corner ff_hot` on a patched copy before the tail references were resized), since the re-centred capacitor is small. Drawn 7.5 um on a side it takes the lower edge at ss_cold to 5.37 GHz in the same kind of run, but in the clean-clone run it stopped the pulses at ff_hot, where the model bench then failed, so the faults check could not count it as caught.
 
 ## Crossings
 
@@ -204,20 +204,20 @@ These figures come from the shaper bench (`signoff sim signoff/scupl.toml shaper
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| t_en, eb below mid-rail (ns) | 0.31 to 0.32 | 0.27 to 0.28 | 0.33 to 0.35 |
-| clk fall to eb fall (ps) | 382 | 587 | 279 |
-| e rise to eb fall (ps) | 246 | 385 | 177 |
-| eb at 90% to e fall (ps) | -81 to -80 | -52 to -48 | -80 |
-| eb fall and rise, 90 to 10% and 10 to 90% (ps) | 138 and 147 | 136 and 183 | 127 and 127 |
-| e rise and fall, 10 to 90% (ps) | 96 and 43 | 122 and 57 | 80 and 38 |
-| supply current, all ones (uA) | 499 | 404 | 604 |
+| t_en, eb below mid-rail (ns) | 0.32 to 0.33 | 0.28 to 0.29 | 0.33 to 0.34 |
+| clk fall to eb fall (ps) | 383 | 587 | 280 |
+| e rise to eb fall (ps) | 246 | 385 | 178 |
+| eb at 90% to e fall (ps) | -82 | -57 to -55 | -81 |
+| eb fall and rise, 90 to 10% and 10 to 90% (ps) | 139 and 149 | 138 to 140 and 184 | 128 and 128 |
+| e rise and fall, 10 to 90% (ps) | 97 and 43 | 122 and 57 | 81 and 38 |
+| supply current, all ones (uA) | 534 | 442 | 636 |
 | e or eb pulses in '0' slots | 0 | 0 | 0 |
 
-The enable of eb is now shorter at ss_cold than at tt, against 0.06 ns longer before, because the starved stage's current comes from the compensated bias diode, which carries more at low supply and slow process. e falls 50 to 80 ps before eb reaches 90% on its rise, which is the gap at the end of each enable described above.
+The enable of eb is shorter at ss_cold than at tt, because the starved stage's current is a copy of the compensated bias diode's, which carries more at low supply and slow process. The copy goes through a short diode in the shaper, since the core's diode is as long as the tail mirrors (design note Starved stage on the long bias diode), and its two branches draw about 33 uA. e falls 55 to 82 ps before eb reaches 90% on its rise, which is the gap at the end of each enable described above.
 
 ## Pulse width, driver load and start-up
 
-The pulse width is set by the shaper and the damping. The enable (eb low) lasts 0.27 to 0.35 ns over the sign-off corners, the end of e and the R C rise of eb return the current to tp over one to two periods, and the tank then decays through the coil's 5.4 ohm, the dampers' 4 ohm and the driver's load, with the model's fitted decay of 0.22 to 0.27 ns. The 10% width runs from 0.891 ns at ff_hot to 1.042 ns at ss_cold, where the decay is slowest.
+The pulse width is set by the shaper and the damping. The enable (eb low) lasts 0.28 to 0.34 ns over the sign-off corners, the end of e and the R C rise of eb return the current to tp over one to two periods, and the tank then decays through the coil's 5.4 ohm, the dampers' 4 ohm and the driver's load, with the model's fitted decay of 0.22 to 0.27 ns. The 10% width runs from 0.891 ns at ff_hot to 1.042 ns at ss_cold, where the decay is slowest.
 
 The driver gives the antenna a defined load. Each output sees 400 ohm of rppd to vdd beside half of the antenna, about 44 ohm, and the tap isolates the tank from the port. In the first design the 105 fF pads moved fc at tt by less than 0.01 GHz.
 

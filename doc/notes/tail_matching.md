@@ -1,6 +1,6 @@
 # Tail matching
 
-The pair tail and the driver tail are each a plain mirror of the bias diode (12 um by 0.5 um) beside a mirror of the temperature reference's diode. The reference sets its current by the rsil sense drop over an rppd, against the difference between the gate voltages of the bias diode and the reference's nmos. On the design of commit d8205e4 the amplitude at the slow corner taken hot (slow devices, 1.08 V, 85 C, wcs) read 41.9 mVpp nominally, and ten fixed-seed samples read 39.89 mVpp at the least with a sigma of 3.5% (design review case 32, not rerun here). This note records which devices set that spread, what was resized and what it gave.
+The pair tail and the driver tail are each a plain mirror of the bias diode (12 um by 0.5 um until the section Diode at the mirrors' length, 12 um by 1.5 um since) beside a mirror of the temperature reference's diode. The reference sets its current by the rsil sense drop over an rppd, against the difference between the gate voltages of the bias diode and the reference's nmos. On the design of commit d8205e4 the amplitude at the slow corner taken hot (slow devices, 1.08 V, 85 C, wcs) read 41.9 mVpp nominally, and ten fixed-seed samples read 39.89 mVpp at the least with a sigma of 3.5% (design review case 32, not rerun here). This note records which devices set that spread, what was resized and what it gave.
 
 ## Which devices set the spread
 
@@ -89,3 +89,26 @@ The tank wiring was redrawn at the same time (design note Wire resistance and th
 | power, tt | 2.74 mW |
 
 The fast cold tail sigma reads higher in this run than in the sizing runs above (1.63% and 1.57%), within what ten samples can tell apart. Both own targets are met with little room, 0.16 dB of amplitude and 0.07 dB of line PSD, because the samples spread by about 1.5 dB of line PSD at the fast cold condition, far more than the tails explain.
+
+## Diode at the mirrors' length
+
+The bias diode is now 12 um by 1.5 um in four fingers, the length of every tail mirror, and the shaper biases its starved stage from a short diode of its own (design note Starved stage on the long bias diode). Every mirror is drawn in 3 um fingers and the pair and the quench switches in 5 um fingers, which took the extracted core from 383 to 236 transistors (design note Run time of the transistor benches).
+
+With equal lengths the temperature reference's two gate voltages matched at equal current density, and the tails rose less with temperature, 1.08 times from the fast corner taken cold to ff_hot against 1.12 before. The amplitude at ff_hot fell to 37.8 mVpp on the tx deck, with 1.15 mA of pair tail. The reference nmos now runs at a third of the diode's current density (18 um in 9 fingers over 14.4 um of rppd), so the difference of the two gate voltages adds to the sense drop and rises with temperature, and the tails rise 1.14 times. A larger share of the reference in the tails (23 plain and 46 reference fingers) gave only 1.09 times. The pair tail then has 30 plain and 36 reference fingers and the driver tail 11 and 11, which hold the idle pair tail at 1.22 mA and the driver tail at 0.40 mA at tt.
+
+| Figure | Design of commit 8e7b8bc | This design | Run on this design |
+|---|---|---|---|
+| pair and driver tail sigma, fast corner taken cold, 10 samples | 1.93% and 1.70% | 1.27% and 1.06% | `signoff sim signoff/scupl.toml tails --corner ff_hot -j 2` |
+| pair and driver tail sigma, slow corner taken hot, 10 samples | 1.28% and 1.17% | 0.74% and 0.61% | `signoff sim signoff/scupl.toml tails --corner ss_cold -j 1` |
+| amplitude, ff_hot, least pulse | 45.2 mVpp | 45.30 mVpp | `signoff sim signoff/scupl.toml tx --corner ff_hot --samples 0 -j 3` |
+| amplitude, slow corner taken hot, least pulse | 45.9 mVpp | 47.49 mVpp | the same at ss_cold |
+| line PSD estimate, fast corner taken cold | -42.74 dBm/MHz | -42.58 dBm/MHz | the ff_hot run above |
+| amplitude, ff_hot, least of 10 samples (short deck) | 43.2 mVpp | 44.27 mVpp, sample 5 | `signoff sim signoff/scupl.toml tx_short --corner ff_hot -j 4` |
+| amplitude, slow corner taken hot, least of 10 samples (short deck) | 43.26 mVpp | 46.56 mVpp, sample 5 | `signoff sim signoff/scupl.toml tx_short --corner ss_cold -j 3` |
+| line PSD estimate, fast corner taken cold, worst of 10 samples (short deck) | -41.87 dBm/MHz | -42.35 dBm/MHz, sample 10 | the ff_hot short run above |
+| model peak PSD, fast corner taken cold | -42.42 dBm/MHz | -42.63 dBm/MHz | `signoff sim signoff/scupl.toml model --corner ff_hot -j 3` |
+| pulse energy over tt, ss_cold and ff_hot | -1.44 to 0.36 dBfJ | -1.10 to 0.55 dBfJ | the three tx runs |
+| power, tt | 2.74 mW | 2.78 mW | `signoff sim signoff/scupl.toml power --corner tt --samples 0 -j 1` |
+
+The figures of commit 8e7b8bc are those of its clean-clone sign-off run. Both cold tail sigma rows are now met. The energy still spreads by 1.65 dB over the sign-off corners, against our own 1 dB.
+
