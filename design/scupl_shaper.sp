@@ -28,9 +28,13 @@ Xlocal_diode local_gate local_gate vss vss sg13_lv_nmos w=3u l=0.5u ng=2
 
 * starving bias
 * The rppd and cmim filter keep the starved stage's kicks off the local diode.
-* About 10 kohm and 0.94 pF hold the ripple on starve near 10 mV.
-Xbias_filter local_bias starve vss rppd w=0.5u l=19u
-Xbias_cap starve vss cap_cmim w=25u l=25u
+* The stage's gate charge lifts starve while c is high and gives it back at the
+* launch, so over a run of ones the node settles lower by that charge over the
+* cap, times the share of time that c is high. At 0.94 pF the enable grew by
+* 16 ps along the pattern and the fast cold pulses fell by 1.8 dB. At 2.4 pF
+* they fall by 0.2 dB. The cmim may sit over the shaper's devices.
+Xbias_filter local_bias starve vss rppd w=0.5u l=19u ; about 10 kohm
+Xbias_cap starve vss cap_cmim w=40u l=40u
 
 * delay chain, d = not c after the enable time
 * The local bias sits one rsil sense drop above the local diode, so the starved

@@ -414,11 +414,15 @@ as it stood, and the fix was then simulated on the extracted core.
        a larger share of the tail current, which lifts the slow hot
        amplitude more than the fast cold line. Sensitivities per device
        and the figures before and after are in the design note Tail
-       matching. The tail sigma still misses 1.5% at the fast cold
-       condition, where the bias diode alone gives 1.5 to 1.6%.
+       matching. The bias diode then moved to the mirrors' 1.5 um, with a
+       short diode of its own in the shaper, and the reference nmos to a
+       third of the diode's current density, which holds the hot tails
+       against the cold ones (design notes Tail matching and Starved stage
+       on the long bias diode). The tail sigma is within 1.5% at both
+       conditions.
      - amplitude_mismatch_slow_hot (ten samples on the short deck), the
-       tails bench's sigma rows at the slow hot and fast cold conditions
-       (the cold ones in the open items), line_psd_mismatch_cold_bcs
+       tails bench's sigma rows at the slow hot and fast cold conditions,
+       line_psd_mismatch_cold_bcs
    * - Case 33. The bits 01010 on the core extracted with wire resistance
        read 37.1 to 37.7 mVpp at ss_cold and 39.5 to 39.6 at the slow
        corner taken hot, against 44.7 to 45.0 and 42.2 to 42.3 on the
@@ -432,7 +436,10 @@ as it stood, and the fix was then simulated on the extracted core.
        resistance, which explains why the views differed less when hot.
        Each tank node is now a via stack beside the pair with the taps over
        it, at most 0.3 ohm of wiring a side by the layout's own count, and
-       the tank capacitor was re-centred from 4.25 to 3.76 um.
+       the tank capacitor was re-centred from 4.25 to 3.76 um. On the
+       present layout the views agree within 0.35 dB at ss_cold but differ
+       by 0.96 dB hot and 1.71 dB at the fast cold condition, with the loss
+       still in the tank nets.
      - the printed tank wiring and its pytest case, make core-rc with its
        amplitude row at ss_cold, at the slow corner taken hot and at the
        fast cold condition, core_wire_resistance in the open items
@@ -445,5 +452,10 @@ as it stood, and the fix was then simulated on the extracted core.
        reads the line PSD 0.13 to 0.18 dB high at the fast corners and the
        amplitude 0.02 to 0.12 dB high at the slow ones, since the pulses
        drift over the pattern (start_drift in the open items). The locked
-       extinction mismatch row stays on the tx bench.
-     - the clean-clone run time in the datasheet, What changed and why
+       extinction mismatch row stays on the tx bench. The transistors are
+       now drawn in wider fingers, which took the extracted core from 383
+       to 236 devices, and make test runs pytest and the core's
+       configuration beside the main one (design note Run time of the
+       transistor benches).
+     - the clean-clone run time in the datasheet, What changed and why,
+       ci_time in the open items

@@ -37,7 +37,7 @@ STARVED_FANOUTS = [1, 2, 4]
 # 3u/1.5u copy with 4 kohm of rsil in its source and a 4u/1u pmos mirror feed a
 # 3u/0.5u local diode under its own 4 kohm sense, as in the shaper, and the
 # starving nmos (l 0.5u, 2u fingers) is gated from that sense's top through the
-# 10 kohm rppd and 0.94 pF filter, with 1.1 kohm of rsil under the switch. Loads
+# 10 kohm rppd and 2.4 pF filter, with 1.1 kohm of rsil under the switch. Loads
 # are the chain's next inverter (2u/4u).
 STAGE_WIDTHS = [18, 22, 26]
 STAGE_FANOUTS = [1, 2, 4]
@@ -95,7 +95,7 @@ def stage_cell(tag, starve_width, fanout):
         f"X{tag}_local_sense {tag}_local {tag}_local_gate 0 rsil w=0.5u l=284u",
         f"X{tag}_local_diode {tag}_local_gate {tag}_local_gate 0 0 sg13_lv_nmos w=3u l=0.5u ng=2",
         f"X{tag}_filter {tag}_local {tag}_starve 0 rppd w=0.5u l=19u",
-        f"X{tag}_filter_cap {tag}_starve 0 cap_cmim w=25u l=25u",
+        f"X{tag}_filter_cap {tag}_starve 0 cap_cmim w=40u l=40u",
         f"X{tag}_starve {tag}_y {tag}_starve {tag}_s 0 sg13_lv_nmos w={starve_width}u l=0.5u ng={starve_width // 2}",
         f"X{tag}_dutn {tag}_s {tag}_a {tag}_switch_source 0 sg13_lv_nmos w=2u l={LENGTH}",
         f"X{tag}_dut_sense {tag}_switch_source 0 0 rsil w=0.5u l=78u",
@@ -212,7 +212,7 @@ def main():
             "# shaper_stage rows: the shaper's starved stage as built, 100 uA less the supply compensation's steal "
             "through 1 kohm of rsil into a 12u/1.5u diode, a quarter copied into a 3u/0.5u local diode under 4 kohm of rsil, "
             "starving nmos l 0.5u of width starve_w_um behind a 10 kohm "
-            "and 0.94 pF filter, 1.1 kohm of rsil under the switch, loads are 2u/4u inverters",
+            "and 2.4 pF filter, 1.1 kohm of rsil under the switch, loads are 2u/4u inverters",
             ",".join(header)]
     text += [",".join(row) for row in rows]
     pathlib.Path(args.out).write_text("\n".join(text) + "\n")

@@ -204,20 +204,20 @@ These figures come from the shaper bench (`signoff sim signoff/scupl.toml shaper
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| t_en, eb below mid-rail (ns) | 0.32 to 0.33 | 0.28 to 0.29 | 0.33 to 0.34 |
+| t_en, eb below mid-rail (ns) | 0.336 to 0.338 | 0.305 to 0.307 | 0.350 to 0.352 |
 | clk fall to eb fall (ps) | 383 | 587 | 280 |
-| e rise to eb fall (ps) | 246 | 385 | 178 |
-| eb at 90% to e fall (ps) | -82 | -57 to -55 | -81 |
-| eb fall and rise, 90 to 10% and 10 to 90% (ps) | 139 and 149 | 138 to 140 and 184 | 128 and 128 |
+| e rise to eb fall (ps) | 247 | 385 | 178 |
+| eb at 90% to e fall (ps) | -83 | -60 to -59 | -81 |
+| eb fall and rise, 90 to 10% and 10 to 90% (ps) | 139 and 149 | 142 and 184 | 128 and 128 |
 | e rise and fall, 10 to 90% (ps) | 97 and 43 | 122 and 57 | 81 and 38 |
-| supply current, all ones (uA) | 534 | 442 | 636 |
+| supply current, all ones (uA) | 535 | 444 | 637 |
 | e or eb pulses in '0' slots | 0 | 0 | 0 |
 
-The enable of eb is shorter at ss_cold than at tt, because the starved stage's current is a copy of the compensated bias diode's, which carries more at low supply and slow process. The copy goes through a short diode in the shaper, since the core's diode is as long as the tail mirrors (design note Starved stage on the long bias diode), and its two branches draw about 33 uA. e falls 55 to 82 ps before eb reaches 90% on its rise, which is the gap at the end of each enable described above.
+The enable of eb is shorter at ss_cold than at tt, because the starved stage's current is a copy of the compensated bias diode's, which carries more at low supply and slow process. The copy goes through a short diode in the shaper, since the core's diode is as long as the tail mirrors (design note Starved stage on the long bias diode), and its two branches draw about 33 uA. e falls 59 to 83 ps before eb reaches 90% on its rise, which is the gap at the end of each enable described above.
 
 ## Pulse width, driver load and start-up
 
-The pulse width is set by the shaper and the damping. The enable (eb low) lasts 0.28 to 0.34 ns over the sign-off corners, the end of e and the R C rise of eb return the current to tp over one to two periods, and the tank then decays through the coil's 5.4 ohm, the dampers' 4 ohm and the driver's load, with the model's fitted decay of 0.22 to 0.27 ns. The 10% width runs from 0.891 ns at ff_hot to 1.042 ns at ss_cold, where the decay is slowest.
+The pulse width is set by the shaper and the damping. The enable (eb low) lasts 0.30 to 0.35 ns over the sign-off corners, the end of e and the R C rise of eb return the current to tp over one to two periods, and the tank then decays through the coil's 5.4 ohm, the dampers' 4 ohm and the driver's load, with the model's fitted decay of 0.22 to 0.27 ns. The 10% width runs from 0.891 ns at ff_hot to 1.042 ns at ss_cold, where the decay is slowest.
 
 The driver gives the antenna a defined load. Each output sees 400 ohm of rppd to vdd beside half of the antenna, about 44 ohm, and the tap isolates the tank from the port. In the first design the 105 fF pads moved fc at tt by less than 0.01 GHz.
 

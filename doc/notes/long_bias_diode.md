@@ -14,10 +14,10 @@ A copy of the core's diode at its length (3 um by 1.5 um, a quarter of its curre
 
 | Condition | Enable, design of commit 8e7b8bc (ns) | Enable, this design (ns) |
 |---|---|---|
-| tt | 0.312 to 0.325 | 0.317 to 0.328 |
-| ss_cold | 0.266 to 0.278 | 0.285 to 0.295 |
-| slow, 1.08 V, 85 C, wcs | 0.289 to 0.298 | 0.309 to 0.317 |
-| ff_hot | 0.335 to 0.350 | 0.331 to 0.343 |
-| fast, 1.32 V, -40 C, bcs | 0.332 to 0.351 | 0.321 to 0.336 |
+| tt | 0.312 to 0.325 | 0.336 to 0.338 |
+| ss_cold | 0.266 to 0.278 | 0.305 to 0.307 |
+| slow, 1.08 V, 85 C, wcs | 0.289 to 0.298 | 0.325 to 0.327 |
+| ff_hot | 0.335 to 0.350 | 0.350 to 0.352 |
+| fast, 1.32 V, -40 C, bcs | 0.332 to 0.351 | 0.342 to 0.346 |
 
-The figures come from the shaper bench, `signoff sim signoff/scupl.toml shaper --corner C --samples 0`, with `--at temp=85` and `--at temp=-40` for the crossings, run on both designs.
+The figures come from the shaper bench, `signoff sim signoff/scupl.toml shaper --corner C --samples 0`, with `--at temp=85` and `--at temp=-40` for the crossings, run on both designs. This design also has the larger starve filter cap of the design note Enable time moving from pulse to pulse, which holds the enable within 4 ps along the bench's pulses.
