@@ -6,13 +6,13 @@ Vsupply vdd 0 {vdd}
 * reference branch current
 Isense vdd sense 100u
 Xsense sense 0 0 rsil w=0.5u l=71u
-Iratio vdd ratio 25u
-Xratio ratio 0 0 rppd w=1u l=15u
+Iratio vdd ratio 37u
+Xratio ratio 0 0 rppd w=1u l=14.4u
 
 .control
 op
 let rsil_ohm = v(sense) / 100u
-let rppd_ohm = v(ratio) / 25u
+let rppd_ohm = v(ratio) / 37u
 let rsil_over_rppd = rsil_ohm / rppd_ohm
 print rsil_ohm rppd_ohm rsil_over_rppd
 .endc

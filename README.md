@@ -27,33 +27,33 @@ From `signoff run signoff/scupl.toml` in .ci/run on a clean clone, on the extrac
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
 | function_tt, function | 0 bits | 0 | every corner | met |
-| centre_frequency | 7.5 to 8.5 GHz | 7.94 to 7.99 | ff_hot, tt | met |
-| pulse_width | 0.75 to 1.2 ns | 0.886 to 1.006 | ff_hot, ss_cold | met |
-| amplitude | at least 40 mVpp | 45.2 | ff_hot | met |
-| extinction | at least 30 dB | 37.4 | ff_hot | met |
+| centre_frequency | 7.5 to 8.5 GHz | 7.95 to 8.03 | ff_hot, tt | met |
+| pulse_width | 0.75 to 1.2 ns | 0.883 to 1.054 | tt, ss_cold | met |
+| amplitude | at least 40 mVpp | 45.6 | ff_hot | met |
+| extinction | at least 30 dB | 37.1 | ff_hot | met |
 | extinction_mismatch | at least 30 dB, 10 samples | 41.1 | tt | met |
-| ringing | at least 20 dB | 40.6 | ss_cold | met |
-| power | at most 3 mW | 2.74 | tt | met |
-| startup_margin | at least 1.5 | 2.38 | ff_hot | met |
-| psd_peak (model) | at most -41.3 dBm/MHz | -43.24 | tt | met |
-| band_low (model) | at least 6 GHz | 6.743 | ss_cold | met |
-| band_high (model) | at most 10 GHz | 9.181 | tt | met |
-| model_agreement | at most 1.5 dB | 0.647 | ff_hot | met |
-| amplitude_hot_wcs (own row) | at least 40 mVpp | 45.9 | ss, 1.08 V, 85 C | met |
-| line_psd_cold_bcs (own row) | at most -41.3 dBm/MHz | -42.74 | ff, 1.32 V, -40 C | met |
-| model_integral_agreement, model_psd_gap (own rows) | at most 1.5 dB, at most 0.3 dB | 0.579, 0.104 | ss_cold | met |
-| psd_peak_cold_bcs, model_psd_gap_cold_bcs (own rows, model) | at most -41.3 dBm/MHz, at most 0.3 dB | -42.42, -0.321 | ff, 1.32 V, -40 C | met |
-| amplitude_mismatch_ff_hot, amplitude_mismatch_cold_bcs (own rows, short deck) | at least 40 mVpp, 10 samples | 43.2, 47.0 | ff_hot, ff at -40 C | met |
-| line_psd_mismatch_ff_hot, line_psd_mismatch_cold_bcs (own rows, short deck) | at most -41.3 dBm/MHz, 10 samples | -44.20, -41.87 | ff_hot, ff at -40 C | met |
-| amplitude_mismatch_slow_hot (own row, short deck) | at least 40 mVpp, 10 samples | 43.26 | ss, 1.08 V, 85 C | met |
-| pair_tail_sigma_hot_wcs, driver_tail_sigma_hot_wcs (own rows, tails bench) | at most 1.5%, 10 samples | 1.28%, 1.17% | ss, 1.08 V, 85 C | met |
-| pair_tail_sigma_cold_bcs, driver_tail_sigma_cold_bcs (own rows, tails bench) | at most 1.5%, 10 samples | 1.93%, 1.70% | ff, 1.32 V, -40 C | missed, in signoff/pending |
+| ringing | at least 20 dB | 39.9 | ss_cold | met |
+| power | at most 3 mW | 2.78 | tt | met |
+| startup_margin | at least 1.5 | 2.51 | ff_hot | met |
+| psd_peak (model) | at most -41.3 dBm/MHz | -42.42 | ss_cold | met |
+| band_low (model) | at least 6 GHz | 6.796 | ff_hot | met |
+| band_high (model) | at most 10 GHz | 9.215 | tt | met |
+| model_agreement | at most 1.5 dB | 0.761 | ff_hot | met |
+| amplitude_hot_wcs (own row) | at least 40 mVpp | 47.9 | ss, 1.08 V, 85 C | met |
+| line_psd_cold_bcs (own row) | at most -41.3 dBm/MHz | -42.85 | ff, 1.32 V, -40 C | met |
+| model_integral_agreement, model_psd_gap (own rows) | at most 1.5 dB, at most 0.3 dB | 0.544 (ss_cold), 0.228 (tt) | | met |
+| psd_peak_cold_bcs, model_psd_gap_cold_bcs (own rows, model) | at most -41.3 dBm/MHz, at most 0.3 dB | -42.71, -0.137 | ff, 1.32 V, -40 C | met |
+| amplitude_mismatch_ff_hot, amplitude_mismatch_cold_bcs (own rows, short deck) | at least 40 mVpp, 10 samples | 45.13, 46.29 | ff_hot, ff at -40 C | met |
+| line_psd_mismatch_ff_hot, line_psd_mismatch_cold_bcs (own rows, short deck) | at most -41.3 dBm/MHz, 10 samples | -44.43, -42.62 | ff_hot, ff at -40 C | met |
+| amplitude_mismatch_slow_hot (own row, short deck) | at least 40 mVpp, 10 samples | 46.85 | ss, 1.08 V, 85 C | met |
+| pair_tail_sigma_hot_wcs, driver_tail_sigma_hot_wcs (own rows, tails bench) | at most 1.5%, 10 samples | 0.74%, 0.61% | ss, 1.08 V, 85 C | met |
+| pair_tail_sigma_cold_bcs, driver_tail_sigma_cold_bcs (own rows, tails bench) | at most 1.5%, 10 samples | 1.27%, 1.06% | ff, 1.32 V, -40 C | met |
 | latchup_violations, wide_spacing_violations (own rows) | at most 0 | 0, 0 | drawn core | met |
-| energy spread (stretch) | within 1 dB | 1.79 dB | over corners | missed, gates nothing |
+| energy spread (stretch) | within 1 dB | 1.87 dB | over corners | missed, gates nothing |
 
 `signoff run signoff/scupl_core.toml` judges the drawn core alone: no DRC errors, an LVS match, its start-up row on the netlist extracted with wire resistance, and its planted layout fault caught by LVS. Two of the kit's rules are also measured on the drawn core by a script of our own, whose figures are the rows latchup_violations and wide_spacing_violations of signoff/scupl.toml, and `make rules` runs that script alone.
 
-The figures come from `signoff run signoff/scupl.toml` on this design in .ci/run on a clean clone, which ends SIGNOFF OPEN with both planted faults caught, because the two tail sigma rows at the fast cold condition are missed and stand on the pending list. Every open item, with its reason and best figure, is in signoff/pending, which CI prints. The weakest points are the line PSD at the fast cold condition under mismatch (0.07 dB inside our own -41.8 dBm/MHz), the amplitude at the slow corner taken hot under mismatch (0.16 dB above our own 42.5 mVpp), the 0.72 dB between the views with and without wire resistance at ss_cold, and the pulse's dependence on how long the circuit has run. The design note Tail matching records the change that set the tails, and the note Wire resistance and the pulse amplitude the tank wiring.
+The figures come from `signoff run signoff/scupl.toml` on this design in .ci/run on a clean clone, which took 8 min 57 s on 8 cores and ends SIGNOFF PASS for both configurations with every planted fault caught. Every open item, with its reason and best figure, is in signoff/pending, which CI prints. The weakest points are the amplitude on the view with wire resistance at the slow corner taken hot (42.43 mVpp, 1.05 dB below the capacitance-only view, from make core-rc), the model, which reads each pulse's energy up to 0.76 dB below the transistors, and the energy spread over the corners. The design notes Tail matching, Starved stage on the long bias diode, Enable time moving from pulse to pulse and Run time of the transistor benches record the changes of this design.
 
 ## Use
 

@@ -33,23 +33,23 @@ These figures come from the tx, power and startup benches of the `signoff run si
 | Figure | tt (1.2 V, 27 C) | ss_cold (1.08 V, -40 C, wcs) | ff_hot (1.32 V, 85 C, bcs) | Limit |
 |---|---|---|---|---|
 | bit errors | 0 | 0 | 0 | 0 |
-| fc (GHz) | 7.97 to 7.99 | 7.95 to 7.97 | 7.94 to 7.97 | 7.5 to 8.5 |
-| 10% width (ns) | 0.891 to 0.915 | 0.987 to 1.006 | 0.886 to 0.916 | 0.75 to 1.2 |
-| amplitude (mVpp) | 51.6 to 52.1 | 49.4 to 50.6 | 45.2 to 47.6 | at least 40 |
-| extinction (dB) | 41.8 | 42.9 | 37.4 | at least 30 |
-| ringing at the next onset (dB) | 51.1 to 58.5 | 40.6 to 45.2 | 44.3 to 50.4 | at least 20 |
-| residual at the rising edge (dB) | 10.2 to 11.3 | 3.1 to 3.4 | 15.7 to 17.5 | printed only |
-| pulse energy (dBfJ) | 0.08 to 0.36 | 0.12 to 0.18 | -1.44 to -1.06 | stretch, within 1 dB over corners |
-| line PSD estimate (dBm/MHz) | -43.35 | -43.23 | -44.85 | model row at most -41.3 |
-| -10 dB band estimate (GHz) | 6.73 to 9.15 | 6.81 to 9.18 | 6.77 to 9.13 | model rows, 6 to 10 |
-| least tail-drain voltage (V) | 0.33 | 0.19 | 0.49 | printed only |
-| start-up margin | 2.68 | 3.10 | 2.38 | at least 1.5 |
-| start-up resonance (GHz) | 8.03 | 7.95 | 8.11 | printed only |
-| power, all ones (mW) | 2.74 | | | at most 3, tt only |
+| fc (GHz) | 8.01 to 8.03 | 8.00 to 8.01 | 7.95 to 7.97 | 7.5 to 8.5 |
+| 10% width (ns) | 0.883 to 0.888 | 1.042 to 1.054 | 0.890 to 0.907 | 0.75 to 1.2 |
+| amplitude (mVpp) | 52.4 to 53.1 | 48.4 to 48.6 | 45.6 to 46.6 | at least 40 |
+| extinction (dB) | 41.6 | 42.3 | 37.1 | at least 30 |
+| ringing at the next onset (dB) | 52.7 to 56.7 | 39.9 to 44.2 | 43.5 to 50.2 | at least 20 |
+| residual at the rising edge (dB) | 11.3 to 11.4 | 3.2 to 3.3 | 16.3 to 17.2 | printed only |
+| pulse energy (dBfJ) | 0.18 to 0.22 | 0.63 to 0.69 | -1.18 to -1.00 | stretch, within 1 dB over corners |
+| line PSD estimate (dBm/MHz) | -43.39 | -42.50 | -44.64 | model row at most -41.3 |
+| -10 dB band estimate (GHz) | 6.77 to 9.22 | 6.96 to 9.20 | 6.77 to 9.14 | model rows, 6 to 10 |
+| least tail-drain voltage (V) | 0.34 | 0.21 | 0.50 | printed only |
+| start-up margin | 2.84 | 3.38 | 2.51 | at least 1.5 |
+| start-up resonance (GHz) | 8.04 | 7.95 | 8.13 | printed only |
+| power, all ones (mW) | 2.78 | | | at most 3, tt only |
 
-The energy spread over the three corners is 1.79 dB, which misses the stretch row of 1 dB (0.82 dB before the tail references were resized). The reference now lowers both tails at high supply, which lifted the slow corners and took the fast hot corner down. The same run takes the fast corner cold (fast devices, 1.32 V, -40 C, bcs), where the pulses read 49.5 to 55.3 mVpp, 0.938 to 0.967 ns and a line PSD estimate of -42.74 dBm/MHz, and the slow corner hot (slow devices, 1.08 V, 85 C, wcs), where they read 45.9 to 46.5 mVpp, 0.922 to 0.930 ns and -44.59 dBm/MHz.
+The energy spread over the three corners is 1.87 dB, which misses the stretch row of 1 dB. The bias block lowers both tails at high supply, which lifts the slow corners against the fast hot one. The same run takes the fast corner cold (fast devices, 1.32 V, -40 C, bcs), where the pulses read 47.1 to 48.3 mVpp, 0.958 to 0.969 ns and a line PSD estimate of -42.85 dBm/MHz, and the slow corner hot (slow devices, 1.08 V, 85 C, wcs), where they read 47.9 to 48.0 mVpp, 0.981 to 0.996 ns and -43.41 dBm/MHz.
 
-Under ten fixed-seed mismatch samples in the same run, extinction at tt is 41.1 dB or more. The own mismatch rows run on the short deck, the tx pattern's first ten bits. At ff_hot its least amplitude is 43.2 mVpp and its line PSD estimate runs from -45.34 to -44.20 dBm/MHz. At the fast cold condition the least amplitude is 47.0 mVpp and the line PSD estimate runs from -43.39 to -41.87 dBm/MHz, 0.07 dB inside the -41.8 dBm/MHz that we set as our own target. At the slow corner taken hot the least amplitude is 43.26 mVpp (sample 6), 0.16 dB above our 42.5 mVpp, against 39.89 mVpp on the tx deck before the tail references were resized. The short deck reads the line PSD 0.13 to 0.18 dB high at the fast corners and the amplitude 0.02 to 0.12 dB high at the slow ones against the whole pattern, because the pulses drift over the pattern. The idle tails vary by 1.28% (pair) and 1.17% (driver) at the slow corner taken hot and by 1.93% and 1.70% at the fast cold condition, where our 1.5% is missed (tails bench, sigma over mean of ten samples). The design note Tail matching gives the devices behind these figures.
+Under ten fixed-seed mismatch samples in the same run, extinction at tt is 41.1 dB or more. The own mismatch rows run on the short deck, the tx pattern's first ten bits. At ff_hot its least amplitude is 45.13 mVpp (sample 2) and its line PSD estimate runs from -45.10 to -44.43 dBm/MHz. At the fast cold condition the least amplitude is 46.29 mVpp and the line PSD estimate runs from -43.32 to -42.62 dBm/MHz (sample 6), 0.82 dB inside the -41.8 dBm/MHz that we set as our own target. At the slow corner taken hot the least amplitude is 46.85 mVpp (sample 9), 0.85 dB above our 42.5 mVpp. The pulses drift by at most 0.2 dB along the pattern (design note Enable time moving from pulse to pulse), so the short deck reads close to the whole pattern. The idle tails vary by 0.74% (pair) and 0.61% (driver) at the slow corner taken hot and by 1.27% and 1.06% at the fast cold condition, within our 1.5% (tails bench, sigma over mean of ten samples). The design notes Tail matching and Starved stage on the long bias diode give the devices behind these figures.
 
 The line PSD estimate takes the mean '1' pulse of the run and places OOK lines at multiples of 500 MHz. The binding PSD row belongs to the model, below. The residual at the rising clock edge is large at ss_cold because the pulse is still decaying 1 ns after launch. This is harmless, because only falling edges launch pulses, and at the next launching edge it is 40 dB down.
 
@@ -73,14 +73,14 @@ The model bench runs three block simulations at the corner and fits the eight pa
 
 | Parameter | tt | ss_cold | ff_hot | fast cold condition |
 |---|---|---|---|---|
-| fc (GHz) | 7.984 | 7.954 | 7.968 | 7.987 |
-| kick (mV) | 5.83 | 5.10 | 5.05 | 6.86 |
-| limit (mV) | 38.6 | 28.8 | 50.2 | 58.7 |
-| growth (ps) | 187.1 | 140.0 | 243.0 | 246.7 |
-| enable (ps) | 361 | 346 | 402 | 377 |
-| decay (ps) | 240.6 | 262.4 | 225.1 | 274.7 |
-| leakage (dB) | -49.7 | -52.0 | -46.6 | -47.9 |
-| launch (ps) | 382.1 | 586.6 | 279.1 | 269.4 |
+| fc (GHz) | 8.012 | 8.003 | 7.954 | 7.989 |
+| kick (mV) | 5.63 | 5.34 | 4.92 | 6.48 |
+| limit (mV) | 31.4 | 26.7 | 48.8 | 52.3 |
+| growth (ps) | 168.6 | 129.0 | 233.4 | 243.0 |
+| enable (ps) | 354 | 383 | 393 | 377 |
+| decay (ps) | 245.4 | 270.7 | 232.1 | 283.5 |
+| leakage (dB) | -49.6 | -52.2 | -46.3 | -47.3 |
+| launch (ps) | 382.8 | 587.1 | 279.7 | 270.0 |
 
 The fast cold condition is fast devices, 1.32 V, -40 C with bcs passives, the highest-energy condition, run as the ff_hot corner at -40 C.
 
@@ -88,19 +88,19 @@ The testbench drives one whole period of PRBS15, 32767 bits or 65.5 us, and samp
 
 | Figure | tt | ss_cold | ff_hot | fast cold condition | Limit |
 |---|---|---|---|---|---|
-| peak PSD (dBm/MHz) | -43.24 | -43.33 | -44.80 | -42.42 | at most -41.3 |
+| peak PSD (dBm/MHz) | -43.62 | -42.42 | -44.84 | -42.71 | at most -41.3 |
 | frequency of the peak (GHz) | 8.0 | 8.0 | 8.0 | 8.0 | printed only |
-| lower -10 dB edge (GHz) | 6.778 | 6.743 | 6.810 | 6.902 | at least 6 |
-| upper -10 dB edge (GHz) | 9.181 | 9.153 | 9.126 | 9.062 | at most 10 |
-| energy error against the transistors (dB) | 0.465 | 0.444 | 0.647 | 0.483 | at most 1.5 |
-| envelope integral error (dB) | 0.347 | 0.579 | 0.409 | 0.443 | at most 1.5 |
-| line PSD estimate of the transistors (dBm/MHz) | -43.35 | -43.23 | -44.85 | -42.74 | printed only |
-| model below the line estimate (dB) | -0.113 | 0.104 | -0.048 | -0.321 | at most 0.3 |
-| long-stream run (s) | 5.2 | 8.3 | 7.8 | 7.8 | printed only |
+| lower -10 dB edge (GHz) | 6.797 | 6.862 | 6.796 | 6.919 | at least 6 |
+| upper -10 dB edge (GHz) | 9.215 | 9.133 | 9.112 | 9.050 | at most 10 |
+| energy error against the transistors (dB) | 0.718 | 0.324 | 0.761 | 0.414 | at most 1.5 |
+| envelope integral error (dB) | 0.524 | 0.544 | 0.507 | 0.212 | at most 1.5 |
+| line PSD estimate of the transistors (dBm/MHz) | -43.39 | -42.50 | -44.64 | -42.85 | printed only |
+| model below the line estimate (dB) | 0.228 | -0.076 | 0.199 | -0.137 | at most 0.3 |
+| long-stream run (s) | 2.5 | 2.4 | 4.3 | 2.7 | printed only |
 
 These figures come from the model bench in the same sign-off run as the figures above, on the extracted core with the shaper as a schematic. The line PSD estimate is the tx bench's own, taken from the mean '1' pulse of the tx run that the model bench makes, and the gap is that estimate minus the model's peak PSD, so a positive gap means that the model reads low. The model's PSD rows hold only while the gap stays within 0.3 dB, and the own rows psd_peak_cold_bcs and model_psd_gap_cold_bcs judge the fast cold condition.
 
-The peak lies on the 8 GHz line, a multiple of the 500 MHz bit rate. The model's peak PSD lies 0.44 dB inside our own -41.8 dBm/MHz target at the fast cold condition and 1.3 dB or more inside it at the sign-off corners. At the fast cold condition the model reads 0.31 dB above the transistors. It is fitted to the first '1' of the short run, which follows the operating point, and at that condition the first pulse after the operating point is the strongest: the tx bench's first pulse reads 51.3 mVpp and its settled pulses about 48.5 mVpp, because the shaper's filtered starve node drifts by about 8 mV as the pulses run (design review, Review of the pulse-end change). A long run of zeros in the PRBS15 stream lets it drift back, so the model, which gives every pulse the first pulse's strength, errs high there. The design note Model pulse shape gives the fit.
+The peak lies on the 8 GHz line, a multiple of the 500 MHz bit rate. The model's peak PSD lies 0.91 dB inside our own -41.8 dBm/MHz target at the fast cold condition and 0.62 dB or more inside it at the sign-off corners. The model reads each pulse's energy 0.15 to 0.76 dB below the transistors', and the line PSD estimate up to 0.23 dB above its peak PSD (tt), inside the 0.3 dB that its PSD rows need. The model is fitted to the first '1' after the operating point. While the shaper's starve node drifted along the pattern that pulse was the strongest and hid part of this, and with the larger starve filter cap it is like the settled ones (design note Enable time moving from pulse to pulse). The design note Model pulse shape gives the fit.
 
 ![Model pulse against the transistors](plots/model_pulse.png)
 
@@ -112,27 +112,27 @@ The plain part of the driver tail drawn with 22 fingers instead of 11, in the sc
 
 ## Crossings
 
-The four rows with passives against the transistors come from the tx, startup and shaper benches and the resistors bench of `signoff sim benches/crossings/passives.toml` at its four corners, as `make passives` runs them (856 s with two jobs), on this design. The slow corner taken hot and the fast corner taken cold are in the sign-off run above. The other crossings of `make crossings` (the slow corner at 1.32 V and the fast corner at 1.08 V) were last run on the design before the tail references were resized, and read there at least 53.6 and 43.6 mVpp and at most -42.13 dBm/MHz.
+The four rows with passives against the transistors come from the tx, startup and shaper benches and the resistors bench of `signoff sim benches/crossings/passives.toml` at its four corners, as `make passives` runs them (166 s with three jobs), on this design. The slow corner taken hot and the fast corner taken cold are in the sign-off run above. The other crossings of `make crossings` (the slow corner at 1.32 V and the fast corner at 1.08 V) were last run on the design before the tail references were resized, and read there at least 53.6 and 43.6 mVpp and at most -42.13 dBm/MHz.
 
 | Crossing | amplitude (mVpp) | line PSD estimate (dBm/MHz) | width (ns) | fc (GHz) | extinction (dB) | margin | t_en (ns) |
 |---|---|---|---|---|---|---|---|
-| ff, 1.32 V, 85 C, wcs | 53.0 to 56.3 | -43.44 | 0.867 to 0.896 | 7.80 to 7.81 | 37.9 | 2.38 | 0.34 to 0.35 |
-| ss, 1.08 V, -40 C, bcs | 44.7 to 46.8 | -44.14 | 0.990 to 0.998 | 8.09 to 8.10 | 42.9 | 3.14 | 0.26 to 0.28 |
-| ff, 1.32 V, -40 C, rsil wcs, rppd bcs | 52.6 to 61.8 | -42.58 | 0.893 to 0.941 | 7.98 to 8.09 | 38.0 | 3.01 | 0.35 to 0.37 |
-| ss, 1.08 V, 85 C, rsil bcs, rppd wcs | 44.0 to 44.9 | -45.20 | 0.934 to 0.940 | 7.93 to 7.94 | 43.6 | 2.43 | 0.26 to 0.27 |
+| ff, 1.32 V, 85 C, wcs | 48.7 to 49.4 | -44.31 | 0.863 to 0.876 | 7.79 to 7.80 | 37.3 | 2.42 | 0.357 to 0.359 |
+| ss, 1.08 V, -40 C, bcs | 47.5 to 47.7 | -43.22 | 0.999 to 1.010 | 8.14 to 8.16 | 42.8 | 3.55 | 0.295 to 0.299 |
+| ff, 1.32 V, -40 C, rsil wcs, rppd bcs | 55.8 to 57.7 | -43.07 | 0.896 to 0.912 | 8.02 to 8.08 | 37.3 | 3.14 | 0.366 to 0.370 |
+| ss, 1.08 V, 85 C, rsil bcs, rppd wcs | 46.2 to 46.4 | -44.17 | 0.936 to 0.944 | 7.94 to 7.95 | 43.4 | 2.63 | 0.293 to 0.295 |
 
-Every row of the specification holds at every crossing, and so do our own targets of 42.5 mVpp and -41.8 dBm/MHz. The weakest pulses are at the slow hot skew corner (44.0 mVpp, 0.3 dB above 42.5), and the highest line PSD estimate is at the fast cold skew corner (-42.58 dBm/MHz). The first pulse after the operating point is the strongest at the fast cold conditions (61.8 mVpp at the skew corner against 52.6 to 55 for the settled pulses), as the Model section describes.
+Every row of the specification holds at every crossing, and so do our own targets of 42.5 mVpp and -41.8 dBm/MHz. The weakest pulses are at the slow hot skew corner (46.2 mVpp, 1.7 dB above 42.5), and the highest line PSD estimate is at the fast cold skew corner (-43.07 dBm/MHz).
 
 The kit's corners move the sheet resistances of rsil and rppd together, while its statistical model draws them apart (sigma 4.67% and 3.3%), so the ratio of the rsil sense to the rppd resistor that sets half of each tail has a sigma near 5.7% that no corner shows. The last two rows take each resistor from the opposite corner. A corner parameter overrides the kit's rppd sheet resistance after its corner library, and the resistors bench of `make passives` reads back what each corner gives the two resistors of the tail reference.
 
 | Corner | rsil sense (ohm) | rppd ratio resistor (ohm) | rsil over rppd |
 |---|---|---|---|
-| ff, 1.32 V, 85 C, wcs | 1307.8 | 4352.8 | 0.300 |
-| ss, 1.08 V, -40 C, bcs | 666.6 | 3509.6 | 0.190 |
-| ff, 1.32 V, -40 C, rsil wcs, rppd bcs | 879.0 | 3509.6 | 0.250 |
-| ss, 1.08 V, 85 C, rsil bcs, rppd wcs | 991.8 | 4352.8 | 0.228 |
+| ff, 1.32 V, 85 C, wcs | 1307.8 | 4181.3 | 0.313 |
+| ss, 1.08 V, -40 C, bcs | 666.6 | 3372.2 | 0.198 |
+| ff, 1.32 V, -40 C, rsil wcs, rppd bcs | 879.0 | 3372.2 | 0.261 |
+| ss, 1.08 V, 85 C, rsil bcs, rppd wcs | 991.8 | 4181.3 | 0.237 |
 
-Against the fast cold crossing with bcs passives, the high ratio with wcs rsil reads the same line PSD estimate within 0.01 dB, and against the slow hot crossing with wcs passives, the low ratio with bcs rsil reads 0.2 to 0.6 mVpp more. On the design of commit 6cf91cf the high ratio read 0.83 dB higher.
+Against the fast cold crossing with bcs passives, the high ratio with wcs rsil reads a line PSD estimate 0.22 dB lower, and against the slow hot crossing with wcs passives, the low ratio with bcs rsil reads 1.5 to 1.7 mVpp less. The resistors bench reads the 14.4 um rppd of this design at its 37 uA, where the runs before read a 15 um one.
 
 ## Tank capacitance
 
@@ -157,7 +157,8 @@ The extracted devices themselves hold more capacitance than the schematic's. Mag
 | extracted, bias block and new shaper, 6 ohm dampers, 31 fF tank capacitor, 60 fF taps | not run | 7.89 to 7.92 at tt | tx at tt during the pulse-end change |
 | extracted, 4 ohm dampers, 28 fF tank capacitor, 106 fF taps | 8.03 | 7.95 to 8.01 | `signoff run` of commit d8205e4 |
 | extracted, via-stack tank nodes, 22 fF tank capacitor | not run | 7.997 to 8.011 at tt | tx at tt before the tail references were resized |
-| extracted, via-stack tank nodes, 22 fF tank capacitor, resized tails | 8.03 | 7.94 to 7.99 | clean-clone sign-off run |
+| extracted, via-stack tank nodes, 22 fF tank capacitor, resized tails | 8.03 | 7.94 to 7.99 | clean-clone sign-off run of commit 8e7b8bc |
+| extracted, 5 um pair and switch fingers, mirrors at 1.5 um, 25 fF tank capacitor | 8.04 | 7.95 to 8.03 | clean-clone sign-off run |
 
 signoff simulates the extracted devices with pre_layout=0, which assumes that the extraction gives back the gate-to-contact capacitance that this model drops. In the kit's model pre_layout moves only the overlap and contact terms, and the outer fringe term does not depend on it. So the one-finger devices that Magic writes count the fringe once for every finger at either setting, and at pre_layout=1 they also keep the overlap and contact terms beside the extracted wiring. In the review of the model landing (case 19 of the design review), one 50 um pair device at tt has 26.5 fF of gate-drain capacitance with its 25 fingers merged at pre_layout=1, 28.1 fF split at pre_layout=0 and 36.3 fF split at pre_layout=1, figures that were not rerun here. The view that the kit was characterised for is the fingers merged at pre_layout=1. `make merged-view` merges the extracted one-finger devices back into multi-finger devices (same terminals and length, ng the count, w the sum, each net keeping its junction areas) and runs that netlist with its extracted wiring. The 434 extracted fingers become the 17 devices of the schematic and three dummy groups.
 
@@ -169,18 +170,20 @@ signoff simulates the extracted devices with pre_layout=0, which assumes that th
 
 The merged view reads fc 0.28 to 0.33 GHz above the sign-off view at the three corners, inside 7.5 to 8.5 GHz, with 0 bit errors and widths of 0.863 to 1.034 ns, and no row of the specification that the tx and startup benches print was missed there. The split view at pre_layout=1 counted the fringe twice and is no longer run. The tank stays centred on the sign-off view, and the merged view has not been run at the crossings, where the sign-off view reaches 8.14 GHz (ss, 1.08 V, -40 C, bcs and ff, 1.08 V, 85 C), so the merged view may pass 8.5 GHz there.
 
-Each damper is about 4.0 ohm of rsil including the kit's contact ends. Each tank node is a via stack from Metal1 to TopMetal1 between the pair's end and its damper, with the tap over it, so the layout adds at most 0.3 ohm of wiring and vias in series on each side from the coil pad through the damper to the tank and tap capacitor plates. `make layout` prints each side's parts and total, 0.278 ohm on tp and 0.261 ohm on tn, from the kit's sheet and via resistances, and a pytest case holds the figure. The first layout had 0.62 ohm of vias beside each damper and 1.55 ohm from the risers to the plates. The stacks and the TopMetal1 plane add about 11 fF on tp and 6 fF on tn, which the smaller tank capacitor gives back. The count leaves out the pair's own drain and gate wiring along its row.
+Each damper is about 4.0 ohm of rsil including the kit's contact ends. Each tank node is a via stack from Metal1 to TopMetal1 between the pair's end and its damper, with the tap over it, so the layout adds at most 0.3 ohm of wiring and vias in series on each side from the coil pad through the damper to the tank and tap capacitor plates. `make layout` prints each side's parts and total, 0.228 ohm on tp and 0.236 ohm on tn on this layout, from the kit's sheet and via resistances, and a pytest case holds the figure. The first layout had 0.62 ohm of vias beside each damper and 1.55 ohm from the risers to the plates. The stacks and the TopMetal1 plane add about 11 fF on tp and 6 fF on tn, which the smaller tank capacitor gives back. The count leaves out the pair's own drain and gate wiring along its row.
 
-The rows of signoff/scupl.toml stay on the capacitance-only extraction ("c"), and the core's own configuration runs its start-up row on the extraction with wire resistance ("rc"). One run of the short deck (the tx pattern's first ten bits) takes 17 to 26 minutes on one core on the "rc" view, too long for CI, so `make core-rc` runs it with the startup bench at ss_cold, at the slow corner taken hot and at the fast cold condition, with the specification's amplitude as a row. Runs that keep the wire resistance of one group of nets at a time put the loss of the first layout in the tank's wiring (design note Wire resistance and the pulse amplitude). The "rc" view also drops the kit's resistor heads, which the extraction is meant to carry as wiring.
+The rows of signoff/scupl.toml stay on the capacitance-only extraction ("c"), and the core's own configuration runs its start-up row on the extraction with wire resistance ("rc"). One run of the short deck (the tx pattern's first ten bits) takes 4 to 7 minutes on one core on the "rc" view of this design, so `make core-rc` runs it outside CI with the startup bench at ss_cold, at the slow corner taken hot and at the fast cold condition, with the specification's amplitude as a row. Runs that keep the wire resistance of one group of nets at a time put the loss of the first layout in the tank's wiring (design note Wire resistance and the pulse amplitude). The "rc" view also drops the kit's resistor heads, which the extraction is meant to carry as wiring.
 
 | Short deck, least to greatest of five pulses | ss_cold (mVpp) | ss, 1.08 V, 85 C, wcs (mVpp) | Run |
 |---|---|---|---|
 | first layout, "rc" | 37.13 to 39.12 | 39.20 to 39.74 | per-group study, before the change |
 | via stacks, driver tail of 15 and 18 fingers, "c" | 47.90 to 48.48 | 44.45 to 44.84 | `signoff sim signoff/scupl.toml tx_short` |
 | same design, "rc" | 44.10 to 45.72 | 43.29 to 43.74 | `signoff sim benches/crossings/core_rc.toml tx_short` |
-| this design, "rc" | 45.90 to 47.62 | 44.97 to 45.41 | same |
+| via stacks, commit 8e7b8bc, "rc" | 45.90 to 47.62 | 44.97 to 45.41 | same |
+| this design, "c" | 48.42 to 48.60 | 47.86 to 47.93 | `signoff sim signoff/scupl.toml tx_short` |
+| this design, "rc" | 45.68 to 45.92 | 42.43 to 42.62 | `make core-rc` |
 
-The views now differ by 0.72 dB at ss_cold and 0.23 dB hot on the least pulse (1.53 and 0.60 dB with the first layout), so the 0.5 dB that we set is missed cold. On the "rc" view this design keeps 0.67 dB above 42.5 mVpp at ss_cold and 0.49 dB at the slow corner taken hot, with widths of 0.943 to 0.947 and 0.913 to 0.916 ns and fc of 7.94 to 7.95 and 7.91 GHz. The fast cold condition was not run on "rc" for this design.
+The views of this design differ by 0.51 dB at ss_cold and 1.05 dB hot on the least pulse (1.53 and 0.60 dB with the first layout), so the 0.5 dB that we set is missed at both. At the fast cold condition "rc" reads 51.01 to 51.50 mVpp against 47.42 to 48.27 on "c". On the "rc" view the slow corner taken hot keeps 0.51 dB above the specification's 40 mVpp and falls 0.01 dB below our own 42.5 mVpp, with widths of 0.921 to 0.924 ns and fc of 7.90 to 7.91 GHz. On the design before this one the slow hot loss sat in the tank nets (open item core_wire_resistance), and a pair in narrower fingers did not change it.
 
 ## Sensitivity
 
@@ -249,13 +252,15 @@ The tail is sized for start-up margin at every corner. The pair's negative condu
 | Tank nodes as via stacks beside the pair with the taps over them, tank capacitor 4.25 to 3.76 um | the wiring and vias of the tank added about 2.2 ohm a side, which the capacitance-only view does not see | 0.62 ohm of damper vias and 1.55 ohm to the plates, fc 7.99 to 8.01 GHz at tt | 0.278 ohm (tp) and 0.261 ohm (tn) in all, fc 7.997 to 8.011 GHz at tt | `make layout`, tx at tt |
 | Bias block drawn inside the core, its 228 um rppd as four segments | the block that sets every tail was a schematic outside the drawn core | core 84.6 by 92.6 um, bias block with wire estimates | 84.6 by 114.6 um, inside the core's LVS and extraction | `make layout`, `signoff run signoff/scupl_core.toml` |
 | Own mismatch rows on the short deck, the tx pattern's first ten bits | the tx runs of the mismatch rows took most of CI | 35 tx runs of the 52 ns pattern in the sign-off run | 15 tx runs and 30 short runs, and a clean clone took 51 min 40 s, since one tx run now takes twice as long | clean-clone .ci/run |
-| All of the above, at the conditions of design review case 32 and 33 | the slow corners under mismatch and on the view with wire resistance were below the specification's 40 mVpp | 39.89 mVpp least of ten samples at ss, 1.08 V, 85 C, wcs (tx deck), 37.1 to 37.7 mVpp at ss_cold and 39.5 to 39.6 at the slow corner taken hot on the view with wire resistance (bits 01010), 41.0 mVpp at ss, 1.08 V, -40 C, bcs | 43.26 mVpp (short deck, sample 6), 45.90 to 47.62 and 44.97 to 45.41 mVpp (short deck), 44.7 mVpp | clean-clone sign-off run, `make core-rc` conditions run one at a time, `make passives` |
+| Bias diode and every tail mirror at 1.5 um in 3 um fingers, pair and quench switches in 5 um fingers, reference nmos at a third of the diode's current density, a short diode in the shaper fed with a quarter of the bias diode's current, tank capacitor 3.76 to 3.98 um | the 0.5 um diode set the cold tail sigma, and the time of every transistor run followed the finger count | tail sigma 1.93% and 1.70% at the fast cold condition, 383 transistors in the extracted core, a clean clone in 46 min 23 s | 1.27% and 1.06%, 236 transistors, 8 min 57 s | tails bench in the clean-clone sign-off runs of commit 8e7b8bc and of this design |
+| Starve filter cap 0.94 to 2.4 pF | the starve node settled lower along a run of ones, and the enable grew by 16 ps | fast cold pulses 58.8 falling to 47.9 mVpp along the pattern, ff_hot 48.9 falling to 45.3 | 47.1 to 48.3 and 45.6 to 46.6 mVpp | clean-clone sign-off runs of commit 4ae3b0e and of this design |
+| All of the above, at the conditions of design review case 32 and 33 | the slow corners under mismatch and on the view with wire resistance were below the specification's 40 mVpp | 39.89 mVpp least of ten samples at ss, 1.08 V, 85 C, wcs (tx deck), 37.1 to 37.7 mVpp at ss_cold and 39.5 to 39.6 at the slow corner taken hot on the view with wire resistance (bits 01010), 41.0 mVpp at ss, 1.08 V, -40 C, bcs | 46.85 mVpp (short deck, sample 9), 45.68 to 45.92 and 42.43 to 42.62 mVpp (short deck), 47.5 mVpp | clean-clone sign-off run, `make core-rc`, `make passives`, on this design |
 
 The design notes give the cause and the fix of each change, with the runs that showed them.
 
 ## Sizes
 
-The sizes and the reasons for them are beside each device in the design files. The pair, mirrors and driver were sized from the gm/ID tables in tables/, which scripts/gmid_table.py writes from sg13_lv_nmos sweeps in ngspice, and the shaper from the delay table that scripts/delay_table.py writes. Its shaper_stage rows hold the starved stage as built, mirrored from the core's bias diode with the rsil sense under its switch. With one load that stage delays a falling output by 256 to 296 ps and a rising one by 84 to 190 ps over the table's five corners, and its falling delay is longest at ff_hot, where a plain inverter is fastest.
+The sizes and the reasons for them are beside each device in the design files. The pair, mirrors and driver were sized from the gm/ID tables in tables/, which scripts/gmid_table.py writes from sg13_lv_nmos sweeps in ngspice, and the shaper from the delay table that scripts/delay_table.py writes. Its shaper_stage rows hold the starved stage as built, mirrored from the shaper's short diode, which copies the core's bias diode, with the rsil sense under its switch. With one load the 22 um stage delays a falling output by 273 to 323 ps and a rising one by 115 to 270 ps over the table's five corners, and its falling delay is longest at ff_hot, where a plain inverter is fastest.
 
 ![gm/ID of sg13_lv_nmos](plots/gmid.png)
 
@@ -265,4 +270,4 @@ The layout picture is made by scripts/plot_layout.py (`make layout-plot`) from t
 
 ## Open items
 
-Every row of the specification is met at the sign-off corners, at the fast cold condition, at the slow corner taken hot, under the mismatch rows and at the passives crossings, on the extracted core. Our own targets are met there too, with 0.16 dB at the slow hot mismatch sample and 0.07 dB at the fast cold one. Missed: the energy spread over the corners (1.79 dB against 1 dB, stretch), the tail sigma at the fast cold condition (1.93% and 1.70% against 1.5%), the agreement of the views with and without wire resistance at ss_cold (0.72 dB against 0.5 dB), and CI's time (51 min 40 s against 25). The pulses still depend on how long the circuit has run (Model), and the views with wire resistance and with merged fingers are run only outside CI. These and the parts of the work still to do are in the open items, which CI prints with their reasons and best figures.
+Every row of the specification is met at the sign-off corners, at the fast cold condition, at the slow corner taken hot, under the mismatch rows and at the passives crossings, on the extracted core, and so are our own targets, with 0.52 dB at the ff_hot mismatch sample and 0.82 dB at the fast cold one. A clean clone passes .ci/run in 8 min 57 s. Missed: the energy spread over the corners (1.87 dB against 1 dB, stretch), and on the view with wire resistance the slow hot amplitude (42.43 mVpp, 0.01 dB below our 42.5 mVpp) and the agreement of the two views (0.51 dB at ss_cold and 1.05 dB hot against 0.5 dB). The model reads each pulse's energy 0.15 to 0.76 dB low, and the views with wire resistance and with merged fingers are run only outside CI. These and the parts of the work still to do are in the open items, which CI prints with their reasons and best figures.

@@ -190,6 +190,20 @@ The smaller tank capacitor raises the amplitude by about 0.35 dB, since the star
 
 All sizes sit in the table SIZES in layout/sizes.py, and placement follows from it. Tracks and bar levels are assigned from the finger patterns, and the node stacks, capacitors, columns and ports move with the rows. A new transistor needs its nets in DRAIN and GATE, and a new mirror device its place in MIRRORS, after its diode. The run switch must keep an even finger count, because it sits between the idle and dummy switches. A resistor drawn in segments has their count in SEGMENTS, and the steal diode must keep an even finger count, because its units sit at the centre of its row. `tests/test_layout.py` checks the finger patterns for every size in the table.
 
+## Wide fingers
+
+The mirrors are now drawn in 3 um fingers at l = 1.5 um, the bias diode among them, and the pair, the run and idle switches and the dummy in 5 um fingers (design note Run time of the transistor benches). The extracted core holds 236 transistors against 383 before.
+
+| Figure, this layout | Value | Run |
+|---|---|---|
+| area | 84.6 um x 124.6 um, 10535 um2 | `signoff run signoff/scupl_core.toml` |
+| tank wiring in series | 0.228 ohm (tp), 0.236 ohm (tn) | `make layout` |
+| tank capacitor | 3.98 um square, fc 8.01 to 8.03 GHz at tt | tx in the clean-clone sign-off run |
+| DRC, LVS, start-up on "rc" | no errors, a match, margins 2.30 to 2.85 over the sign-off corners | `signoff run signoff/scupl_core.toml` in the clean-clone run |
+| layout fault | the pair row's second half drawn without exchanging its halves, caught by LVS | faults check of `signoff run signoff/scupl_core.toml` |
+
+With 10 fingers a side the pair row has no odd edge finger, so the earlier layout fault, which changed that finger, no longer changed the layout and is kept only as an open item.
+
 ## Not run
 
 The rows of signoff/scupl.toml run on the capacitance-only extraction, and only the start-up row of signoff/scupl_core.toml runs with wire resistance. The tx bench has not been run on the extraction with wire resistance since the node stacks were drawn, so the gain from the lower tank wiring resistance is not measured yet. Magic's extraction was the only one run.

@@ -1,6 +1,6 @@
 # Run time of the transistor benches
 
-A clean clone's .ci/run took 46 min 23 s on 8 cores on the design of commit 8e7b8bc, against our 25 minute target. Most of it went to the spec check, whose locked extinction row runs ten mismatch samples of the 52 ns tx pattern at each sign-off corner, beside the own mismatch rows on the short deck.
+A clean clone's .ci/run took 46 min 23 s on 8 cores on the design of commit 8e7b8bc, against our 25 minute target. Most of it went to the spec check, with 19 runs of the 52 ns tx pattern (ten of them the mismatch samples of the locked extinction row at tt, four in the model bench) and 30 runs of the short deck for the own mismatch rows.
 
 ## Cause
 
@@ -13,3 +13,5 @@ Two solver changes were tried on the same deck and not kept. The KLU solver (`.o
 The mirrors are drawn in 3 um fingers and the pair and the quench switches in 5 um ones, which took the extracted core from 383 to 236 transistors. The bias diode moved to the mirrors' length at the same time (design note Tail matching), which needed a bias of its own in the shaper (design note Starved stage on the long bias diode). Three tx runs at tt, one after the other beside five other runs, took 245 s on this design against 365 s on commit 8e7b8bc (`signoff sim signoff/scupl.toml tx --corner tt --samples 0 -j 1`, both at once).
 
 `make test` now runs pytest and the core's configuration beside the tables and the main configuration, and the delay table runs its five corners side by side, 50 s against 4 min.
+
+A clean clone's .ci/run then took 9 min 31 s on commit 4ae3b0e and 8 min 57 s on commit 621a4b6, which also has the larger starve filter cap, on 8 cores. The spec check took 403 s and 386 s of it.

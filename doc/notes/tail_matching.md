@@ -96,7 +96,7 @@ The bias diode is now 12 um by 1.5 um in four fingers, the length of every tail 
 
 With equal lengths the temperature reference's two gate voltages matched at equal current density, and the tails rose less with temperature, 1.08 times from the fast corner taken cold to ff_hot against 1.12 before. The amplitude at ff_hot fell to 37.8 mVpp on the tx deck, with 1.15 mA of pair tail. The reference nmos now runs at a third of the diode's current density (18 um in 9 fingers over 14.4 um of rppd), so the difference of the two gate voltages adds to the sense drop and rises with temperature, and the tails rise 1.14 times. A larger share of the reference in the tails (23 plain and 46 reference fingers) gave only 1.09 times. The pair tail then has 30 plain and 36 reference fingers and the driver tail 11 and 11, which hold the idle pair tail at 1.22 mA and the driver tail at 0.40 mA at tt.
 
-| Figure | Design of commit 8e7b8bc | This design | Run on this design |
+| Figure | Commit 8e7b8bc | Commit 4ae3b0e | Run on commit 4ae3b0e |
 |---|---|---|---|
 | pair and driver tail sigma, fast corner taken cold, 10 samples | 1.93% and 1.70% | 1.27% and 1.06% | `signoff sim signoff/scupl.toml tails --corner ff_hot -j 2` |
 | pair and driver tail sigma, slow corner taken hot, 10 samples | 1.28% and 1.17% | 0.74% and 0.61% | `signoff sim signoff/scupl.toml tails --corner ss_cold -j 1` |
@@ -110,5 +110,5 @@ With equal lengths the temperature reference's two gate voltages matched at equa
 | pulse energy over tt, ss_cold and ff_hot | -1.44 to 0.36 dBfJ | -1.10 to 0.55 dBfJ | the three tx runs |
 | power, tt | 2.74 mW | 2.78 mW | `signoff sim signoff/scupl.toml power --corner tt --samples 0 -j 1` |
 
-The figures of commit 8e7b8bc are those of its clean-clone sign-off run. Both cold tail sigma rows are now met. The energy still spreads by 1.65 dB over the sign-off corners, against our own 1 dB.
+The figures of commit 8e7b8bc are those of its clean-clone sign-off run, and the clean-clone sign-off run of commit 4ae3b0e read the same as the single runs named. Both cold tail sigma rows are met. The starve filter cap of the shaper that followed (design note Enable time moving from pulse to pulse) moved the pulse figures to those in the SCUPL datasheet, with 45.58 mVpp least at ff_hot, -42.85 dBm/MHz at the fast cold condition and 1.87 dB of energy spread over the sign-off corners, against our own 1 dB. The tails did not change.
 
