@@ -2,7 +2,8 @@
 
 .subckt scupl_quench tp tn source tail e eb vss
 
-* run switch, 60 mV drop at 1.4 mA, keeps the tail drain above 0.3 V at ss_cold
+* run switch, 57 mV drop at the 1.21 mA tail at tt, so the tail mirrors keep
+* their headroom while the pair runs
 Xrun source e tail vss sg13_lv_nmos w=120u l=0.13u ng=24
 
 * idle switch, takes the tail current from tp

@@ -19,12 +19,12 @@ Xand_p c a vdd vdd sg13_lv_pmos w=2u l=0.13u
 * a quarter of the diode's current feeds a short diode here instead, which the
 * starved stage mirrors at its own length. At half the current the two branches
 * took 62 uA.
-Xlocal_copy local_drain ibias local_source vss sg13_lv_nmos w=3u l=1.5u ; a quarter of the core's diode
+Xlocal_copy local_drain ibias local_source vss sg13_lv_nmos w=3u l=1.5u ; a quarter of the core's diode, 16 uA
 Xlocal_copy_sense local_source vss vss rsil w=0.5u l=284u ; 4 kohm, the diode's sense drop at a quarter
-Xlocal_load local_drain local_drain vdd vdd sg13_lv_pmos w=4u l=1u
-Xlocal_mirror local_bias local_drain vdd vdd sg13_lv_pmos w=4u l=1u
-Xlocal_sense local_bias local_gate vss rsil w=0.5u l=284u
-Xlocal_diode local_gate local_gate vss vss sg13_lv_nmos w=3u l=0.5u ng=2
+Xlocal_load local_drain local_drain vdd vdd sg13_lv_pmos w=4u l=1u ; 1 um, a plain copy over the supply
+Xlocal_mirror local_bias local_drain vdd vdd sg13_lv_pmos w=4u l=1u ; one to one
+Xlocal_sense local_bias local_gate vss rsil w=0.5u l=284u ; 4 kohm, the same drop as the copy's
+Xlocal_diode local_gate local_gate vss vss sg13_lv_nmos w=3u l=0.5u ng=2 ; the core's old diode density, 0.47 V on local_bias at tt
 
 * starving bias
 * The rppd and cmim filter keep the starved stage's kicks off the local diode.
@@ -41,7 +41,7 @@ Xbias_cap starve vss cap_cmim w=40u l=40u
 * stage carries the same drop in its source and mirrors the diode plainly, about
 * 70 uA from 22u against the 3u diode at tt. The diode current falls with
 * the supply (SCUPL bias), so this stage runs slower at high supply, and the
-* enable is shorter at ss_cold than at tt (0.27 against 0.31 ns).
+* enable is shorter at ss_cold than at tt (0.31 against 0.34 ns).
 Xchain1_n n1 c vss vss sg13_lv_nmos w=1u l=0.13u
 Xchain1_p n1 c vdd vdd sg13_lv_pmos w=2u l=0.13u
 Xchain2_s n2 starve s2 vss sg13_lv_nmos w=22u l=0.5u ng=11
@@ -116,4 +116,8 @@ Xwire_pulse_upper pulse_upper vss cparasitic c=0.5f
 Xwire_bdrive_source bdrive_source vss cparasitic c=1f
 Xwire_pull_source pull_source vss cparasitic c=1f
 Xwire_starve starve vss cparasitic c=2f
+Xwire_local_drain local_drain vss cparasitic c=1f
+Xwire_local_source local_source vss cparasitic c=0.5f
+Xwire_local_bias local_bias vss cparasitic c=1f
+Xwire_local_gate local_gate vss cparasitic c=1f
 .ends scupl_shaper

@@ -49,7 +49,7 @@ These figures come from the tx, power and startup benches of the `signoff run si
 
 The energy spread over the three corners is 1.87 dB, which misses the stretch row of 1 dB. The bias block lowers both tails at high supply, which lifts the slow corners against the fast hot one. The same run takes the fast corner cold (fast devices, 1.32 V, -40 C, bcs), where the pulses read 47.1 to 48.3 mVpp, 0.958 to 0.969 ns and a line PSD estimate of -42.85 dBm/MHz, and the slow corner hot (slow devices, 1.08 V, 85 C, wcs), where they read 47.9 to 48.0 mVpp, 0.981 to 0.996 ns and -43.41 dBm/MHz.
 
-Under ten fixed-seed mismatch samples in the same run, extinction at tt is 41.1 dB or more. The own mismatch rows run on the short deck, the tx pattern's first ten bits. At ff_hot its least amplitude is 45.13 mVpp (sample 2) and its line PSD estimate runs from -45.10 to -44.43 dBm/MHz. At the fast cold condition the least amplitude is 46.29 mVpp and the line PSD estimate runs from -43.32 to -42.62 dBm/MHz (sample 6), 0.82 dB inside the -41.8 dBm/MHz that we set as our own target. At the slow corner taken hot the least amplitude is 46.85 mVpp (sample 9), 0.85 dB above our 42.5 mVpp. The pulses drift by at most 0.2 dB along the pattern (design note Enable time moving from pulse to pulse), so the short deck reads close to the whole pattern. The idle tails vary by 0.74% (pair) and 0.61% (driver) at the slow corner taken hot and by 1.27% and 1.06% at the fast cold condition, within our 1.5% (tails bench, sigma over mean of ten samples). The design notes Tail matching and Starved stage on the long bias diode give the devices behind these figures.
+Under ten fixed-seed mismatch samples in the same run, extinction at tt is 41.1 dB or more. The own mismatch rows run on the short deck, the tx pattern's first ten bits. At ff_hot its least amplitude is 45.13 mVpp (sample 2) and its line PSD estimate runs from -45.10 to -44.43 dBm/MHz. At the fast cold condition the least amplitude is 46.29 mVpp and the line PSD estimate runs from -43.32 to -42.62 dBm/MHz (sample 6), 0.82 dB inside the -41.8 dBm/MHz that we set as our own target. At the slow corner taken hot the least amplitude is 46.85 mVpp (sample 9), 0.85 dB above our 42.5 mVpp. The pulses drift by at most 0.21 dB along the pattern (design note Enable time moving from pulse to pulse), so the short deck reads close to the whole pattern. The idle tails vary by 0.74% (pair) and 0.61% (driver) at the slow corner taken hot and by 1.27% and 1.06% at the fast cold condition, within our 1.5% (tails bench, sigma over mean of ten samples). The design notes Tail matching and Starved stage on the long bias diode give the devices behind these figures.
 
 The line PSD estimate takes the mean '1' pulse of the run and places OOK lines at multiples of 500 MHz. The binding PSD row belongs to the model, below. The residual at the rising clock edge is large at ss_cold because the pulse is still decaying 1 ns after launch. This is harmless, because only falling edges launch pulses, and at the next launching edge it is 40 dB down.
 
@@ -160,15 +160,17 @@ The extracted devices themselves hold more capacitance than the schematic's. Mag
 | extracted, via-stack tank nodes, 22 fF tank capacitor, resized tails | 8.03 | 7.94 to 7.99 | clean-clone sign-off run of commit 8e7b8bc |
 | extracted, 5 um pair and switch fingers, mirrors at 1.5 um, 25 fF tank capacitor | 8.04 | 7.95 to 8.03 | clean-clone sign-off run |
 
-signoff simulates the extracted devices with pre_layout=0, which assumes that the extraction gives back the gate-to-contact capacitance that this model drops. In the kit's model pre_layout moves only the overlap and contact terms, and the outer fringe term does not depend on it. So the one-finger devices that Magic writes count the fringe once for every finger at either setting, and at pre_layout=1 they also keep the overlap and contact terms beside the extracted wiring. In the review of the model landing (case 19 of the design review), one 50 um pair device at tt has 26.5 fF of gate-drain capacitance with its 25 fingers merged at pre_layout=1, 28.1 fF split at pre_layout=0 and 36.3 fF split at pre_layout=1, figures that were not rerun here. The view that the kit was characterised for is the fingers merged at pre_layout=1. `make merged-view` merges the extracted one-finger devices back into multi-finger devices (same terminals and length, ng the count, w the sum, each net keeping its junction areas) and runs that netlist with its extracted wiring. The 434 extracted fingers become the 17 devices of the schematic and three dummy groups.
+signoff simulates the extracted devices with pre_layout=0, which assumes that the extraction gives back the gate-to-contact capacitance that this model drops. In the kit's model pre_layout moves only the overlap and contact terms, and the outer fringe term does not depend on it. So the one-finger devices that Magic writes count the fringe once for every finger at either setting, and at pre_layout=1 they also keep the overlap and contact terms beside the extracted wiring. In the review of the model landing (case 19 of the design review), one 50 um pair device at tt has 26.5 fF of gate-drain capacitance with its 25 fingers merged at pre_layout=1, 28.1 fF split at pre_layout=0 and 36.3 fF split at pre_layout=1, figures that were not rerun here. The view that the kit was characterised for is the fingers merged at pre_layout=1. `make merged-view` merges the extracted one-finger devices back into multi-finger devices (same terminals and length, ng the count, w the sum, each net keeping its junction areas) and runs that netlist with its extracted wiring. On this design the 236 extracted transistors become the devices of the schematic and the dummy groups.
 
 | View of the extracted core | fc over tt, ss_cold, ff_hot (GHz) | startup margin | least amplitude (mVpp) | worst line PSD estimate (dBm/MHz) | Run |
 |---|---|---|---|---|---|
-| split fingers, pre_layout=0 (sign-off) | 7.95 to 8.01 | 2.55 to 3.14 | 43.7 (ss_cold) | -43.30 (tt) | sign-off run in CI |
+| split fingers, pre_layout=0 (sign-off), this design | 7.95 to 8.03 | 2.51 to 3.38 | 45.6 (ff_hot) | -42.50 (ss_cold) | sign-off run in CI |
+| split fingers, pre_layout=0 (sign-off), before the finger split | 7.95 to 8.01 | 2.55 to 3.14 | 43.7 (ss_cold) | -43.30 (tt) | sign-off run in CI |
 | split fingers, pre_layout=1 | 7.35 to 7.45 | not recorded | 41 | -42.4 or less | extracted-views, the target that merged-view replaced |
 | merged fingers, pre_layout=1 | 8.23 to 8.34 | 2.67 to 3.31 | 45.1 (ss_cold) | -42.70 (tt) | `make merged-view` before the finger split |
+| merged fingers, pre_layout=1, this design | 8.18 to 8.31 | 2.60 to 3.53 | 49.4 (ss_cold) | -42.73 (ss_cold) | `make merged-view` |
 
-The merged view reads fc 0.28 to 0.33 GHz above the sign-off view at the three corners, inside 7.5 to 8.5 GHz, with 0 bit errors and widths of 0.863 to 1.034 ns, and no row of the specification that the tx and startup benches print was missed there. The split view at pre_layout=1 counted the fringe twice and is no longer run. The tank stays centred on the sign-off view, and the merged view has not been run at the crossings, where the sign-off view reaches 8.14 GHz (ss, 1.08 V, -40 C, bcs and ff, 1.08 V, 85 C), so the merged view may pass 8.5 GHz there.
+On this design the merged view reads fc 0.23 to 0.28 GHz above the sign-off view at the three corners (0.28 to 0.33 GHz before the finger split), inside 7.5 to 8.5 GHz, with 0 bit errors and widths of 0.867 to 1.054 ns, and no row of the specification that the tx and startup benches print was missed there. The split view at pre_layout=1 counted the fringe twice and is no longer run. The tank stays centred on the sign-off view, and the merged view has not been run at the crossings, where the sign-off view reaches 8.16 GHz (ss, 1.08 V, -40 C, bcs), so the merged view may pass 8.4 GHz there.
 
 Each damper is about 4.0 ohm of rsil including the kit's contact ends. Each tank node is a via stack from Metal1 to TopMetal1 between the pair's end and its damper, with the tap over it, so the layout adds at most 0.3 ohm of wiring and vias in series on each side from the coil pad through the damper to the tank and tap capacitor plates. `make layout` prints each side's parts and total, 0.228 ohm on tp and 0.236 ohm on tn on this layout, from the kit's sheet and via resistances, and a pytest case holds the figure. The first layout had 0.62 ohm of vias beside each damper and 1.55 ohm from the risers to the plates. The stacks and the TopMetal1 plane add about 11 fF on tp and 6 fF on tn, which the smaller tank capacitor gives back. The count leaves out the pair's own drain and gate wiring along its row.
 
