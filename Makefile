@@ -114,7 +114,7 @@ sensitivity-prelayout: $(STAMP)
 sensitivity-wires: $(STAMP)
 	$(PYTHON) scripts/variant.py wires --signoff $(SIGNOFF) -j 2
 
-# long stream at the highest-energy crossing (ff_hot at -40 C), outside CI
+# long stream at the fast cold crossing (ff_hot at -40 C), outside CI
 long: $(STAMP)
 	$(PYTHON) scripts/sim_table.py --log build/long.log --table build/long.md \
 	  --title "Long stream" --benches long --column "ff_hot temp=-40" -- \

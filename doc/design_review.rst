@@ -260,8 +260,8 @@ were then worked through the present model bench.
      - model_integral_agreement (at most 1.5 dB) and model_psd_gap (at most
        0.3 dB) at every corner
    * - Case 16. The PSD row was judged only at the sign-off corners. The model at
-       fast devices, 1.32 V, -40 C with bcs passives, the highest-energy
-       condition, read -40.05 dBm/MHz, above every sign-off corner.
+       fast devices, 1.32 V, -40 C with bcs passives read -40.05 dBm/MHz,
+       above every sign-off corner.
      - high
      - An own model row at that condition, and the gap row there as well,
        so that the model cannot pass it by reading low.
@@ -459,3 +459,9 @@ as it stood, and the fix was then simulated on the extracted core.
        transistor benches).
      - the clean-clone run time in the datasheet, What changed and why,
        ci_time in the open items
+   * - Case 35. The documents gave ibias as 100 uA against about 107 uA in
+       every bench, named no current tolerance, ground path or power-up
+       settling, and misnamed the highest-energy condition.
+     - medium
+     - Documents corrected, circuit unchanged.
+     - datasheet Ports, Operation and Model

@@ -22,6 +22,8 @@ The SCUPL datasheet gives the ports, the operation, the model and the figures ov
 
 ## Results
 
+Every figure here was made with the benches' bias source, 100 uA in parallel with 100 kohm from the supply, which puts about 107 uA into ibias at tt (the bias power of the power bench at tt).
+
 From `signoff run signoff/scupl.toml` in .ci/run on a clean clone, on the extracted core, with the bias block drawn inside the core and the shaper as a schematic with wire estimates. The model rows come from the model bench, which fits the real-number model to block runs at each corner.
 
 | Row | Limit | Worst | Where | Status |
@@ -67,4 +69,4 @@ The tests run the measurement code's pytest cases beside the whole sign-off:
 
 Both install the Python packages in requirements.txt. The project needs ngspice 45, KLayout (run in batch to generate the kit's PCells), Verilator 5 with make and g++ for the model, the IHP SG13G2 kit in $PDK_ROOT and `signoff`, the project's sign-off tool, on PATH. `make test` builds the core layout and runs `signoff` on both configurations in signoff/, the core's beside the main one, and prints each log. Only a run that ends in SIGNOFF PASS is signed off. `make test` also runs the rule script of `make rules`. `make model` builds the model's executable into build/model. The design has no synthesized logic, so there is no OpenROAD flow and no logic fault. `make crossings` runs the tx, startup and shaper benches at four crossings outside CI, `make tables` rebuilds the gm/ID and delay tables, and `make layout-plot` redraws the picture of the core layout.
 
-Seven more targets run outside CI, print a table of figures and write it under build. `make passives` runs the tx, startup and shaper benches with fast devices against wcs passives and slow devices against bcs passives, and with rsil and rppd taken from opposite corners at the fast cold and slow hot conditions, from benches/crossings/passives.toml, where a resistors bench reads back both resistors of the tail reference at each corner. `make sensitivity-prelayout` and `make sensitivity-wires` rerun tx and startup at the sign-off corners and the two crossing rows on a copy of the design in build/variants, one with the post-layout gate model (pre_layout=0) on every core transistor of the schematic, the other with doubled wire estimates on e and eb. `make long` runs an 80-bit stream with a run of twelve ones and one of ten zeros at the highest-energy crossing. `make merged-view` merges the extracted core's one-finger devices back into multi-finger devices at pre_layout=1, the form that the kit's gate model was characterised for, and runs tx and startup on it at the sign-off corners. `make core-rc` runs the short deck and startup on the core extracted with wire resistance at ss_cold, at the slow corner taken to 85 C and at ff_hot taken to -40 C, side by side, with the specification's amplitude as a row. `make rc-groups` keeps the wire resistance of one group of core nets at a time on that extraction and runs the short deck on each variant. Each target fails when a run fails, a figure is missing or a row is missed.
+Seven more targets run outside CI, print a table of figures and write it under build. `make passives` runs the tx, startup and shaper benches with fast devices against wcs passives and slow devices against bcs passives, and with rsil and rppd taken from opposite corners at the fast cold and slow hot conditions, from benches/crossings/passives.toml, where a resistors bench reads back both resistors of the tail reference at each corner. `make sensitivity-prelayout` and `make sensitivity-wires` rerun tx and startup at the sign-off corners and the two crossing rows on a copy of the design in build/variants, one with the post-layout gate model (pre_layout=0) on every core transistor of the schematic, the other with doubled wire estimates on e and eb. `make long` runs an 80-bit stream with a run of twelve ones and one of ten zeros at the fast cold crossing. `make merged-view` merges the extracted core's one-finger devices back into multi-finger devices at pre_layout=1, the form that the kit's gate model was characterised for, and runs tx and startup on it at the sign-off corners. `make core-rc` runs the short deck and startup on the core extracted with wire resistance at ss_cold, at the slow corner taken to 85 C and at ff_hot taken to -40 C, side by side, with the specification's amplitude as a row. `make rc-groups` keeps the wire resistance of one group of core nets at a time on that extraction and runs the short deck on each variant. Each target fails when a run fails, a figure is missing or a row is missed.

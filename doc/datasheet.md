@@ -12,6 +12,8 @@ The tail mirrors sit at vdd less a gate voltage, so left alone their current fol
 
 A capacitive tap (106 fF on about 15 fF of gate, ratio 0.87) feeds a differential common-source driver with 400 ohm rppd loads and a 0.40 mA tail. It isolates the tank from the antenna and gives the port a defined source impedance of about 44 ohm a side. A small bleed of the bias current holds the pair's common source at a fixed voltage in every idle slot, so every pulse starts alike.
 
+After power-up, and after the bias current returns, the enable is longer and the pulses are wider than the specification's 1.2 ns until the shaper's starve filter has charged, so data must wait for it.
+
 ## Ports
 
 | Port | Direction | Function |
@@ -19,12 +21,14 @@ A capacitive tap (106 fF on about 15 fF of gate, ratio 0.87) feeds a differentia
 | vdd, vss | supply | 1.08 to 1.32 V |
 | clk | input | 500 MHz clock, CMOS levels. The falling edge launches a pulse |
 | data | input | NRZ data, changing only while clk is low |
-| ibias | input | 100 uA bias current into the supply compensation, a 1 kohm rsil sense resistor and a diode-connected NMOS, about 0.52 V at tt |
+| ibias | input | 100 uA bias current into the supply compensation, a 1 kohm rsil sense resistor and a diode-connected NMOS, about 0.52 V at tt. The figures of this datasheet were made with 100 uA in parallel with 100 kohm from the supply, about 107 uA into the pin at tt (the bias power of the power bench at tt). The amplitude follows this current. With 10% less than 100 uA it falls below the specification's 40 mVpp at tt, 1.32 V, 85 C. |
 | outp, outn | output | antenna port, 100 ohm differential, no DC path in the load |
 
 The core's own ports are vdd, vss, e, eb, ibias, lp, ln, outp and outn. The coil model sits between vdd and lp, ln outside the core. Each coil half is 1.2854 nH with 5.385 ohm in series (Q of 12 at 8 GHz).
 
 Every bench loads outp and outn with 105 fF each to ground, for the pad and its routing. The value is the kit's default bondpad (an 80 um TopMetal2 octagon with rings of Metal3 to TopMetal1 under its edge) with 150 um of 2 um wide Metal5, extracted with the area and fringe coefficients of the kit's Magic technology file, and it runs from 95 to 115 fF over the kit's low and high capacitance styles. The kit's ngspice bondpad model carries no capacitance, and ESD and metal fill are not counted.
+
+Every bench feeds vdd through 1 nH and 0.3 ohm of bond wire and ties vss to ground with no inductance, and the figures assume that ground. With a ground bond wire as well and 100 uA into ibias, the amplitude falls below the specification's 40 mVpp at tt, 1.32 V, 85 C.
 
 ## Figures at the sign-off corners
 
@@ -82,7 +86,7 @@ The model bench runs three block simulations at the corner and fits the eight pa
 | leakage (dB) | -49.6 | -52.2 | -46.3 | -47.3 |
 | launch (ps) | 382.8 | 587.1 | 279.7 | 270.0 |
 
-The fast cold condition is fast devices, 1.32 V, -40 C with bcs passives, the highest-energy condition, run as the ff_hot corner at -40 C.
+The fast cold condition is fast devices, 1.32 V, -40 C with bcs passives, run as the ff_hot corner at -40 C. Slow devices at 1.32 V and -40 C with wcs passives carry more pulse energy than the fast cold condition, and the model's PSD has not been run there.
 
 The testbench drives one whole period of PRBS15, 32767 bits or 65.5 us, and samples the port every 20 ps. The PSD is the single-sided spectrum of that record in 1 MHz bins with its lines kept, into 100 ohm and a 0 dBi antenna, and the band edges are where it falls 10 dB below its peak. The agreement compares each of the 14 pulses of the specification's pattern, run through the model on a 1 ps grid, with the same pulse of the extracted transistors.
 
@@ -201,7 +205,7 @@ The extracted core replaces both: its gate model is pre_layout=0 and its wiring 
 
 ## Long stream
 
-`make long` runs 80 bits with a run of twelve ones and one of ten zeros, data changing 0.2 ns after each falling edge and 60 ps edges, at ff, 1.32 V, -40 C with bcs passives, the highest-energy crossing. On the extracted core it reads 0 bit errors, 66.4 to 69.1 mVpp, a mean-pulse line PSD estimate of -40.39 dBm/MHz and a band estimate of 7.11 to 9.40 GHz, and the first pulse after the run of zeros is 0.46 dB weaker than the last pulse of the run of ones (-40.28 dBm/MHz and 0.63 dB on the schematic). The run takes 535 s on one core. These figures belong to the design of commit 6cf91cf, before the pulse-end change, and `make long` was not run on this design.
+`make long` runs 80 bits with a run of twelve ones and one of ten zeros, data changing 0.2 ns after each falling edge and 60 ps edges, at ff, 1.32 V, -40 C with bcs passives. On the extracted core it reads 0 bit errors, 66.4 to 69.1 mVpp, a mean-pulse line PSD estimate of -40.39 dBm/MHz and a band estimate of 7.11 to 9.40 GHz, and the first pulse after the run of zeros is 0.46 dB weaker than the last pulse of the run of ones (-40.28 dBm/MHz and 0.63 dB on the schematic). The run takes 535 s on one core. These figures belong to the design of commit 6cf91cf, before the pulse-end change, and `make long` was not run on this design.
 
 ## Shaper timing
 
